@@ -1,0 +1,53 @@
+majvref VREF drift over 0 to 70 C by the box method
+* ------------------------------------------------------------------------------
+* drift.sp   VREF drift, box method, untrimmed
+* ------------------------------------------------------------------------------
+
+.include $ROOT/ip/majvref_core.spice
+.include $ROOT/ip/majvref.spice
+
+* Supply and power-on reset
+Vsupply supply 0 pwl(0 0 100u {vdd})
+Rsupply supply vdd 10
+Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
+Rreset  reset rst_n 1k
+
+* Default trim code 4, test pins idle
+Rtrim3 trim3 0   1k
+Rtrim2 trim2 vdd 1k
+Rtrim1 trim1 0   1k
+Rtrim0 trim0 0   1k
+Rclk   test_clk  0 1k
+Rdata  test_data 0 1k
+
+XDUT vdd 0 vref trim3 trim2 trim1 trim0 rst_n test_clk test_data pad majvref
+
+* Next stage and tester load
+XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cpad  pad 0 100p
+Rpad  pad 0 1meg
+
+.save v(vref)
+
+.control
+* One start-up transient at each temperature, settled VREF from its end
+let vref_at = vector(8)
+let index = 0
+foreach temperature 0 10 20 30 40 50 60 70
+  option temp = $temperature
+  tran 0.5u 2m
+  meas tran vref_end avg v(vref) from=1.9m to=2m
+  let vref_at[index] = vref_end
+  let index = index + 1
+  destroy all
+end
+
+let vref_max = maximum(vref_at)
+let vref_min = minimum(vref_at)
+let vref_mean = mean(vref_at)
+let tc_ppm = 1e6*(vref_max - vref_min)/(vref_mean*70)
+print vref_at
+print vref_min vref_max
+print tc_ppm
+.endc
+.end

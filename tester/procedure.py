@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# tester/procedure.py   Unlock, step the trim codes, read the pad
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+from pathlib import Path
+
+from .measure import MeasurementError, Step, check_unlocked, choose_code, read_nominal, read_waveform, readings
+from .stimulus import CLOCK_PERIOD, EDGE, KEY_START, sources
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_CODE = 4
+
+# ------------------------------------------------------------------------------
+# Timing, in seconds
+# ------------------------------------------------------------------------------
+RAMP = 100e-6
+ENTRY_SETTLE = 3e-6
+STEP = 150e-6
+
+
+def schedule(codes):
+    """One step per trim code, in the order given, after the key is in."""
+    codes = list(codes)
+    if sorted(codes) != list(range(16)):
+        raise MeasurementError(f"the codes must be 0 to 15, each once, not {codes}")
+    first = KEY_START + 7 * CLOCK_PERIOD + ENTRY_SETTLE
+    return [Step(code, first + index * STEP, first + (index + 1) * STEP) for index, code in enumerate(codes)]
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {value}" for time, value in points) + ")"
+
+
+def _levels(changes, initial):
+    """PWL points for a logic pin given (time, level) changes, levels as 0 or 1."""
+    points, level = [(0, "0" if not initial else "{vdd}")], initial
+    for time, new in changes:
+        if new != level:
+            points += [(time, "{vdd}" if level else "0"), (time + EDGE, "{vdd}" if new else "0")]
+            level = new
+    return points
+
+
+def deck(header, netlist, steps, waveform):
+    trims = []
+    for bit in range(4):
+        changes = [(step.start, (step.code >> bit) & 1) for step in steps]
+        trims.append(_levels(changes, (DEFAULT_CODE >> bit) & 1))
+    stop = steps[-1].stop
+    lines = [
+        "majvref production trim",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/ip/majvref.spice"',
+        "",
+        f"Vsupply supply 0 pwl(0 0 {RAMP} {{vdd}})",
+        "Rsupply supply vdd 10",
+        f"Vreset reset 0 pwl(0 0 {RAMP} 0 {RAMP + EDGE} {{vdd}})",
+        "Rreset reset rst_n 1k",
+        sources().rstrip("\n"),
+    ]
+    for bit in range(4):
+        lines += [f"Vtrim{bit} trim_source{bit} 0 {_pwl(trims[bit])}", f"Rtrim{bit} trim_source{bit} trim{bit} 1k"]
+    lines += [
+        "XDUT vdd 0 vref trim3 trim2 trim1 trim0 rst_n test_clk test_data pad majvref",
+        "XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Cpad pad 0 100p",
+        "Rpad pad 0 1meg",
+        ".save v(pad) v(vref)",
+        f".tran 0.2u {stop:.9g}",
+        ".control",
+        "run",
+        f"wrdata {waveform} v(pad) v(vref)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(header, netlist, folder, codes=range(16), nominal_file=ROOT / "benches" / "nominal.spice"):
+    """Simulate one die and return (chosen code, its pad reading, its internal VREF, nominal)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal = read_nominal(nominal_file)
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise MeasurementError(f"{path} is missing")
+    steps = schedule(codes)
+    waveform = folder / "trim_waveform.txt"
+    if waveform.exists():
+        waveform.unlink()
+    (folder / "trim.sp").write_text(deck(header, netlist, steps, waveform))
+    with open(folder / "trim_ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=dict(os.environ))
+    if done.returncode:
+        raise MeasurementError(f"ngspice exited with {done.returncode}; see {folder / 'trim_ngspice.log'}")
+    found = readings(read_waveform(waveform), steps)
+    check_unlocked(found)
+    code = choose_code(found, nominal)
+    return code, found, nominal
