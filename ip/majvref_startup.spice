@@ -5,13 +5,13 @@
 .subckt majvref_startup vdd vss rst_n a b
 
 * Kick and timer
-XMP6   a     timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, caps the kick near 1 uA
+XMP6   a     timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, caps the kick at a few uA
 XMP5   timer b     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one mirror unit charges the timer
 XMN4   vss   timer vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MOS capacitor, about 0.13 pF
 
 * Timer reset
 XMN5   timer rst_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lvt still conducts at a 0.6 V dip
-XMP7   rst_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN6   rst_b rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP7   rst_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reset inverter, l=0.5 for low leakage
+XMN6   rst_b rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reset inverter, l=0.5 for low leakage
 
 .ends majvref_startup
