@@ -12,20 +12,8 @@ Rsupply supply vdd 10
 Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 Rreset  reset rst_n 1k
 
-* Default trim code 4, test pins idle
-Rtrim3 trim3 0   1k
-Rtrim2 trim2 vdd 1k
-Rtrim1 trim1 0   1k
-Rtrim0 trim0 0   1k
-Rclk   test_clk  0 1k
-Rdata  test_data 0 1k
-
-XDUT vdd 0 vref trim3 trim2 trim1 trim0 rst_n test_clk test_data pad majvref
-
-* Next stage and tester load
-XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cpad  pad 0 100p
-Rpad  pad 0 1meg
+* Trim code 4, idle test pins, device under test and loads
+.include $ROOT/benches/fixture.spice
 
 .save v(vref)
 
