@@ -2,7 +2,6 @@
 # tester/procedure.py   Unlock, step the trim codes, read the pad
 # ------------------------------------------------------------------------------
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -80,7 +79,7 @@ def deck(header, netlist, steps, waveform):
 
 
 def run(header, netlist, folder, codes=range(16), nominal_file=ROOT / "benches" / "nominal.spice"):
-    """Simulate one die and return (chosen code, its pad reading, its internal VREF, nominal)."""
+    """Simulate one die; return the chosen code, the (pad, vref) readings by code and the nominal."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     nominal = read_nominal(nominal_file)
@@ -93,8 +92,7 @@ def run(header, netlist, folder, codes=range(16), nominal_file=ROOT / "benches" 
         waveform.unlink()
     (folder / "trim.sp").write_text(deck(header, netlist, steps, waveform))
     with open(folder / "trim_ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=dict(os.environ))
+        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode:
         raise MeasurementError(f"ngspice exited with {done.returncode}; see {folder / 'trim_ngspice.log'}")
     found = readings(read_waveform(waveform), steps)
