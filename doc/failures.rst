@@ -6,8 +6,10 @@
 majvref design failures
 =========================
 
-Each entry gives what failed, its cause and the fix. Figures are from
-schematic runs at the corners named.
+Each entry gives what failed, its cause and the fix. The figures come from
+schematic runs at the corners named, made while designing with scratch
+decks outside the project. Those runs were not kept, so only the sign-off
+run of README.md section 1 stands for the finished design.
 
 1. Divider current runaway above 50 C
 =====================================
@@ -71,7 +73,7 @@ Cause
 
 Fix
    buf_in is parked on a replica of VREF. The buffer powers up and settles
-   on the replica, and vref is switched in after a delay of 13 to 22 us made
+   on the replica, and vref is switched in after a delay made
    from a current source and a MOS capacitor.
 
 5. Replica far above the real VREF

@@ -62,7 +62,7 @@ The top cell majvref has the ports below. Every digital input is a 1.8 V CMOS le
 
 ## 3. Operation
 
-In normal mode the test path has no supply and the pad is high impedance. The decoder shifts test_data in on each rising test_clk, and test_en rises from a flip-flop on the edge that completes 8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer powers up on a replica of VREF, and vref is switched onto the buffer input 13 to 22 us later, so the buffer's input charge never comes from vref. The trim code raises the VREF branch current in steps of one mirror unit from four units at code 0. VREF moves with the logarithm of that current, so in the tester's run at tt (`make tester`, schematic) the steps ran from 7.8 mV (1.3 %) at the lowest code to 2.0 mV (0.33 %) at the highest, and the range about code 4 from -4.1 % to +5.3 %.
+In normal mode the test path has no supply and the pad is high impedance. The decoder shifts test_data in on each rising test_clk, and test_en rises from a flip-flop on the edge that completes 8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer powers up on a replica of VREF, and vref is switched onto the buffer input only after a delay made from a current source and a MOS capacitor, so the buffer's input charge never comes from vref. The trim code raises the VREF branch current in steps of one mirror unit from four units at code 0. VREF moves with the logarithm of that current, so in the tester's run at tt (`make tester`, schematic) the steps ran from 7.8 mV (1.3 %) at the lowest code to 2.0 mV (0.33 %) at the highest, and the range about code 4 from -4.1 % to +5.3 %.
 
 ## 4. Use
 
