@@ -14,11 +14,16 @@ corner_ss      := ss_cold
 corner_ff      := ff_hot
 corner_ss_cold := ss_cold
 corner_ff_hot  := ff_hot
+process_tt      := tt
+process_ss      := ss
+process_ff      := ff
+process_ss_cold := ss
+process_ff_hot  := ff
 signoff_corner  = $(or $(corner_$(CORNER)),$(error CORNER '$(CORNER)' is not a corner of majvref: use tt, ss or ff))
 
-.PHONY: all setup logic sim psrr tester test signoff nominal clean
+.PHONY: all setup layout extract logic sim psrr psrr-paths tester crossings test signoff nominal clean
 
-all: logic
+all: logic layout
 
 # ------------------------------------------------------------------------------
 # Unlock decoder, Yosys to the kit's cells, then a SPICE netlist
@@ -33,19 +38,62 @@ $(LOGIC_SPICE): rtl/majvref_unlock.sv scripts/synth_unlock.tcl scripts/unlock_sp
 	$(PYTHON) scripts/unlock_spice.py build/logic/majvref_unlock.json -o $@
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/majvref_core.tcl
+
+# LVS match and extraction, then the core's own bench on the extracted netlist
+extract: layout
+	signoff extract signoff/majvref_core.toml majvref_core
+	signoff sim signoff/majvref_core.toml core --corner $(signoff_corner) --samples 0
+
+# ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-sim: logic
+sim: logic layout
 	signoff sim $(CONFIG) vref idd --corner $(signoff_corner) --at temp=$(TEMP) --at vdd=$(VDD) --samples 0
 
-psrr: logic
+psrr: logic layout
 	signoff sim $(CONFIG) psrr --corner $(signoff_corner) --at temp=$(TEMP) --samples 0
 
+# Rejection path products, schematic only, through the kit's full library
+psrr-paths: logic
+	@test -n "$(process_$(CORNER))" || { echo "psrr-paths: CORNER '$(CORNER)' is not a corner of majvref: use tt, ss or ff" >&2; exit 1; }
+	mkdir -p build/psrr_paths
+	{ head -n 1 benches/psrr_paths.sp; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(process_$(CORNER))"; \
+	  echo ".temp $(TEMP)"; echo ".param vdd = $(VDD)"; \
+	  tail -n +2 benches/psrr_paths.sp | sed 's|\$$ROOT|$(CURDIR)|g'; } > build/psrr_paths/run.sp
+	cd build/psrr_paths && echo "set num_threads=1" > .spiceinit && ngspice -b run.sp > run.log 2>&1
+	@grep -E "^(i_core_na|path_|psrr_db)" build/psrr_paths/run.log || { echo "psrr-paths: no figures, see build/psrr_paths/run.log" >&2; exit 1; }
+
 # One die through the production procedure, without mismatch
-tester: logic
+tester: logic layout
 	signoff sim $(CONFIG) trim --corner $(signoff_corner) --samples 0 --out build/tester
 	cp build/tester/spec/trim/$(signoff_corner)/trim_code.txt build/tester/trim_code.txt
 	@echo "chosen trim code $$(cat build/tester/trim_code.txt), in build/tester/trim_code.txt"
+
+# Crossings of supply, temperature and passives, and the skewed corners,
+# recorded outside CI. Each run's figures go to build/crossings/CORNER/BENCH.txt.
+CROSSINGS        := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_passives ff_hot_high_passives sf fs
+CROSSING_BENCHES := vref idd startup psrr loop pad
+
+crossings: logic layout
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    mkdir -p build/crossings/$$corner; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.txt 2>&1; \
+	    head -n 1 build/crossings/$$corner/$$bench.txt; \
+	  done; \
+	done
+	@for corner in sf fs; do \
+	  signoff sim benches/crossings.toml trim --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner/trim > build/crossings/$$corner/trim.txt 2>&1; \
+	  head -n 1 build/crossings/$$corner/trim.txt; \
+	done
 
 # Nominal VREF, recorded once from the typical run of the vref bench
 nominal: logic
@@ -57,7 +105,8 @@ nominal: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/majvref_core.toml
 	signoff run $(CONFIG)
 
 setup:

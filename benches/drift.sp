@@ -12,7 +12,9 @@ Rsupply supply vdd 10
 Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 Rreset  reset rst_n 1k
 
-* Trim code 4, idle test pins, device under test and loads
+* Idle test pins, trim code, device under test and loads
+Rclk  test_clk  0 1k
+Rdata test_data 0 1k
 .include $ROOT/benches/fixture.spice
 
 .save v(vref)
@@ -23,7 +25,7 @@ let vref_at = vector(8)
 let index = 0
 foreach temperature 0 10 20 30 40 50 60 70
   option temp = $temperature
-  tran 0.5u 2m
+  tran 2u 2m
   meas tran vref_end avg v(vref) from=1.9m to=2m
   let vref_at[index] = vref_end
   let index = index + 1

@@ -6,22 +6,33 @@ majvref supply current in normal mode
 .include $ROOT/ip/majvref_core.spice
 .include $ROOT/ip/majvref.spice
 
+* Gear keeps the supply current free of trapezoidal ringing.
+.option method=gear
+
 * Supply and power-on reset
 Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
 Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 Rreset  reset rst_n 1k
 
-* Trim code 4, idle test pins, device under test and loads
+* Idle test pins, trim code, device under test and loads
+Rclk  test_clk  0 1k
+Rdata test_data 0 1k
 .include $ROOT/benches/fixture.spice
 
 .save v(vref) i(Vsupply)
-.tran 0.2u 1.5m
 
 .control
-run
-meas tran supply_avg avg i(Vsupply) from=1.3m to=1.5m
-let idd_na = -1e9*supply_avg
-print idd_na
+* The VREF branch grows with the code, so the lowest, default and highest
+* codes are each run and each is judged.
+foreach code 0 $&default_code 15
+  alterparam code = $code
+  reset
+  tran 2u 1.5m
+  meas tran supply_avg avg i(Vsupply) from=1.3m to=1.5m
+  let idd_na = -1e9*supply_avg
+  echo "code $code"
+  print idd_na
+end
 .endc
 .end

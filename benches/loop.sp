@@ -14,10 +14,10 @@ Rreset  reset rst_n 1k
 Vtest   test 0 {vdd}
 Rtest   test test_en 1k
 
-* Default trim code 4
+* Default trim code 6
 Rtrim3 trim3 0   1k
 Rtrim2 trim2 vdd 1k
-Rtrim1 trim1 0   1k
+Rtrim1 trim1 vdd 1k
 Rtrim0 trim0 0   1k
 
 * The top level without its decoder, so that the loop can be opened
@@ -34,8 +34,8 @@ Lbreak pad fb 1e8
 Cinject inject fb 10m
 Vinject inject 0 dc 0 ac 1
 
-.nodeset v(xcore.a)=0.3 v(xcore.xbias.x)=0.14 v(xcore.b)={vdd-0.95}
-+ v(vref)=0.59 v(xcore.xstart.timer)={vdd}
+.nodeset v(xcore.a)=0.3 v(xcore.b)={vdd-0.95}
++ v(vref)=0.59 v(xcore.timer)={vdd}
 
 .control
 op

@@ -15,35 +15,38 @@ Rreset  reset rst_n 1k
 * Key 8'hCA, rising clock edges at 1.000 to 1.007 ms
 .include $ROOT/benches/key.spice
 
-* Default trim code 4
-Rtrim3 trim3 0   1k
-Rtrim2 trim2 vdd 1k
-Rtrim1 trim1 0   1k
-Rtrim0 trim0 0   1k
-
-XDUT vdd 0 vref trim3 trim2 trim1 trim0 rst_n test_clk test_data pad majvref
-
-* Next stage and tester load
-XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cpad  pad 0 100p
-Rpad  pad 0 1meg
+* Trim code, device under test and loads
+.include $ROOT/benches/fixture.spice
 
 .save v(vref) v(pad) v(xdut.test_en)
-.tran 0.1u 1.16m
+
+* A 10 us maximum step keeps the wait before the key cheap. trtol=1
+* tightens the step control so that settle_us stays within 0.5 us of a run
+* with a 50 ns maximum step; the key's segmented edges are breakpoints and
+* keep their own short steps. KLU gives the same figures for less CPU time.
+.option trtol=1 klu
+.tran 0.1u 1.16m 0 10u
 
 .control
-run
-
-* Entry is the rise of test_en on the eighth clock edge, at 1.007 ms.
-meas tran t_entry when v(xdut.test_en)=0.9 rise=1
-meas tran vref_before avg v(vref) from=1.0062m to=1.0069m
-meas tran pad_end avg v(pad) from=1.15m to=1.16m
-let pad_error_mv = 1000*abs(pad_end - vref_before)
-let band = abs(v(pad) - vref_before) - 3m
-meas tran t_settled when band=0 cross=last from=1.0m to=1.16m
-let settle_us = 1e6*(t_settled - t_entry)
-print vref_before pad_end
-print pad_error_mv
-print settle_us
+* Entry at the default code, then at code 0, the weakest VREF branch
+foreach code $&default_code 0
+  if $code ne $&default_code
+    alterparam code = $code
+    reset
+  end
+  run
+  echo "trim code $code"
+  * Entry is the rise of test_en on the eighth clock edge, at 1.007 ms.
+  meas tran t_entry when v(xdut.test_en)=0.9 rise=1
+  meas tran vref_before avg v(vref) from=1.0062m to=1.0069m
+  meas tran pad_end avg v(pad) from=1.15m to=1.16m
+  let pad_error_mv = 1000*abs(pad_end - vref_before)
+  let band = abs(v(pad) - vref_before) - 3m
+  meas tran t_settled when band=0 cross=last from=1.0m to=1.16m
+  let settle_us = 1e6*(t_settled - t_entry)
+  print vref_before pad_end
+  print pad_error_mv
+  print settle_us
+end
 .endc
 .end

@@ -6,57 +6,65 @@ majvref supply rejection at 100 Hz
 .include $ROOT/ip/majvref_core.spice
 .include $ROOT/ip/majvref.spice
 
-* Supply with its ac stimulus
-Vsupply supply 0 dc {vdd} ac 1
+* Supply and reset: dc values for the operating point and the ac sweep, ramps
+* for the start-up transient that checks that operating point
+Vsupply supply 0 dc {vdd} ac 1 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 {vdd}
+Vreset  reset 0 dc {vdd} pwl(0 0 100u 0 {100u+5n} {vdd})
 Rreset  reset rst_n 1k
 
-* Trim code 4, idle test pins, device under test and loads
+* Idle test pins, trim code, device under test and loads
+Rclk  test_clk  0 1k
+Rdata test_data 0 1k
 .include $ROOT/benches/fixture.spice
 
-* The self-biased core also has a zero-current solution, so the operating
-* point is steered onto the working one and its current is printed.
-.nodeset v(xdut.xcore.a)=0.3 v(xdut.xcore.xbias.x)=0.14 v(xdut.xcore.b)={vdd-0.95}
-+ v(vref)=0.59 v(xdut.xcore.xstart.timer)={vdd}
+* The self-biased core also has a zero-current solution. The nodeset steers
+* the operating point towards the working one, and the start-up check below
+* decides whether it got there.
+.nodeset v(xdut.xcore.a)=0.3 v(xdut.xcore.b)={vdd-0.95} v(vref)=0.59
++ v(xdut.xcore.timer)={vdd}
+
+.save v(vref) i(Vsupply)
 
 .control
+* ------------------------------------------------------------------------------
+* Start-up from a dead supply
+* ------------------------------------------------------------------------------
+* The transient's own operating point is taken with the ramps at 0 V, where
+* every node sits at 0 V, so it owes nothing to the operating point that it
+* checks. uic is not used, because ngspice then starts from the nodeset.
+tran 2u 2m
+meas tran vref_settled avg v(vref) from=1.9m to=2m
+meas tran supply_settled avg i(Vsupply) from=1.9m to=2m
+
+* ------------------------------------------------------------------------------
+* Operating point against the settled transient
+* ------------------------------------------------------------------------------
 op
-let i_core_na = -1e9*i(Vsupply)
-print i_core_na
+let vref_op = v(vref)
+let supply_op = i(Vsupply)
+let vref_settled = tran1.vref_settled
+let supply_settled = tran1.supply_settled
+let vref_diff_pct = 100*abs(vref_op - vref_settled)/abs(vref_settled)
+let supply_diff_pct = 100*abs(supply_op - supply_settled)/abs(supply_settled)
+let i_core_na = -1e9*supply_op
+let i_settled_na = -1e9*supply_settled
+print vref_op vref_settled vref_diff_pct
+print i_core_na i_settled_na supply_diff_pct
 
-* Path products at the operating point (code 4: base leg and leg 2)
-let gm4 = @m.xdut.xcore.xvref.xmp4_0.msky130_fd_pr__pfet_01v8[gm]
-+ + @m.xdut.xcore.xvref.xmp4_1.msky130_fd_pr__pfet_01v8[gm]
-let gds3 = @m.xdut.xcore.xvref.xmp3_0.msky130_fd_pr__pfet_01v8[gds]
-+ + @m.xdut.xcore.xvref.xmp3_1.msky130_fd_pr__pfet_01v8[gds]
-+ + @m.xdut.xcore.xvref.xmp3_2.msky130_fd_pr__pfet_01v8[gds]
-+ + @m.xdut.xcore.xvref.xmp3_3.msky130_fd_pr__pfet_01v8[gds]
-+ + @m.xdut.xcore.xvref.xmt2_0.msky130_fd_pr__pfet_01v8[gds]
-+ + @m.xdut.xcore.xvref.xmt2_1.msky130_fd_pr__pfet_01v8[gds]
-+ + @m.xdut.xcore.xvref.xmt2_2.msky130_fd_pr__pfet_01v8[gds]
-+ + @m.xdut.xcore.xvref.xmt2_3.msky130_fd_pr__pfet_01v8[gds]
-let gmp2 = @m.xdut.xcore.xbias.xmp2_0.msky130_fd_pr__pfet_01v8[gm]
-+ + @m.xdut.xcore.xbias.xmp2_1.msky130_fd_pr__pfet_01v8[gm]
-let gdsn2 = @m.xdut.xcore.xbias.xmn2_0.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xcore.xbias.xmn2_1.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xcore.xbias.xmn2_2.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xcore.xbias.xmn2_3.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xcore.xbias.xmn2_4.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xcore.xbias.xmn2_5.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xcore.xbias.xmn2_6.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xcore.xbias.xmn2_7.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xcore.xbias.xmn2_8.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xcore.xbias.xmn2_9.msky130_fd_pr__nfet_01v8_lvt[gds]
-let path_mp3 = gm4/gds3
-let path_b = (1 + 2*gmp2/gdsn2)/2
-let path_mp3_db = db(path_mp3)
-let path_b_db = db(path_b)
-print path_mp3 path_mp3_db path_b path_b_db
-
+* ------------------------------------------------------------------------------
+* Rejection
+* ------------------------------------------------------------------------------
 ac dec 10 1 100k
 meas ac vref_gain find vdb(vref) at=100
-let psrr_db = -vref_gain
-print psrr_db
+meas ac vref_gain_1k find vdb(vref) at=1k
+let psrr_1k_db = -vref_gain_1k
+print psrr_1k_db
+if op1.vref_diff_pct < 2 & op1.supply_diff_pct < 2
+  let psrr_db = -vref_gain
+  print psrr_db
+else
+  echo "operating point is not the running core: no rejection figure"
+end
 .endc
 .end

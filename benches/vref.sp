@@ -13,14 +13,16 @@ Rsupply supply vdd 10
 Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 Rreset  reset rst_n 1k
 
-* Trim code 4, idle test pins, device under test and loads
+* Idle test pins, trim code, device under test and loads
+Rclk  test_clk  0 1k
+Rdata test_data 0 1k
 .include $ROOT/benches/fixture.spice
 
 * Recorded nominal as a node, for the control script
 Vnominal nominal 0 {vref_nominal}
 
 .save v(vref) v(nominal)
-.tran 0.5u 2m
+.tran 2u 2m
 
 .control
 run

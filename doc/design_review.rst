@@ -88,7 +88,104 @@ covers it.
        its operating point, with the core current.
      - psrr bench at every corner
 
-3. Other notes
+3. Second plan review
+=====================
+
+A second reading of the plan against the specification found three more
+cases. Each held for the plan as it stood and was confirmed on the first
+landed circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Supply current and start-up judged at the default code only. The VREF
+       branch grows with the code, so code 15 drew 214 nA at tt, and code 0
+       (a cleared trim register) gives the weakest branch at ss_cold.
+     - Serious
+     - Trim legs in half units, so code 15 draws 150 nA. The idd bench runs
+       codes 0, 6 and 15, and the startup and pad benches run the default
+       code and code 0.
+     - idd bench at tt, startup bench at every corner, pad bench on every
+       sample
+   * - 9
+     - The start-up kick stays on while rst_n is low, so a reset released
+       1 ms after the supply leaves VREF 17 to 20 % high.
+     - Serious
+     - The timer is re-armed only by a pulse on the falling edge of rst_n.
+     - startup bench, held-reset case (rst_n low until 2.1 ms)
+   * - 10
+     - The rejection bench takes its figure from an operating point steered
+       by a nodeset, which a dead core passes, because its filter holds
+       VREF.
+     - Serious
+     - psrr_db is printed only when the operating point agrees within 2 %
+       in VREF and supply current with a start-up transient from a 0 V
+       supply.
+     - psrr bench at every corner
+
+4. Review of the first landed circuit
+=====================================
+
+The first landed circuit was simulated at the locked corners, at sf and fs
+and at the crossings. Each repair below is kept as a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - rst_n held low kept the kick on (case 9 above, measured).
+     - Serious
+     - Falling-edge re-arm of the timer. The settle time comes from VREF,
+       the supply current and the timer node, with no device probe, so the
+       bench also runs on the extracted core.
+     - startup bench, held-reset case, and the planted fault
+       timer_never_charges
+   * - 12
+     - Supply current over 200 nA at code 15 (case 8 above, measured).
+     - Serious
+     - Half-unit trim legs, default code 6.
+     - idd bench at codes 0, 6 and 15
+   * - 13
+     - Rejection read from an unchecked operating point (case 10 above).
+     - Serious
+     - Start-up check in the deck. The path products moved to make
+       psrr-paths, which runs on the schematic only.
+     - psrr bench at every corner
+   * - 14
+     - Start-up figure read through device probes, which an extracted
+       netlist renumbers.
+     - Serious
+     - Node voltages and the supply current only.
+     - startup bench on the extracted core
+   * - 15
+     - Trim range off centre: ff picked codes 1 and 2 of 0 to 15, and the
+       skewed corners sf and fs lie at +14 % and -14 %.
+     - Moderate
+     - Range re-centred on the locked corners (ss picks about code 10, ff
+       about code 2). The skewed corners are recorded and listed, because a
+       current trim moves VREF only by n*VT*ln(K2).
+     - trim bench on every sample, make crossings at sf and fs
+   * - 16
+     - Supply current of 8 nA to 3.4 uA over the locked corners.
+     - Moderate
+     - MN1 deeper in weak inversion with MP4 rebalanced. ff_hot falls to
+       2.8 uA at the default code without cost to any locked row.
+     - idd bench at every corner, recorded in the README
+
+5. Other notes
 ==============
 
 The locked configuration of kind models runs no DRC, LVS or extraction. The

@@ -128,3 +128,129 @@ Cause
 Fix
    The tester refuses to choose when any pad reading lies more than 50 mV
    from the internal VREF, and the run then fails.
+
+8. Reset held low kept the kick on
+==================================
+
+What failed
+   With rst_n held low until 2 ms after a 100 us ramp, VREF sat 17 % (tt)
+   and 20 % (ss_cold) above its final value at 1.1 ms, and the IP drew 4.8
+   and 1.9 uA.
+
+Cause
+   MN5 discharged the timer for as long as rst_n was low, so the kick stayed
+   on for the whole reset.
+
+Fix
+   The timer is discharged only by a pulse on the falling edge of rst_n. MN5
+   and MN7 are in series, MN7 driven by rst_late, a copy of rst_n whose fall
+   is slowed by a weak pull-down and a MOS capacitor. A reset held low then
+   leaves the timer to MP5, while a dip that pulls rst_n low still re-arms
+   the kick. The startup bench runs a held-reset case at the default code and
+   at code 0.
+
+9. Supply current over the limit at the highest trim code
+=========================================================
+
+What failed
+   At tt, code 15 drew 214 nA against the 200 nA limit, because the VREF
+   branch grew from 8 to 19 mirror units.
+
+Cause
+   The trim legs were 1, 2, 4 and 8 whole units over a base of 4, a range of
+   -4.1 % to +5.3 % about the default code, far wider than the corner spread
+   of about 1.8 % each way at 27 C.
+
+Fix
+   The legs are 0.5, 1, 2 and 4 units (leg 0 is two units in series) over the
+   same base, and the default code is 6. The range is -3.3 % to +3.0 %, the
+   largest step 0.85 %, and code 15 draws 150 nA at tt.
+
+10. Rejection check started from the nodeset
+============================================
+
+What failed
+   The first version of the rejection bench's start-up transient used uic,
+   and its settled supply current at ss_cold lay 11 % below the operating
+   point, so a running core looked dead.
+
+Cause
+   With uic, ngspice starts the transient from the .nodeset values. The core
+   began from an unphysical state (node b above vdd) and had not settled by
+   2 ms.
+
+Fix
+   The transient runs without uic. Its own operating point is taken with the
+   supply and reset ramps at 0 V, where every node is at 0 V, so it is still
+   independent of the operating point that it checks. The two then agree
+   within 0.02 % at ss_cold.
+
+11. Smaller timer released the kick too early
+=============================================
+
+What failed
+   With the timer capacitor cut from 0.13 pF to 35 fF to speed up start-up,
+   VREF at ss_cold code 0 took 549 us to settle instead of 314 us, and the
+   supply current 955 us.
+
+Cause
+   MP5 charges the timer from the kicked core current, so a small timer
+   released the kick before MN3's gate node had settled. The divider then
+   crept to its point on its own current.
+
+Fix
+   MN4 stays at 4/4 um (0.13 pF).
+
+12. Lower core current left a slow divider
+==========================================
+
+What failed
+   A core with MN1 at 12/2 um and MP4 at 2 x 215/0.5 um drew a third less
+   (1.9 uA at ff_hot) and kept the drift at 162 ppm/C, but at ss_cold, with the 35 fF timer of entry 11, its supply
+   current took 820 to 900 us to settle within 1 %.
+
+Cause
+   MN3's gate node time constant grows as the current falls, and at ss_cold
+   the divider current was near 1 nA.
+
+Fix
+   MN1 is 16/2 um and MN2 and MN3 are each ten 106/2 um devices, which keeps
+   the divider current near its earlier value while MN1 sits deeper in weak
+   inversion. Start-up at ss_cold is then 600 us.
+
+13. Drift of ss_cold and ff_hot could not both reach 180 ppm/C
+==============================================================
+
+What failed
+   With MN1 at 8/2 um, no MP4 size brought both ss_cold and ff_hot under
+   180 ppm/C. VREF changed by -7.0 mV from 0 to 70 C at ss_cold and by
+   +6.4 mV at ff_hot.
+
+Cause
+   MN1 reached moderate inversion at the fast corners, so the divider's PTAT
+   term differed between corners. The ss and ff slopes drew closer as MN1's
+   current density fell (13.4 mV apart at 8 um, 11.3 mV at 16 um).
+
+Fix
+   MN1 is 16/2 um and MP4 was rebalanced to 2 x 335/0.5 um. The drift is
+   157 ppm/C at both ss_cold and ff_hot. VREF is 0.599 V at tt, so the
+   nominal was recorded again from the new typical run.
+
+14. Reset release stepped the extracted VREF
+============================================
+
+What failed
+   On the first extracted core, VREF at ss_cold fell by 8.6 mV (1.4 %) when
+   rst_n was released after a held reset, and took 20 us to return, so the
+   held-reset case missed its 1 % band.
+
+Cause
+   In the start-up row the metal2 track of the series node between MN5 and
+   MN7 ran 0.2 um beside the vref track for most of the cell's width (6 fF).
+   That node falls by the full supply when rst_n rises, and at ss_cold vref
+   is a 10 Mohm node.
+
+Fix
+   The start-up row's tracks are in a fixed order with vdd between the reset
+   nets and timer, a and vref. The coupling to the series node is gone, and
+   3.3 fF to rst_b remains, which moves VREF by under 0.5 %.

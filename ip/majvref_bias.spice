@@ -7,29 +7,90 @@
 * Divider
 * MN1 is kept in weak inversion at ff_hot, because the loop gain of the divider
 * passes one once MN1 reaches strong inversion and the current then runs away.
-XMN1   a  a  vss vss sky130_fd_pr__nfet_01v8_lvt w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8.6 nA/sq at tt, weak inversion to ff_hot
+XMN1   a  a  vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ deep weak inversion, evens the drift of ss and ff
 
-* MN2 over MN3, ten fingers each, interdigitated in layout
-XMN2_0 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ S=375 sets 17 nA at tt
-XMN2_1 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ l=2 for the settling of x at ss_cold
-XMN2_2 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN2
-XMN2_3 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN2
-XMN2_4 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN2
-XMN2_5 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN2
-XMN2_6 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN2
-XMN2_7 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN2
-XMN2_8 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN2
-XMN2_9 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN2
-XMN3_0 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ matched to MN2
-XMN3_1 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN3
-XMN3_2 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN3
-XMN3_3 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN3
-XMN3_4 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN3
-XMN3_5 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN3
-XMN3_6 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN3
-XMN3_7 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN3
-XMN3_8 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN3
-XMN3_9 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=2 ad=10.9 as=10.9 pd=150.58 ps=150.58  $ finger of MN3
+* MN2 over MN3, forty 26.5 um fingers each, interdigitated in layout
+* Fingers stop at 26.5 um so that every diffusion lies within 15 um of a tap.
+XMN2_0  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58  $ S=530 in all sets the divider current
+XMN2_1  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58  $ l=2 for the settling of x at ss_cold
+XMN2_2  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_3  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_4  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_5  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_6  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_7  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_8  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_9  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_10 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_11 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_12 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_13 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_14 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_15 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_16 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_17 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_18 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_19 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_20 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_21 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_22 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_23 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_24 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_25 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_26 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_27 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_28 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_29 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_30 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_31 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_32 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_33 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_34 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_35 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_36 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_37 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_38 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_39 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_0  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58  $ matched to MN2
+XMN3_1  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_2  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_3  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_4  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_5  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_6  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_7  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_8  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_9  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_10 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_11 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_12 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_13 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_14 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_15 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_16 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_17 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_18 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_19 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_20 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_21 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_22 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_23 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_24 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_25 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_26 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_27 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_28 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_29 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_30 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_31 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_32 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_33 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_34 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_35 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_36 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_37 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_38 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN3_39 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
 
 * Mirror, unit w=4 l=8
 * MP2 is two units, MP1 four, so K1 = 2.
@@ -39,8 +100,5 @@ XMP1_0 a  b  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=
 XMP1_1 a  b  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of MP1
 XMP1_2 a  b  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of MP1
 XMP1_3 a  b  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of MP1
-
-* Estimated wire load
-Cwire_x x vss 10f
 
 .ends majvref_bias

@@ -7,10 +7,7 @@
 .include majvref_vrefgen.spice
 
 .subckt majvref_core vdd vss rst_n trim3 trim2 trim1 trim0 vref
-XSTART  vdd vss rst_n a b                      majvref_startup
+XSTART  vdd vss rst_n a b timer                majvref_startup
 XBIAS   vdd vss a b                            majvref_bias
 XVREF   vdd vss b trim3 trim2 trim1 trim0 vref majvref_vrefgen
-
-* Estimated wire load
-Cwire_a a vss 10f
 .ends majvref_core

@@ -29,6 +29,10 @@ class Waveform:
 # Settling allowance: only the last part of each step is averaged
 READ_WINDOW = 20e-6
 
+# Largest pad drift across a read window. A settled step drifts under
+# 0.05 mV at ss, 0 to 27 C; a core still starting drifts millivolts.
+DRIFT_LIMIT = 0.1e-3
+
 
 def read_nominal(path):
     path = Path(path)
@@ -82,6 +86,16 @@ def readings(waveform, schedule):
         result[step.code] = (_average(waveform.time, waveform.pad, start, step.stop),
                              _average(waveform.time, waveform.vref, start, step.stop))
     return result
+
+
+def check_settled(waveform, schedule, limit=DRIFT_LIMIT):
+    """The pad must be still across every read window, or the step was too short for this die."""
+    for step in schedule:
+        start = step.stop - READ_WINDOW
+        drift = _interpolate(waveform.time, waveform.pad, step.stop) - _interpolate(waveform.time, waveform.pad, start)
+        if abs(drift) > limit:
+            raise MeasurementError(f"at code {step.code} the pad still moves {1000 * drift:+.3f} mV across the read window: "
+                                   "the step is too short for this die")
 
 
 def check_unlocked(readings_by_code, tolerance=0.05):

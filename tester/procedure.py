@@ -5,27 +5,48 @@
 import subprocess
 from pathlib import Path
 
-from .measure import MeasurementError, Step, check_unlocked, choose_code, read_nominal, read_waveform, readings
-from .stimulus import CLOCK_PERIOD, EDGE, KEY_START, sources
+from .measure import MeasurementError, Step, check_settled, check_unlocked, choose_code, read_nominal, read_waveform, readings
+from .stimulus import CLOCK_PERIOD, EDGE, sources
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT_CODE = 4
+
+# A cleared trim register gives code 0 at power-up.
+POWER_UP_CODE = 0
 
 # ------------------------------------------------------------------------------
 # Timing, in seconds
 # ------------------------------------------------------------------------------
 RAMP = 100e-6
 ENTRY_SETTLE = 3e-6
+
+# The decoder does not need VREF, so the key goes in while the core starts.
+KEY_START = 120e-6
+
+# The first code is held until 0.9 ms. VREF at code 0 has then settled to
+# within 0.02 mV even at ss and 0 C; at 27 C it has by 0.5 ms.
+FIRST_STOP = 900e-6
+
+# About four time constants of VREF after a code change (38 us at ss and
+# 27 C). A 100 us step moved the readings by 0.1 mV, and at 0 C the tails
+# are longer still.
 STEP = 150e-6
+
+# Gear's method, because trapezoidal steps of 10 us let vref ring from point
+# to point by about 0.25 mV, which biases a 20 us average. The key's
+# segmented edges are breakpoints and keep their own short steps. KLU gives
+# the same readings for less CPU time.
+MAX_STEP = 10e-6
+OPTIONS = ".option method=gear klu"
 
 
 def schedule(codes):
-    """One step per trim code, in the order given, after the key is in."""
+    """One step per trim code, in the order given, after the key is in; the first lasts until FIRST_STOP."""
     codes = list(codes)
     if sorted(codes) != list(range(16)):
         raise MeasurementError(f"the codes must be 0 to 15, each once, not {codes}")
     first = KEY_START + 7 * CLOCK_PERIOD + ENTRY_SETTLE
-    return [Step(code, first + index * STEP, first + (index + 1) * STEP) for index, code in enumerate(codes)]
+    stops = [FIRST_STOP + index * STEP for index in range(16)]
+    return [Step(code, start, stop) for code, start, stop in zip(codes, [first] + stops[:-1], stops)]
 
 
 def _pwl(points):
@@ -46,7 +67,7 @@ def deck(header, netlist, steps, waveform):
     trims = []
     for bit in range(4):
         changes = [(step.start, (step.code >> bit) & 1) for step in steps]
-        trims.append(_levels(changes, (DEFAULT_CODE >> bit) & 1))
+        trims.append(_levels(changes, (POWER_UP_CODE >> bit) & 1))
     stop = steps[-1].stop
     lines = [
         "majvref production trim",
@@ -58,7 +79,7 @@ def deck(header, netlist, steps, waveform):
         "Rsupply supply vdd 10",
         f"Vreset reset 0 pwl(0 0 {RAMP} 0 {RAMP + EDGE} {{vdd}})",
         "Rreset reset rst_n 1k",
-        sources().rstrip("\n"),
+        sources(KEY_START).rstrip("\n"),
     ]
     for bit in range(4):
         lines += [f"Vtrim{bit} trim_source{bit} 0 {_pwl(trims[bit])}", f"Rtrim{bit} trim_source{bit} trim{bit} 1k"]
@@ -68,7 +89,8 @@ def deck(header, netlist, steps, waveform):
         "Cpad pad 0 100p",
         "Rpad pad 0 1meg",
         ".save v(pad) v(vref)",
-        f".tran 0.2u {stop:.9g}",
+        OPTIONS,
+        f".tran 0.2u {stop:.9g} 0 {MAX_STEP:.9g}",
         ".control",
         "run",
         f"wrdata {waveform} v(pad) v(vref)",
@@ -95,7 +117,9 @@ def run(header, netlist, folder, codes=range(16), nominal_file=ROOT / "benches" 
         done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode:
         raise MeasurementError(f"ngspice exited with {done.returncode}; see {folder / 'trim_ngspice.log'}")
-    found = readings(read_waveform(waveform), steps)
+    data = read_waveform(waveform)
+    found = readings(data, steps)
     check_unlocked(found)
+    check_settled(data, steps)
     code = choose_code(found, nominal)
     return code, found, nominal

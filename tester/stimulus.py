@@ -5,7 +5,11 @@
 import sys
 
 KEY = 0xCA
-KEY_START = 1.0e-3
+
+# The pad bench's key goes in once the core has settled; the tester passes
+# its own, earlier start.
+BENCH_START = 1.0e-3
+
 CLOCK_PERIOD = 1e-6
 EDGE = 5e-9
 
@@ -41,7 +45,7 @@ def _pwl(points):
     return "pwl(" + "\n+ ".join(text) + ")"
 
 
-def clock_points(start=KEY_START):
+def clock_points(start=BENCH_START):
     points = [(0, "0")]
     for index in range(8):
         rise = start + index * CLOCK_PERIOD
@@ -49,7 +53,7 @@ def clock_points(start=KEY_START):
     return points
 
 
-def data_points(start=KEY_START, key=KEY):
+def data_points(start=BENCH_START, key=KEY):
     points, level = [(0, "0")], 0
     for index in range(8):
         bit = (key >> (7 - index)) & 1
@@ -59,7 +63,7 @@ def data_points(start=KEY_START, key=KEY):
     return points
 
 
-def sources(start=KEY_START, key=KEY):
+def sources(start=BENCH_START, key=KEY):
     """SPICE lines for the key sources, each through 1 kohm onto its pin."""
     return "\n".join([
         f"Vclk clock 0 {_pwl(clock_points(start))}",

@@ -6,8 +6,10 @@ import math
 
 import pytest
 
-from tester.measure import MeasurementError, check_unlocked, choose_code, read_nominal, read_waveform, readings
+from tester import procedure
+from tester.measure import MeasurementError, check_settled, check_unlocked, choose_code, read_nominal, read_waveform, readings
 from tester.procedure import schedule
+from tester.stimulus import CLOCK_PERIOD
 
 NOMINAL = 0.5875
 
@@ -16,7 +18,7 @@ def level(code):
     return 0.55 + 0.004 * code
 
 
-def write_ramp(path, steps, offset=0.001):
+def write_ramp(path, steps, offset=0.001, tau=10e-6):
     """A staircase with exponential settling at each step, sampled every 0.5 us."""
     lines, time, previous = [], 0.0, level(4)
     end = steps[-1].stop
@@ -26,7 +28,7 @@ def write_ramp(path, steps, offset=0.001):
             pad = previous
         else:
             start_value = level(steps[steps.index(step) - 1].code) if steps.index(step) else level(4)
-            pad = level(step.code) + (start_value - level(step.code)) * math.exp(-(time - step.start) / 10e-6)
+            pad = level(step.code) + (start_value - level(step.code)) * math.exp(-(time - step.start) / tau)
         lines.append(f"{time:.9e} {pad:.9e} {time:.9e} {pad + offset:.9e}")
         time += 0.5e-6
     path.write_text("\n".join(lines) + "\n")
@@ -51,6 +53,32 @@ def test_codes_in_both_orders_give_the_same_choice(tmp_path):
     for code in range(16):
         assert found_up[code][0] == pytest.approx(found_down[code][0], abs=2e-5)
     assert choose_code(found_up, NOMINAL) == choose_code(found_down, NOMINAL) == 9
+
+
+def test_schedule_holds_the_first_code_until_the_core_has_started():
+    for codes in (range(16), range(15, -1, -1)):
+        steps = schedule(codes)
+        assert [step.code for step in steps] == list(codes)
+        assert steps[0].start > procedure.KEY_START + 7 * CLOCK_PERIOD > procedure.KEY_START > procedure.RAMP
+        assert steps[0].stop == pytest.approx(procedure.FIRST_STOP)
+        for before, after in zip(steps, steps[1:]):
+            assert after.start == before.stop
+            assert after.stop - after.start == pytest.approx(procedure.STEP)
+
+
+def test_deck_powers_up_at_code_0(tmp_path):
+    deck = procedure.deck("header.spice", "cells.spice", schedule(range(15, -1, -1)), tmp_path / "wave.txt")
+    for bit in range(4):
+        assert f"Vtrim{bit} trim_source{bit} 0 pwl(0 0 " in deck
+
+
+def test_settled_steps_pass_and_slow_ones_fail(tmp_path):
+    steps = schedule(range(16))
+    write_ramp(tmp_path / "fast.txt", steps)
+    check_settled(read_waveform(tmp_path / "fast.txt"), steps)
+    write_ramp(tmp_path / "slow.txt", steps, tau=100e-6)
+    with pytest.raises(MeasurementError, match="still moves"):
+        check_settled(read_waveform(tmp_path / "slow.txt"), steps)
 
 
 def test_choice_does_not_depend_on_insertion_order():

@@ -1,0 +1,447 @@
+# ------------------------------------------------------------------------------
+# majvref_core.tcl   Drawn reference core for Magic
+# ------------------------------------------------------------------------------
+
+# Sizes
+set mn1_w        16
+set mn1_l        2
+set mn23_w       106
+set mn23_l       2
+set mn23_count   10
+set mp4_w        314.5
+set mp4_l        0.5
+set mp4_count    2
+set unit_w       4
+set unit_l       8
+set cap_side     10
+
+# Finger limits
+# MN fingers are kept short enough that no n-diffusion lies 15 um from a tap
+# (LU.2), which the two rows' rings then provide.
+set mn_finger_max  27
+set mp4_finger_max 19
+
+# Mirror units
+# kind     drain  gate  source
+set unit_kinds {
+    mp1    a      b     vdd
+    mp2    b      b     vdd
+    mp3    vref   b     vdd
+    leg0a  d0     b     m0
+    leg0b  m0     b     vdd
+    leg1   d1     b     vdd
+    leg2   d2     b     vdd
+    leg3   d3     b     vdd
+    mp5    timer  b     vdd
+    dummy  vdd    vdd   vdd
+}
+
+# Point symmetric about leg1, the one unit that can sit at the centre. MP5 is
+# at the end nearest the spine, to keep the timer net short.
+set mirror_map {
+    {mp1   mp3   leg3  leg0b leg3  mp3   mp2}
+    {dummy mp1   leg2  leg1  leg2  mp1   mp5}
+    {mp2   mp3   leg3  leg0a leg3  mp3   mp1}
+}
+
+# Start-up and trim switches, with the timer devices nearest the spine
+# name  type               w     l    left      right   gate
+set small_devices {
+    MN8A  nfet_01v8        0.42  16   rst_late  slow    rst_b
+    MN8B  nfet_01v8        0.42  16   slow      vss     rst_b
+    MN6   nfet_01v8        0.42  0.5  rst_b     vss     rst_n
+    MN7   nfet_01v8_lvt    0.42  1    disarm    vss     rst_late
+    MS0   nfet_01v8        1     0.5  vref      d0      trim0
+    MS1   nfet_01v8        1     0.5  vref      d1      trim1
+    MS2   nfet_01v8        1     0.5  vref      d2      trim2
+    MS3   nfet_01v8        1     0.5  vref      d3      trim3
+    MN9   nfet_01v8        4     8    vss       vss     rst_late
+    MN4   nfet_01v8        4     4    vss       vss     timer
+    MN5   nfet_01v8_lvt    0.42  1    timer     disarm  rst_b
+    MP7   pfet_01v8        0.42  0.5  rst_b     vdd     rst_n
+    MP8   pfet_01v8        0.42  0.5  rst_late  vdd     rst_b
+    MP6   pfet_01v8        0.42  4    a         vdd     timer
+}
+
+# Spine order, left to right
+set spine_nets {
+    vss vdd a b x vref timer m0 d0 d1 d2 d3
+    trim0 trim1 trim2 trim3 rst_n rst_b rst_late disarm slow
+}
+set ports {vdd vss rst_n trim3 trim2 trim1 trim0 vref}
+
+# Inner nets are labelled with their flattened schematic names, so the benches
+# still find them when a planted fault breaks the match.
+set probes {a a b b x xbias_x timer timer}
+
+# Rules in use
+set track_pitch  0.5
+set track_width  0.3
+set strap_pitch  1.0
+set strap_width  0.4
+set ring_margin  0.8
+set block_gap    2.0
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc device {name type x y args} {
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 0
+    set cell [instance list celldef $name]
+    delete
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+}
+
+# Track bookkeeping: each track is a net at a height, and collects the places
+# where a via lands on it.
+set tracks [dict create]
+
+proc on_track {net y x} {
+    global tracks
+    dict lappend tracks "$net [grid $y]" $x
+}
+
+# Metal1 from a terminal to its track, then via1. The pad is longer than the
+# via along the terminal, as via.5a asks.
+proc attach {net x y0 y1 track_y {along_x 0}} {
+    if {$track_y < $y0 + 0.16} {
+        rect metal1 [expr {$x - 0.13}] $track_y [expr {$x + 0.13}] [expr {$y0 + 0.2}]
+    } elseif {$track_y > $y1 - 0.16} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.2}] [expr {$x + 0.13}] $track_y
+    }
+    if {$along_x} {
+        rect metal1 [expr {$x - 0.16}] [expr {$track_y - 0.13}] [expr {$x + 0.16}] [expr {$track_y + 0.13}]
+    } else {
+        rect metal1 [expr {$x - 0.13}] [expr {$track_y - 0.16}] [expr {$x + 0.13}] [expr {$track_y + 0.16}]
+    }
+    square via1 $x $track_y 0.13
+    on_track $net $track_y $x
+}
+
+# ------------------------------------------------------------------------------
+# Transistor with its wiring
+# ------------------------------------------------------------------------------
+
+# Columns alternate between the left and the right net, and are widened to the
+# via pads so that no notch is left beside a pad. A gate on the net of a
+# neighbouring column is tied to it in metal1, any other goes to its track.
+proc transistor {name type x y w l nf left right gate {bottom_contact 1}} {
+    global sd_tracks gate_tracks
+    set pitch [expr {$l + 0.29}]
+    set gate_offset [expr {[string match pfet* $type] ? 0.32 : 0.275}]
+
+    # Without a bottom contact the generator centres the poly, not the
+    # diffusion, and rounds the shift up to its grid.
+    set shift 0.0
+    if {!$bottom_contact} {
+        set shift [expr {round(($gate_offset + 0.035) * 100.0 + 1e-6) / 200.0}]
+    }
+    device $name $type $x [expr {$y + $shift}] w $w l $l nf $nf m 1 topc 1 botc $bottom_contact
+    set strip_y [expr {$y + $w / 2.0 + $gate_offset}]
+    set top [expr {$y + $w / 2.0}]
+
+    for {set j 0} {$j <= $nf} {incr j} {
+        set net [expr {$j % 2 ? $right : $left}]
+        set column_x [expr {$x + ($j - $nf / 2.0) * $pitch}]
+        rect metal1 [expr {$column_x - 0.13}] [expr {$y - $w / 2.0}] [expr {$column_x + 0.13}] $top
+        attach $net $column_x [expr {$y - $w / 2.0}] $top [dict get $sd_tracks $net]
+    }
+
+    for {set f 0} {$f < $nf} {incr f} {
+        set finger_x [expr {$x + ($f + 0.5 - $nf / 2.0) * $pitch}]
+        set left_net  [expr {$f % 2 ? $right : $left}]
+        set right_net [expr {$f % 2 ? $left : $right}]
+        set edge [expr {$l / 2.0 - 0.2}]
+        if {$gate eq $right_net} {
+            rect metal1 [expr {$finger_x + $edge}] [expr {$top - 0.3}] \
+                [expr {$finger_x + $pitch / 2.0}] [expr {$strip_y + 0.115}]
+        } elseif {$gate eq $left_net} {
+            rect metal1 [expr {$finger_x - $pitch / 2.0}] [expr {$top - 0.3}] \
+                [expr {$finger_x - $edge}] [expr {$strip_y + 0.115}]
+        } else {
+            set track_y [dict get $gate_tracks $gate]
+            attach $gate $finger_x [expr {$strip_y - 0.115}] [expr {$strip_y + 0.115}] \
+                $track_y [expr {abs($track_y - $strip_y) < 0.01}]
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+
+# Tap, contact and local interconnect only, so metal1 can cross it. The ring is
+# tied on its right side, by default at the corner, to its own track.
+proc ring {kind net x0 y0 x1 y1 {tie_y {}}} {
+    if {$tie_y eq {}} {set tie_y $y0}
+    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set contact   [expr {$kind eq "n" ? "nsc" : "psc"}]
+    foreach {layer half} [list $diffusion 0.205 locali 0.165 $contact 0.085] {
+        rect $layer [expr {$x0 - $half}] [expr {$y0 - $half}] [expr {$x1 + $half}] [expr {$y0 + $half}]
+        rect $layer [expr {$x0 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x0 - $half}] [expr {$y0 - $half}] [expr {$x0 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y0 - $half}] [expr {$x1 + $half}] [expr {$y1 + $half}]
+    }
+    square mcon $x1 $tie_y 0.085
+    square metal1 $x1 $tie_y 0.16
+    square via1 $x1 $tie_y 0.13
+    on_track $net $tie_y $x1
+}
+
+proc box_around {devices margin} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach {x y half_width half_height} $devices {
+        set x0 [expr {min($x0, $x - $half_width)}]
+        set x1 [expr {max($x1, $x + $half_width)}]
+        set y0 [expr {min($y0, $y - $half_height)}]
+        set y1 [expr {max($y1, $y + $half_height)}]
+    }
+    return [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
+                [expr {$x1 + $margin}] [expr {$y1 + $margin}]]
+}
+
+# Tracks centred on a row
+proc row_tracks {nets y} {
+    global track_pitch
+    set result [dict create]
+    set count [llength $nets]
+    set i 0
+    foreach net $nets {
+        dict set result $net [expr {$y + ($i - ($count - 1) / 2.0) * $track_pitch}]
+        incr i
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+cellname create majvref_core
+load majvref_core
+units internal
+snap internal
+# The generators need a box to start from.
+box values 0 0 0 0
+set cursor 0.0
+set right_edge 0.0
+
+# MN2 and MN3, interdigitated between dummies in two rows, then MN1
+# The second row starts with MN3, so that both devices share one centroid.
+set fingers [expr {int(ceil(double($mn23_w) / $mn_finger_max))}]
+set finger_w [expr {round(double($mn23_w) / $fingers * 100.0) / 100.0}]
+set pitch [expr {$mn23_l + 0.58 + 0.27}]
+set half_width [expr {$mn23_l / 2.0 + 0.29}]
+set half_height [expr {$finger_w / 2.0 + 0.44}]
+set row_pitch [expr {2 * ($half_height + $ring_margin)}]
+set per_row [expr {$mn23_count * $fingers}]
+for {set r 0} {$r < 2} {incr r} {
+    set y [expr {$cursor + $ring_margin + $half_height + $r * $row_pitch}]
+    set sd_tracks [row_tracks {b x vss a} $y]
+    set gate_tracks [dict create a [expr {$y + $finger_w / 2.0 + 0.275}]]
+    set x [expr {$ring_margin + 1.5 + $half_width}]
+    set row [list $x $y $half_width $half_height]
+    transistor MND${r}_0 nfet_01v8_lvt $x $y $finger_w $mn23_l 1 vss vss vss
+    for {set i 0} {$i < $per_row} {incr i} {
+        set x [expr {$x + $pitch}]
+        if {($i + $r) % 2 == 0} {
+            transistor MN2_${r}_$i nfet_01v8_lvt $x $y $finger_w $mn23_l 1 x b a
+        } else {
+            transistor MN3_${r}_$i nfet_01v8_lvt $x $y $finger_w $mn23_l 1 x vss x
+        }
+    }
+    set x [expr {$x + $pitch}]
+    transistor MND${r}_1 nfet_01v8_lvt $x $y $finger_w $mn23_l 1 vss vss vss
+    lappend row $x $y $half_width $half_height
+    if {$r == 0} {
+        set x [expr {$x + ($mn23_l + $mn1_l) / 2.0 + 0.85}]
+        transistor MN1 nfet_01v8_lvt $x $y $mn1_w $mn1_l 1 a vss a
+        lappend row $x $y [expr {$mn1_l / 2.0 + 0.29}] [expr {$mn1_w / 2.0 + 0.44}]
+    }
+    lassign [box_around $row $ring_margin] x0 y0 x1 y1
+    ring p vss $x0 $y0 $x1 $y1
+    set right_edge [expr {max($right_edge, $x1)}]
+}
+set cursor [expr {$y1 + $block_gap}]
+
+# MP4 with its filter, and beside it the start-up row
+# The start-up devices are too short to take a via for every net, so their
+# tracks run below and above the row. The tracks of MP4 and its rings cross the
+# row between those, where it has no via.
+# Source and drain tracks in a fixed order: vdd shields the reset nets from
+# timer, a and vref, because a reset edge 0.2 um beside the vref track put a
+# 9 mV step on vref at ss_cold.
+set sd_nets {rst_late slow rst_b disarm vdd timer a d3 d2 d1 d0 vref vss}
+set gate_nets {}
+foreach {name type w l left right gate} $small_devices {
+    foreach net [list $left $right] {
+        if {$net ni $sd_nets} {error "start-up row: net $net has no track"}
+    }
+    if {$gate ni $gate_nets} {lappend gate_nets $gate}
+}
+set lower_height [expr {[llength $sd_nets] * $track_pitch}]
+set fingers [expr {int(ceil(double($mp4_w) * $mp4_count / $mp4_finger_max))}]
+set finger_w [expr {round(double($mp4_w) * $mp4_count / $fingers * 100.0) / 100.0}]
+set pitch [expr {$mp4_l + 0.29}]
+set half_width [expr {$fingers * $pitch / 2.0 + 0.145}]
+set half_height [expr {$finger_w / 2.0 + 0.485}]
+set reach [expr {$half_height + $ring_margin + 1.8}]
+set center_x [expr {2 * $ring_margin + 1.5 + $half_width}]
+set center_y [expr {$cursor + max($reach, $lower_height + 6.0)}]
+
+set sd_tracks [row_tracks {vss vref} $center_y]
+set gate_tracks {}
+transistor MP4 pfet_01v8 $center_x $center_y $finger_w $mp4_l $fingers vss vref vss
+lassign [box_around [list $center_x $center_y $half_width $half_height] $ring_margin] x0 y0 x1 y1
+ring n vref $x0 $y0 $x1 $y1 [expr {$center_y + 1.0}]
+rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+ring p vss [expr {$x0 - 1.5}] [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] \
+    [expr {$center_y + 1.5}]
+
+# The top plate reaches the vref track left of the bottom plate, and the bottom
+# plate drops to the vss track beside its own contact.
+device CF cap_mim_m3_1 $center_x $center_y w $cap_side l $cap_side
+set plate_half [expr {$cap_side / 2.0}]
+set link_x [expr {$center_x - $plate_half - 2.8}]
+set vref_y [dict get $sd_tracks vref]
+set vss_y  [dict get $sd_tracks vss]
+rect metal4 [expr {$link_x - 0.25}] [expr {$vref_y - 0.2}] [expr {$center_x - $plate_half + 0.5}] [expr {$vref_y + 0.2}]
+square via3 $link_x $vref_y 0.16
+square metal3 $link_x $vref_y 0.3
+square via2 $link_x $vref_y 0.14
+on_track vref $vref_y $link_x
+square via2 [expr {$center_x + $plate_half - 0.3}] $vss_y 0.14
+on_track vss $vss_y [expr {$center_x + $plate_half - 0.3}]
+set top_edge [expr {$center_y + $reach}]
+
+set sd_tracks [row_tracks $sd_nets [expr {$center_y - $lower_height / 2.0 - 6.0}]]
+set gate_tracks [row_tracks $gate_nets \
+    [expr {$center_y + 5.0 + [llength $gate_nets] * $track_pitch / 2.0}]]
+set x [expr {$x1 + 1.5 + 1.2 + $ring_margin + 1.5}]
+set pmos {}
+set nmos {}
+foreach {name type w l left right gate} $small_devices {
+    set half_width [expr {$l / 2.0 + 0.29}]
+    if {[string match pfet* $type]} {
+        # clear of the n-well
+        if {[llength $pmos] == 0} {set x [expr {$x + 3.0}]}
+        set x [expr {$x + $half_width}]
+        lappend pmos $x $center_y $half_width [expr {$w / 2.0 + 0.485}]
+    } else {
+        set x [expr {$x + $half_width}]
+        lappend nmos $x $center_y $half_width [expr {$w / 2.0 + 0.44}]
+    }
+    transistor $name $type $x $center_y $w $l 1 $left $right $gate 0
+    set x [expr {$x + $half_width + 0.6}]
+}
+lassign [box_around $pmos $ring_margin] x0 y0 x1 y1
+ring n vdd $x0 $y0 $x1 $y1
+rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+lassign [box_around [concat $pmos $nmos] [expr {$ring_margin + 1.5}]] x0 y0 x1 y1
+ring p vss $x0 $y0 $x1 $y1
+set right_edge [expr {max($right_edge, $x1)}]
+set top_edge [expr {max($top_edge, [lindex [dict values $gate_tracks] end] + 1.0)}]
+set cursor [expr {$top_edge + $block_gap}]
+
+# Mirror array with a ring of dummies
+set columns [expr {[llength [lindex $mirror_map 0]] + 2}]
+set rows    [expr {[llength $mirror_map] + 2}]
+set pitch_x [expr {$unit_l + 1.0}]
+set pitch_y [expr {$unit_w + 1.6}]
+set origin_x [expr {2 * $ring_margin + 1.5 + $unit_l / 2.0 + 0.29}]
+set origin_y [expr {$cursor + 2 * $ring_margin + 1.5 + $unit_w / 2.0 + 0.485}]
+for {set r 0} {$r < $rows} {incr r} {
+    set kinds {}
+    for {set c 0} {$c < $columns} {incr c} {
+        set kind [lindex $mirror_map [expr {$r - 1}] [expr {$c - 1}]]
+        if {$r == 0 || $r == $rows - 1 || $c == 0 || $c == $columns - 1} {set kind dummy}
+        lappend kinds $kind
+    }
+    set nets {}
+    foreach kind $kinds {
+        foreach {name drain gate source} $unit_kinds {
+            if {$name ne $kind} continue
+            foreach net [list $drain $source] {
+                if {$net ni $nets} {lappend nets $net}
+            }
+        }
+    }
+    set y [expr {$origin_y + $r * $pitch_y}]
+    set sd_tracks [row_tracks $nets $y]
+    set gate_tracks [dict create b [expr {$y + $unit_w / 2.0 + 0.32}]]
+    for {set c 0} {$c < $columns} {incr c} {
+        set kind [lindex $kinds $c]
+        foreach {name drain gate source} $unit_kinds {
+            if {$name ne $kind} continue
+            transistor U${r}_$c pfet_01v8 [expr {$origin_x + $c * $pitch_x}] $y \
+                $unit_w $unit_l 1 $drain $source $gate
+        }
+    }
+}
+lassign [box_around [list \
+    $origin_x $origin_y [expr {$unit_l / 2.0 + 0.29}] [expr {$unit_w / 2.0 + 0.485}] \
+    [expr {$origin_x + ($columns - 1) * $pitch_x}] [expr {$origin_y + ($rows - 1) * $pitch_y}] \
+    [expr {$unit_l / 2.0 + 0.29}] [expr {$unit_w / 2.0 + 0.485}]] $ring_margin] x0 y0 x1 y1
+ring n vdd $x0 $y0 $x1 $y1
+rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+ring p vss [expr {$x0 - 1.5}] [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {$y1 + 1.5}]
+set right_edge [expr {max($right_edge, $x1 + 1.5)}]
+set top_edge [expr {$y1 + 1.5}]
+
+# ------------------------------------------------------------------------------
+# Tracks and spine
+# ------------------------------------------------------------------------------
+
+set spine_x [expr {$right_edge + 2.0}]
+set strap_x [dict create]
+set i 0
+foreach net $spine_nets {
+    dict set strap_x $net [expr {$spine_x + $i * $strap_pitch}]
+    incr i
+}
+
+set levels [dict create]
+dict for {key places} $tracks {
+    lassign $key net y
+    set x [dict get $strap_x $net]
+    rect metal2 [expr {min(0.0 + [tcl::mathfunc::min {*}$places], $x) - 0.25}] [expr {$y - $track_width / 2.0}] \
+        [expr {$x + 0.25}] [expr {$y + $track_width / 2.0}]
+    square via2 $x $y 0.14
+    dict lappend levels $net $y
+}
+
+dict for {net heights} $levels {
+    set x [dict get $strap_x $net]
+    set y0 [expr {[tcl::mathfunc::min {*}$heights] - 0.3}]
+    set y1 [expr {[tcl::mathfunc::max {*}$heights] + 0.3}]
+    if {$net in $ports} {set y1 [expr {max($y1, $top_edge)}]}
+    rect metal3 [expr {$x - $strap_width / 2.0}] $y0 [expr {$x + $strap_width / 2.0}] $y1
+    set name [expr {[dict exists $probes $net] ? [dict get $probes $net] : $net}]
+    if {$net in $ports || [dict exists $probes $net]} {
+        rect metal3 [expr {$x - $strap_width / 2.0}] [expr {$y1 - 0.4}] [expr {$x + $strap_width / 2.0}] $y1
+        label $name c metal3
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+file mkdir build/layout
+gds write build/layout/majvref_core.gds
+quit -noprompt
