@@ -174,8 +174,8 @@ and at the crossings. Each repair below is kept as a run.
      - Trim range off centre: ff picked codes 1 and 2 of 0 to 15, and the
        skewed corners sf and fs lie at +14 % and -14 %.
      - Moderate
-     - Range re-centred on the locked corners (ss picks about code 10, ff
-       about code 2). The skewed corners are recorded and listed, because a
+     - Range re-centred on the locked corners (the 20 samples chose codes 9
+       to 12 at ss_cold and 2 to 4 at ff_hot). The skewed corners are recorded and listed, because a
        current trim moves VREF only by n*VT*ln(K2).
      - trim bench on every sample, make crossings at sf and fs
    * - 16

@@ -232,9 +232,14 @@ Cause
    current density fell (13.4 mV apart at 8 um, 11.3 mV at 16 um).
 
 Fix
-   MN1 is 16/2 um and MP4 was rebalanced to 2 x 335/0.5 um. The drift is
-   157 ppm/C at both ss_cold and ff_hot. VREF is 0.599 V at tt, so the
-   nominal was recorded again from the new typical run.
+   MN1 is 16/2 um and MP4 was rebalanced, which gave 157 ppm/C at both
+   ss_cold and ff_hot with MN2, MN3 and MP4 drawn as a few wide devices.
+   Drawn in 26.5 um and 18.5 um fingers, which the tap rules need, the same
+   core gave 186 ppm/C at ss_cold, because the models depend on the finger
+   width. The schematic now lists every finger as drawn, MP4 was rebalanced
+   to 34 fingers of 18.5/0.5 um, and the extracted core gives 173 ppm/C at
+   ss_cold and 171 ppm/C at ff_hot. VREF is 0.598 V at tt, so the nominal
+   was recorded again from the extracted typical run.
 
 14. Reset release stepped the extracted VREF
 ============================================
@@ -252,5 +257,6 @@ Cause
 
 Fix
    The start-up row's tracks are in a fixed order with vdd between the reset
-   nets and timer, a and vref. The coupling to the series node is gone, and
-   3.3 fF to rst_b remains, which moves VREF by under 0.5 %.
+   nets and timer, a and vref. The coupling to the series node is gone,
+   3.3 fF to rst_b remains, and the held-reset case then settles in 725 us
+   at ss_cold.

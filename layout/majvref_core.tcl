@@ -19,6 +19,7 @@ set cap_side     10
 # MN fingers are kept short enough that no n-diffusion lies 15 um from a tap
 # (LU.2), which the two rows' rings then provide.
 set mn_finger_max  27
+# MP4's limit gives 34 fingers of 18.5 um, the fingers that the schematic lists.
 set mp4_finger_max 19
 
 # Mirror units

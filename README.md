@@ -1,8 +1,8 @@
 # majvref
 
-majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws about 120 nA and gives VREF near 0.59 V, trimmed by a 4-bit code. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
+majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 110 nA at 1.8 V and 27 C and gives VREF near 0.598 V, trimmed by a 4-bit code. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
 
-A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 and MN3) sets a bias current that carries the NMOS threshold. The current is mirrored by a binary-weighted K2 mirror into a diode-connected pfet_01v8, MP4, in its own n-well on vref. VREF is then the threshold difference plus two weighted PTAT log terms (Resistorless ultra-low-power voltage reference with exceptional PSRR, section Method, equation (11)). MP4 sits deep in weak inversion, where its PTAT term cancels the fall of the threshold difference over temperature. That balance puts VREF near 0.59 V in this kit.
+A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 and MN3) sets a bias current that carries the NMOS threshold. The current is mirrored by a binary-weighted K2 mirror into a diode-connected pfet_01v8, MP4, in its own n-well on vref. VREF is then the threshold difference plus two weighted PTAT log terms (Resistorless ultra-low-power voltage reference with exceptional PSRR, section Method, equation (11)). MP4 sits deep in weak inversion, where its PTAT term cancels the fall of the threshold difference over temperature. That balance puts VREF near 0.6 V in this kit.
 
 ```
                   rst_n
@@ -21,29 +21,63 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
 
 ## 1. Results
 
-The table below is spec/table.md of the run `signoff run signoff/majvref.toml` (signoff 1.6c, 2026-12-24). Every figure comes from the schematic at transistor level, with the decoder simulated from the kit's cell netlists. Mismatch rows are 20 fixed-seed samples at each corner. The nominal VREF, 0.586553 V, was recorded once from the typical run of the vref bench at the default code (benches/nominal.spice names that run).
+### 1.1 Sign-off
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+The table below is taken from spec/table.md of `signoff run signoff/majvref.toml`, with the margin to each limit added, in the CI run of commit b3dcbd3 (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-24). Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. The nominal VREF, 0.598171 V, was recorded once from the typical run of the vref bench on the extracted core at the default code (benches/nominal.spice names that run).
+
+| Row | Limit | Worst | Unit | Where | Margin | Source |
+|---|---|---|---|---|---|---|
+| Supply current, normal mode, test path off (codes 0, 6 and 15) | at most 200 | 148.57 | nA | tt, code 15 | 26 % | extracted core |
+| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 173.34 | ppm/C | ss_cold | 13 % | extracted core |
+| Supply rejection at 100 Hz, filter capacitor only | at least 25 | 29.611 | dB | ss_cold | 18 % | extracted core |
+| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 726.22 | us | ss_cold | 27 % | extracted core |
+| Internal VREF after a one-point trim at 27 C | at most 2 | 0.3257 | % | ff_hot sample 13 | 84 % | extracted core |
+| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.1885 | mV | ff_hot sample 14 | 60 % | extracted core |
+| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 57.214 | us | ss_cold sample 10 | 43 % | extracted core |
+| Model against transistors on VREF | at most 2 | | mV | | | not built |
+| Untrimmed VREF against the nominal, tt | at most 1 | 0.00002 | % | tt | | extracted core |
+| Untrimmed VREF against the nominal, every corner | at most 5 | 2.8934 | % | ff_hot | 42 % | extracted core |
+| Test buffer loop phase margin into the pad load | at least 45 | 61.594 | deg | ff_hot | 37 % | extracted core, schematic buffer |
+| Decoder bench, setup slack, hold slack, route violations | | | | | | not built |
+| Supply rejection at 100 Hz, stretch | at least 40 | 29.611 | dB | ss_cold | missed | extracted core |
+| VREF shift from the test path's leakage at 70 C, stretch | at most 0.5 | 0.0001 | mV | every corner | | extracted core |
+
+The rows without a figure have no model, decoder bench or decoder flow yet. They stand in signoff/pending with every other open item, and CI prints that list. The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match (58 devices and 8 ports after merging), 1837 fF of extracted wiring, a cell of 147 um x 120 um (17692 um2), core_vref_drift met at every corner (worst 173.3 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS. Both planted start-up faults were caught in the first configuration.
+
+### 1.2 Supply current at each corner
+
+The supply current was taken with `signoff sim signoff/majvref.toml idd --corner CORNER --samples 0` on the extracted core of commit b3dcbd3. Only the tt figure is a row of the specification.
+
+| Corner | Code 0 | Code 6 (default) | Code 15 | Unit |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 84.6 | 109.8 | 148.6 | nA |
+| ss_cold, 1.62 V, 0 C | 6.3 | 8.1 | 10.9 | nA |
+| ff_hot, 1.98 V, 70 C | 2158 | 2805 | 3777 | nA |
+
+The divider current carries the NMOS threshold, so the current spans about 350 times between ss_cold and ff_hot. ff_hot at the default code was 3.4 uA in the first circuit. MN1 was then made deeper in weak inversion and MP4 rebalanced, which evened the drift of ss_cold and ff_hot and cut ff_hot to 2.8 uA without cost to any locked row. A core with a third less current (MN1 12/2 um, MP4 2 x 215/0.5 um) was also tried, and drew 1.9 uA at ff_hot, but its supply current at ss_cold took up to 900 us to settle (doc/failures.rst, entry 12).
+
+### 1.3 Trim
+
+The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run, the steps run from 4.9 mV (0.85 %) at the lowest code to 2.0 mV (0.33 %) at the highest, and the range about code 6 is -3.3 % to +3.0 %. The codes chosen over the 20 samples were 5 to 7 at tt, 9 to 12 at ss_cold and 2 to 4 at ff_hot, each at least two codes inside either end.
+
+### 1.4 Crossings and skewed corners
+
+Each block's shortest bench was run once at the crossings with `make crossings` (benches/crossings.toml, extracted core of commit b3dcbd3, no mismatch). No block stopped working, and every figure that a locked row judges stays within its limit there. Low passives at ss_cold give the ss_cold figures, because the core holds no resistor and its only capacitor is the MIM filter.
+
+| Crossing | VREF error | Supply current, codes 0 to 15 | Start-up | Rejection at 100 Hz | Phase margin | Pad error | Pad settling |
 |---|---|---|---|---|---|---|---|
-| Supply current, normal mode, test path off | at most 200 | 120.25 | nA | tt | 120.25 | 120.25 | met on the schematic |
-| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 186.95 | ppm/C | ff_hot | 104.96 | 186.95 | met on the schematic |
-| Supply rejection at 100 Hz, filter capacitor only | at least 25 | 35.147 | dB | ss_cold | 35.147 | 40.585 | met on the schematic |
-| Start-up to within 1% of final VREF after a 100 us supply ramp | at most 1000 | 407.04 | us | ss_cold | 15.533 | 407.04 | met on the schematic |
-| Internal VREF after a one-point trim at 27 C chosen from pad readings | at most 2 | 0.6921 | % | ff_hot temp=27 sample 4 | 0.0106 | 0.6921 | met on the schematic |
-| Pad voltage against internal VREF in test mode, 100 pF and 1 Mohm | at most 3 | 1.2743 | mV | ff_hot sample 16 | 0.0125 | 1.2743 | met on the schematic |
-| Pad settling to within 3 mV of internal VREF after test-mode entry | at most 100 | 42.211 | us | ss_cold sample 16 | 7.868 | 42.211 | met on the schematic |
-| Model against transistors on VREF over 0 to 70 C | at most 2 |  | mV |  |  |  | not measured |
-| Untrimmed VREF at the default code against the recorded nominal | at most 1 | 6.8195e-05 | % | tt | 6.8195e-05 | 6.8195e-05 | met on the schematic |
-| Untrimmed VREF at the default code against the recorded nominal, every corner | at most 5 | 3.0754 | % | ff_hot | 6.8195e-05 | 3.0754 | met on the schematic |
-| Test buffer loop phase margin into the pad load | at least 45 | 61.691 | deg | ff_hot | 61.691 | 71.091 | met on the schematic |
-| Unlock decoder self-checking bench and reset test, failures | at most 0 |  |  |  |  |  | not measured |
-| Unlock decoder worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Unlock decoder worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Unlock decoder routing and DRC violations after the flow | at most 0 |  |  |  |  |  | not measured |
-| Supply rejection at 100 Hz, stretch | at least 40 | 35.147 | dB | ss_cold | 35.147 | 40.585 | missed on the schematic (stretch) |
-| VREF shift from the test path's leakage at 70 C, test mode off | at most 0.5 | 0.0001 | mV | ff_hot temp=70 | 0 | 0.0001 | met on the schematic (stretch) |
+| ss, 1.98 V, 0 C | 0.02 % | 7.2 to 12.3 nA | 712 us | 30.9 dB | 69.8 deg | 0.25 mV | 43.0 us |
+| ff, 1.62 V, 70 C | 2.15 % | 1961 to 3432 nA | 106 us | 37.6 dB | 63.8 deg | 0.06 mV | 24.2 us |
+| ss, 1.62 V, 0 C, low passives | 0.58 % | 6.3 to 10.9 nA | 726 us | 29.6 dB | 67.2 deg | 0.26 mV | 50.4 us |
+| ff, 1.98 V, 70 C, high passives | 2.89 % | 2158 to 3777 nA | 103 us | 38.5 dB | 66.5 deg | 0.06 mV | 14.7 us |
+| sf, 1.8 V, 27 C | 13.9 % | 218 to 384 nA | 133 us | 39.9 dB | 64.3 deg | 0.11 mV | 23.6 us |
+| fs, 1.8 V, 27 C | 13.5 % | 34 to 59 nA | 299 us | 39.2 dB | 67.2 deg | 0.24 mV | 23.1 us |
 
-The rows not measured have no model, decoder bench or decoder flow yet. They stand in signoff/pending with every other open item, and CI prints that list. Nothing is drawn yet, so no figure comes from an extracted layout.
+The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossings.toml trim --corner sf`) the untrimmed VREF is 13.9 % above the nominal, the tester chose code 0 and the trimmed error is 10.5 %. At fs the untrimmed VREF is 13.6 % below, and the tester refused to choose, because at code 12 the pad still moved 0.108 mV across its read window against its 0.1 mV limit. Its readings from the same run reach -10.6 % at code 15. VREF follows |VTHP| - VTHN, which sf and fs move in opposite directions, while the current trim moves VREF only by n*VT*ln(K2). Covering 14 % by current would take K2 to change about elevenfold each way. A coarse trim would instead have to switch the output diode's threshold, for example between output devices of different threshold types or lengths. An sf die also draws 280 nA at the default code. The skewed corners are not locked corners, and the miss is listed in signoff/pending as trim_skew_corners.
+
+### 1.5 CI time
+
+The CI run above took 25 min of wall time on 8 cores and 183 CPU-minutes, against the aim of 90 CPU-minutes that would let it pass on 2 cores within 120 minutes. Most of it is the two mismatch benches. Measured alone at ss_cold on the extracted core, the pad bench takes 82 CPU-s a run without mismatch (two entries, at codes 6 and 0) and about 100 CPU-s with it, and the trim bench about 67 CPU-s a run, each over 60 runs. The overrun is listed in signoff/pending as ci_cpu_time.
 
 ## 2. Ports
 
@@ -54,19 +88,23 @@ The top cell majvref has the ports below. Every digital input is a 1.8 V CMOS le
 | vdd | supply | 1.62 to 1.98 V always-on supply |
 | vss | supply | ground |
 | vref | output | reference voltage to on-chip loads, filtered |
-| trim3 to trim0 | input | trim code, default 4 (0100b), held by the microcontroller |
-| rst_n | input | power-on reset, low forces test mode off and re-arms the start-up timer |
+| trim3 to trim0 | input | trim code, default 6 (0110b), held by the microcontroller |
+| rst_n | input | power-on reset, low forces test mode off, its falling edge re-arms the start-up timer |
 | test_clk | input | key shift clock, rising edge, 1 MHz maximum |
 | test_data | input | key serial data, most significant bit first |
 | pad | output | buffered VREF for the tester pad in test mode, high impedance otherwise |
 
 ## 3. Operation
 
-In normal mode the test path has no supply and the pad is high impedance. The decoder shifts test_data in on each rising test_clk, and test_en rises from a flip-flop on the edge that completes 8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer powers up on a replica of VREF, and vref is switched onto the buffer input only after a delay made from a current source and a MOS capacitor, so the buffer's input charge never comes from vref. The trim code raises the VREF branch current in steps of one mirror unit from four units at code 0. VREF moves with the logarithm of that current, so in the tester's run at tt (`make tester`, schematic) the steps ran from 7.8 mV (1.3 %) at the lowest code to 2.0 mV (0.33 %) at the highest, and the range about code 4 from -4.1 % to +5.3 %.
+At power-up the start-up timer is discharged, so the kick device MP6 drives current into the divider until MP5, one mirror unit of the running core, has charged the timer. A falling edge of rst_n discharges the timer through MN5 and MN7 for as long as rst_late takes to fall, so a supply dip that the power-on reset sees arms the kick for the return. A reset held low does not hold the kick on.
+
+In normal mode the test path has no supply and the pad is high impedance. The decoder shifts test_data in on each rising test_clk, and test_en rises from a flip-flop on the edge that completes 8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer powers up on a replica of VREF, and vref is switched onto the buffer input only after a delay made from a current source and a MOS capacitor, so the buffer's input charge never comes from vref. The trim code adds binary-weighted legs of 0.5 to 4 mirror units to a base leg of 4 units, and VREF moves with the logarithm of the branch current (section 1.3).
+
+The core is drawn in layout/majvref_core.tcl, a Magic script built on the kit's device generators. MN2 and MN3 are interdigitated in two rows of forty 26.5 um fingers with end dummies, the mirror units form one array inside a ring of dummies with each trim leg placed about the centre, and MP4 sits in its own n-well on vref under the MIM filter. doc/majvref_core_layout.png, written from the GDS by layout/plot.py, shows the cell.
 
 ## 4. Use
 
-The project needs the `signoff` command on PATH, with ngspice, Yosys and the sky130A kit in $PDK_ROOT. signoff is the project's sign-off, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on signoff/pending.
+The project needs the `signoff` command on PATH, with ngspice, Yosys, Magic, Netgen, KLayout and the sky130A kit in $PDK_ROOT. signoff is the project's sign-off, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on signoff/pending.
 
 Set up and run the sign-off:
 
@@ -80,8 +118,8 @@ Run the tests:
 make test
 ```
 
-Other targets are `make sim CORNER=ss TEMP=0 VDD=1.62` (settled VREF and supply current), `make psrr CORNER=ff TEMP=70`, `make tester CORNER=tt` (the production trim on one die, which writes build/tester/trim_code.txt) and `make logic` (the decoder through Yosys to a SPICE netlist in build/logic).
+Other targets are `make layout` (the drawn core, build/layout/majvref_core.gds), `make extract CORNER=tt` (LVS match, extraction and the core's drift bench on the extracted netlist), `make sim CORNER=ss TEMP=0 VDD=1.62` (settled VREF and supply current), `make psrr CORNER=ff TEMP=70`, `make psrr-paths CORNER=ss TEMP=0 VDD=1.62` (the two rejection path products, read through device probes on the schematic only), `make crossings` (section 1.4, outside CI), `make tester CORNER=tt` (the production trim on one die, which writes build/tester/trim_code.txt) and `make logic` (the decoder through Yosys to a SPICE netlist in build/logic).
 
 ## 5. Documents
 
-doc/design_review.rst holds the plan review and the run that covers each finding. doc/failures.rst records each design failure met, its cause and its fix.
+doc/design_review.rst holds the plan reviews, the review of the first landed circuit and the run that covers each finding. doc/failures.rst records each design failure met, its cause and its fix.
