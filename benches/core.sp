@@ -12,11 +12,8 @@ Rsupply supply vdd 10
 Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 Rreset  reset rst_n 1k
 
-* Default trim code 6
-Rtrim3 trim3 0   1k
-Rtrim2 trim2 vdd 1k
-Rtrim1 trim1 vdd 1k
-Rtrim0 trim0 0   1k
+* Default trim code
+.include $ROOT/benches/trim_pins.spice
 
 XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 vref majvref_core
 

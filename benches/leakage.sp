@@ -15,11 +15,8 @@ Vreset      reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 Rreset      reset rst_n 1k
 Rreset_ref  reset rst_n_ref 1k
 
-* Whole IP, default trim code 6, test pins idle
-Rtrim3 trim3 0   1k
-Rtrim2 trim2 vdd 1k
-Rtrim1 trim1 vdd 1k
-Rtrim0 trim0 0   1k
+* Whole IP, default trim code, test pins idle
+.include $ROOT/benches/trim_pins.spice
 Rclk   test_clk  0 1k
 Rdata  test_data 0 1k
 XDUT vdd 0 vref trim3 trim2 trim1 trim0 rst_n test_clk test_data pad majvref
@@ -27,12 +24,8 @@ XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cpad  pad 0 100p
 Rpad  pad 0 1meg
 
-* Core alone, same code and load
-Rtrim3_ref trim3_ref 0       1k
-Rtrim2_ref trim2_ref vdd_ref 1k
-Rtrim1_ref trim1_ref vdd_ref 1k
-Rtrim0_ref trim0_ref 0       1k
-XREF vdd_ref 0 rst_n_ref trim3_ref trim2_ref trim1_ref trim0_ref vref_ref majvref_core
+* Core alone, same code pins and load
+XREF vdd_ref 0 rst_n_ref trim3 trim2 trim1 trim0 vref_ref majvref_core
 XLOAD_REF 0 vref_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .save v(vref) v(vref_ref)

@@ -14,11 +14,8 @@ Rreset  reset rst_n 1k
 Vtest   test 0 {vdd}
 Rtest   test test_en 1k
 
-* Default trim code 6
-Rtrim3 trim3 0   1k
-Rtrim2 trim2 vdd 1k
-Rtrim1 trim1 vdd 1k
-Rtrim0 trim0 0   1k
+* Default trim code
+.include $ROOT/benches/trim_pins.spice
 
 * The top level without its decoder, so that the loop can be opened
 XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 vref majvref_core
