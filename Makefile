@@ -37,6 +37,11 @@ $(LOGIC_SPICE): rtl/majvref_unlock.sv scripts/synth_unlock.tcl scripts/unlock_sp
 	TMPDIR=/tmp yosys -q -l build/logic/synth_unlock.log -c scripts/synth_unlock.tcl
 	$(PYTHON) scripts/unlock_spice.py build/logic/majvref_unlock.json -o $@
 
+# Decoder testbench on the RTL and the synthesised gates, outside signoff
+.PHONY: logic-bench
+logic-bench: logic
+	bash benches/logic.sh
+
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
