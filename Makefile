@@ -38,6 +38,14 @@ $(LOGIC_SPICE): rtl/majvref_unlock.sv scripts/synth_unlock.tcl scripts/unlock_sp
 	$(PYTHON) scripts/unlock_spice.py build/logic/majvref_unlock.json -o $@
 
 # ------------------------------------------------------------------------------
+# Unlock decoder through the stock OpenROAD flow, in build/flow
+# ------------------------------------------------------------------------------
+.PHONY: flow
+
+flow:
+	bash scripts/flow_unlock.sh
+
+# ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
 layout:
