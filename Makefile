@@ -108,6 +108,29 @@ crossings: logic layout
 	  head -n 1 build/crossings/$$corner/trim.txt; \
 	done
 
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+# Fitted from block runs at each corner and compared with the drawn core; each
+# corner's fit lands in build/model/CORNER/spec/model/CORNER.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+.PHONY: model model-record
+model: logic layout
+	mkdir -p build/model
+	openvaf model/majvref.va -o build/model/majvref.osdi
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner \
+	    > build/model/$$corner.txt 2>&1; \
+	  head -n 1 build/model/$$corner.txt; \
+	  test -f build/model/$$corner/spec/model/$$corner/model_card.spice \
+	    || { echo "model: no fit at $$corner, see build/model/$$corner.txt" >&2; exit 1; }; \
+	done
+
+# VREF against every code and temperature, too long for CI, from the fits
+model-record: model
+	$(PYTHON) model/record.py
+
 # Nominal VREF, recorded once from the typical run of the vref bench
 nominal: logic
 	$(PYTHON) scripts/record_nominal.py

@@ -17,12 +17,15 @@ Rtest   test test_en 1k
 * Default trim code
 .include $ROOT/benches/trim_pins.spice
 
+* Pad load, 100 pF unless a run sets cpad
+.param cpad = 100p
+
 * The top level without its decoder, so that the loop can be opened
 XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 vref majvref_core
 XMUX  vdd 0 test_en vref buf_in majvref_mux
 XBUF  vdd 0 test_en buf_in fb pad majvref_buffer
 XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cpad  pad 0 100p
+Cpad  pad 0 {cpad}
 Rpad  pad 0 1meg
 
 * Loop opened for ac only: closed at dc through the inductor, driven through
