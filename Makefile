@@ -21,7 +21,7 @@ process_ss_cold := ss
 process_ff_hot  := ff
 signoff_corner  = $(or $(corner_$(CORNER)),$(error CORNER '$(CORNER)' is not a corner of majvref: use tt, ss or ff))
 
-.PHONY: all setup layout extract logic sim psrr psrr-paths tester crossings test signoff nominal clean
+.PHONY: all setup layout extract logic sim psrr psrr-paths tester crossings curves test signoff nominal clean
 
 all: logic layout
 
@@ -95,6 +95,23 @@ crossings: logic layout
 	  head -n 1 build/crossings/$$corner/trim.txt; \
 	done
 
+# Datasheet curves at the three corners on the extracted core, outside CI. The
+# folder is emptied first so that a failed run leaves no old waveform behind.
+CURVE_CORNERS := tt ss_cold ff_hot
+CURVE_BENCHES := temperature supply rejection startup pad
+
+curves: logic layout
+	rm -rf build/curves
+	@for corner in $(CURVE_CORNERS); do \
+	  for bench in $(CURVE_BENCHES); do \
+	    mkdir -p build/curves/$$corner; \
+	    signoff sim benches/curves.toml $$bench --corner $$corner --samples 0 \
+	      --out build/curves/$$corner/$$bench > build/curves/$$corner/$$bench.log 2>&1; \
+	    head -n 1 build/curves/$$corner/$$bench.log; \
+	  done; \
+	done
+	$(PYTHON) doc/plot_curves.py
+
 # Nominal VREF, recorded once from the typical run of the vref bench
 nominal: logic
 	$(PYTHON) scripts/record_nominal.py
@@ -110,7 +127,7 @@ signoff: logic layout
 	signoff run $(CONFIG)
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest matplotlib
 
 clean:
 	rm -rf build

@@ -1,0 +1,68 @@
+majvref supply rejection against frequency, 1 Hz to 100 kHz
+* ------------------------------------------------------------------------------
+* rejection.sp   Supply rejection curve through a 10 ohm source
+* ------------------------------------------------------------------------------
+
+.include $ROOT/ip/majvref_core.spice
+.include $ROOT/ip/majvref.spice
+
+* Supply and reset: dc values for the operating point and the ac sweep, ramps
+* for the start-up transient that checks that operating point
+Vsupply supply 0 dc {vdd} ac 1 pwl(0 0 100u {vdd})
+Rsupply supply vdd 10
+Vreset  reset 0 dc {vdd} pwl(0 0 100u 0 {100u+5n} {vdd})
+Rreset  reset rst_n 1k
+
+* Idle test pins, trim code, device under test and loads
+Rclk  test_clk  0 1k
+Rdata test_data 0 1k
+.include $ROOT/benches/fixture.spice
+
+* The nodeset steers the operating point away from the core's zero-current
+* solution, and the start-up check below decides whether it got there.
+.nodeset v(xdut.xcore.a)=0.3 v(xdut.xcore.b)={vdd-0.95} v(vref)=0.59
++ v(xdut.xcore.timer)={vdd}
+
+.save v(vref) i(Vsupply)
+
+.control
+* ------------------------------------------------------------------------------
+* Start-up from a dead supply
+* ------------------------------------------------------------------------------
+tran 2u 2m
+meas tran vref_settled avg v(vref) from=1.9m to=2m
+meas tran supply_settled avg i(Vsupply) from=1.9m to=2m
+
+* ------------------------------------------------------------------------------
+* Operating point against the settled transient
+* ------------------------------------------------------------------------------
+op
+let vref_op = v(vref)
+let supply_op = i(Vsupply)
+let vref_settled = tran1.vref_settled
+let supply_settled = tran1.supply_settled
+let vref_diff_pct = 100*abs(vref_op - vref_settled)/abs(vref_settled)
+let supply_diff_pct = 100*abs(supply_op - supply_settled)/abs(supply_settled)
+print vref_op vref_settled vref_diff_pct
+print supply_diff_pct
+
+* ------------------------------------------------------------------------------
+* Rejection curve
+* ------------------------------------------------------------------------------
+* The curve is written only when the operating point is the running core, so
+* a run on the zero-current solution leaves no file behind.
+ac dec 20 1 100k
+let rejection_db = -vdb(vref)
+meas ac rejection_100_db find rejection_db at=100
+meas ac rejection_1k_db find rejection_db at=1k
+if op1.vref_diff_pct < 2 & op1.supply_diff_pct < 2
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=15
+  wrdata rejection.txt rejection_db
+  print rejection_100_db rejection_1k_db
+else
+  echo "operating point is not the running core: no rejection curve"
+end
+.endc
+.end

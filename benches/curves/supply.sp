@@ -1,0 +1,61 @@
+majvref settled VREF against supply, 1.62 to 1.98 V
+* ------------------------------------------------------------------------------
+* supply.sp   VREF against supply and line sensitivity
+* ------------------------------------------------------------------------------
+
+.include $ROOT/ip/majvref_core.spice
+.include $ROOT/ip/majvref.spice
+
+* Supply and power-on reset
+Vsupply supply 0 pwl(0 0 100u {vdd})
+Rsupply supply vdd 10
+Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
+Rreset  reset rst_n 1k
+
+* Idle test pins, trim code, device under test and loads
+Rclk  test_clk  0 1k
+Rdata test_data 0 1k
+.include $ROOT/benches/fixture.spice
+
+* KLU moves VREF by under 1 uV against the default solver here, for a quarter
+* less CPU time.
+.option klu
+.save v(vref)
+
+.control
+* ------------------------------------------------------------------------------
+* One start-up transient at each supply
+* ------------------------------------------------------------------------------
+* Each point starts from a dead supply at its own vdd, as in vref.sp, so that
+* no point inherits the state of the one before.
+let supplies = vector(13)
+let vref_at = vector(13)
+let index = 0
+foreach supply 1.62 1.65 1.68 1.71 1.74 1.77 1.80 1.83 1.86 1.89 1.92 1.95 1.98
+  alterparam vdd = $supply
+  reset
+  tran 2u 2m
+  meas tran vref_end avg v(vref) from=1.9m to=2m
+  let supplies[index] = $supply
+  let vref_at[index] = vref_end
+  let index = index + 1
+  destroy all
+end
+
+* Line sensitivity from the two ends of the range
+let line_mv_per_v = 1000*(vref_at[12] - vref_at[0])/(supplies[12] - supplies[0])
+print line_mv_per_v
+
+* ------------------------------------------------------------------------------
+* Curve
+* ------------------------------------------------------------------------------
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+setplot new
+let vdd_v = const.supplies
+let vref_v = const.vref_at
+setscale vdd_v
+wrdata supply.txt vref_v
+.endc
+.end
