@@ -40,6 +40,10 @@ VREF_ENTRY_WINDOW = (1.0062e-3, 1.0069e-3)
 PAD_BAND          = 3e-3
 PAD_SETTLE_WINDOW = (1.0e-3, 1.16e-3)
 
+# Plotted time ranges, in us
+STARTUP_SHOWN_US = 1000
+PAD_SHOWN_US     = (-20, 150)
+
 
 class CurveError(Exception):
     pass
@@ -304,7 +308,6 @@ def plot_rejection(data, source, path):
         label = f"{process}, {supply}, {temperature}"
         curve = data[corner, "rejection"]
         axis.semilogx(curve["frequency"], curve["rejection_db"], color=colour, linewidth=1.2, label=label)
-    axis.axvline(100, color="0.5", linewidth=0.8, linestyle=":")
     axis.set_xlabel("Frequency (Hz)", fontsize=9)
     axis.set_ylabel("Supply rejection (dB)", fontsize=9)
     axis.set_title("Supply rejection, 10 ohm source, filter capacitor only", fontsize=10)
@@ -316,19 +319,20 @@ def plot_rejection(data, source, path):
 def plot_startup(data, source, path):
     figure, (top, bottom) = new_figure(rows=2)
     for corner, process, supply, temperature, colour in CORNERS:
-        label = f"{process}, {supply}, {temperature}"
         curve = data[corner, "startup"]
         time_us = 1e6 * curve["time"]
-        top.plot(time_us, curve["vref_v"], color=colour, linewidth=1.2, label=label)
+        top.plot(time_us, curve["vref_v"], color=colour, linewidth=1.2, label=f"{process}, {supply}, {temperature}")
         current = 1e9 * curve["supply_a"]
         bottom.semilogy(time_us, np.where(current > 0, current, np.nan), color=colour, linewidth=1.2)
-    top.axvline(100, color="0.5", linewidth=0.8, linestyle=":")
-    bottom.axvline(100, color="0.5", linewidth=0.8, linestyle=":")
+    for axis in (top, bottom):
+        axis.axvline(100, color="0.5", linewidth=0.8, linestyle=":")
     top.set_ylabel("VREF (V)", fontsize=9)
     bottom.set_ylabel("Supply current (nA)", fontsize=9)
     bottom.set_xlabel("Time from the start of the supply ramp (us)", fontsize=9)
     top.set_title("Start-up after a 100 us supply ramp, code 6", fontsize=10)
-    top.set_xlim(0, 1e6 * VREF_END_WINDOW[1])
+    top.set_xlim(0, STARTUP_SHOWN_US)
+    bottom.set_ylim(1, 1e5)
+    top.text(108, 0.3, "rst_n rises", fontsize=7, color="0.4")
     top.legend(fontsize=8, loc="lower right")
     finish(figure, [top, bottom], source, path)
 
@@ -336,23 +340,30 @@ def plot_startup(data, source, path):
 def plot_pad(data, figures, source, path):
     figure, (top, bottom) = new_figure(rows=2)
     for corner, process, supply, temperature, colour in CORNERS:
-        label = f"{process}, {supply}, {temperature}"
         curve = data[corner, "pad"]
         entry = figures[corner]["entry"]
         time_us = 1e6 * (curve["time"] - entry)
-        shown = (time_us >= -20) & (time_us <= 1e6 * (PAD_SETTLE_WINDOW[1] - entry))
-        top.plot(time_us[shown], curve["pad_v"][shown], color=colour, linewidth=1.2, label=f"{label}, pad")
+        shown = time_us >= PAD_SHOWN_US[0] - 20
+        top.plot(time_us[shown], curve["pad_v"][shown], color=colour, linewidth=1.2,
+                 label=f"{process}, {supply}, {temperature}")
         top.plot(time_us[shown], curve["vref_v"][shown], color=colour, linewidth=0.8, linestyle="--")
         error_mv = 1e3 * (curve["pad_v"] - figures[corner]["vref_before"])
         bottom.plot(time_us[shown], error_mv[shown], color=colour, linewidth=1.2)
+
+    corners = top.legend(fontsize=8, loc="lower right")
+    top.add_artist(corners)
+    styles = [plt.Line2D([], [], color="0.3", linewidth=1.2, label="pad"),
+              plt.Line2D([], [], color="0.3", linewidth=0.8, linestyle="--", label="vref")]
+    top.legend(handles=styles, fontsize=8, loc="lower center", bbox_to_anchor=(0.5, 0))
+
     bottom.axhspan(-1e3 * PAD_BAND, 1e3 * PAD_BAND, color="0.9")
+    bottom.text(PAD_SHOWN_US[1] - 2, 1e3 * PAD_BAND + 0.5, "3 mV band", fontsize=7, color="0.4", ha="right")
     bottom.set_ylim(-10, 10)
-    top.set_ylabel("Pad, VREF dashed (V)", fontsize=9)
+    top.set_ylabel("Voltage (V)", fontsize=9)
     bottom.set_ylabel("Pad - VREF (mV)", fontsize=9)
     bottom.set_xlabel("Time from test_en rising (us)", fontsize=9)
     top.set_title("Test-mode entry into 100 pF and 1 Mohm, code 6", fontsize=10)
-    top.set_xlim(-20, 150)
-    top.legend(fontsize=8, loc="lower right")
+    top.set_xlim(*PAD_SHOWN_US)
     finish(figure, [top, bottom], source, path)
 
 
