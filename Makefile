@@ -163,7 +163,7 @@ signoff: logic layout
 	signoff run $(CONFIG)
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest matplotlib
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy matplotlib
 
 clean:
 	rm -rf build

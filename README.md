@@ -104,7 +104,7 @@ The core is drawn in layout/majvref_core.tcl, a Magic script built on the kit's 
 
 ## 4. Use
 
-The project needs the `signoff` command on PATH, with ngspice, Yosys, Magic, Netgen, KLayout and the sky130A kit in $PDK_ROOT. signoff is the project's sign-off, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on signoff/pending.
+The project needs the `signoff` command on PATH, with ngspice, OpenVAF, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenSTA and its flow scripts in $FLOW_HOME, and the sky130A kit in $PDK_ROOT. Python 3 needs NumPy for the model's fit and matplotlib for the plots, which `make setup` installs with pytest. signoff is the project's sign-off, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on signoff/pending.
 
 Set up and run the sign-off:
 
@@ -120,6 +120,8 @@ make test
 
 Other targets are `make layout` (the drawn core, build/layout/majvref_core.gds), `make extract CORNER=tt` (LVS match, extraction and the core's drift bench on the extracted netlist), `make sim CORNER=ss TEMP=0 VDD=1.62` (settled VREF and supply current), `make psrr CORNER=ff TEMP=70`, `make psrr-paths CORNER=ss TEMP=0 VDD=1.62` (the two rejection path products, read through device probes on the schematic only), `make crossings` (section 1.4, outside CI), `make tester CORNER=tt` (the production trim on one die, which writes build/tester/trim_code.txt) and `make logic` (the decoder through Yosys to a SPICE netlist in build/logic).
 
+The model, the decoder and the datasheet have targets of their own. `make model` compiles model/majvref.va with OpenVAF, fits it at each corner from block runs and compares it with the extracted core. `make model-record` then writes VREF against every trim code and temperature from the fitted model (build/model/record/record.csv and doc/vref_code.png), a record too long for CI. `make logic-bench` runs the decoder's self-checking testbench in Icarus on the RTL and on the synthesised gates. `make flow` takes the decoder through the kit's stock OpenROAD flow and times it at the slow and fast corners. `make curves` runs the datasheet's curve benches on the extracted core (benches/curves.toml, outside CI) and writes the plots in doc/.
+
 ## 5. Documents
 
-doc/design_review.rst holds the plan reviews, the review of the first landed circuit and the run that covers each finding. doc/failures.rst records each design failure met, its cause and its fix.
+doc/datasheet.rst is the datasheet of the IP, with its electrical characteristics, typical curves, production test procedure and limits of use. doc/design_review.rst holds the plan reviews, the review of the first landed circuit and the run that covers each finding. doc/failures.rst records each design failure met, its cause and its fix.
