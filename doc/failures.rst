@@ -260,3 +260,113 @@ Fix
    nets and timer, a and vref. The coupling to the series node is gone,
    3.3 fF to rst_b remains, and the held-reset case then settles in 725 us
    at ss_cold.
+
+15. Supply rejection at 100 Hz short of the 40 dB stretch row
+=============================================================
+
+What failed
+   On the schematic the core gave 31.8 dB at ss_cold, 40.5 dB at tt and
+   38.5 dB at ff_hot, measured with
+   ``signoff sim signoff/majvref.toml psrr --corner CORNER --schematic --samples 0``.
+   Rejection was about 40 dB at 1 Hz. At ss_cold it fell above a zero near
+   40 Hz, while at ff_hot it stayed flat up to 1 kHz.
+
+Cause
+   VREF carries about two thirds of the residue of the mirror's VSG on
+   node b, and MN2's drain sat on b. Its output
+   conductance sets the flat part, which limits ff_hot. Its drain junction
+   and gate overlap put a large capacitance from b to quiet nodes, and at
+   ss_cold the divider loop raises b's impedance enough to turn that
+   charge into the zero near 40 Hz. In scratch runs, zeroing MN2's drain
+   areas lifted ss_cold to 35.5 dB, and an ideal cascode on MN2's drain
+   gave 64.0 dB at ss_cold and 66.9 dB at tt. The mirror's own output
+   conductance is no limit. Note that ``make psrr-paths`` still sums two of
+   the 34 MP4 fingers and ten of the 40 MN2 fingers, so it prints path_mp3
+   as 46.8 dB and path_b as 48.6 dB at ss_cold, where every finger counted
+   gives 71.4 dB and 36.6 dB.
+
+Fix
+   MN2's drain is moved to a new node y under a native cascode, XMNC
+   (nfet_03v3_nvt, 5/0.9 um) with its gate on a, and MN1 is 15.5/2 um. Two
+   earlier sizings each broke a binding row. The first cascode was an lvt
+   device (4/2 um) biased from c, a diode-connected lvt device (4/2 um)
+   between MP1 and a, with the kick moved to c. With the kick left on a,
+   c had no path and the core never started. The second used the native
+   cascode with MN1 at 14/2 um, which put VREF back on the nominal but
+   left too much PTAT voltage at ff_hot. A cascode costs start-up time in
+   every sizing. MN2's drain capacitance on b used to draw extra mirror
+   current while b rose after the kick, so the core approached its point
+   from above. With b lightly loaded, the ss_cold current undershoots by
+   about 15 % with the native cascode (by almost half with the lvt one)
+   and creeps back while x settles. A scratch run with 1 pF
+   from b to ground restored 690 us, but 0.3 pF already cut ss_cold to
+   38.7 dB.
+
+The schematic rows of each sizing are given below. Each was measured with
+``signoff sim signoff/majvref.toml BENCH --corner CORNER --schematic --samples 0``,
+the supply current at tt only and the other rows at tt, ss_cold and ff_hot.
+The columns give the worst figure over the corners.
+
+========================  =======  =====  ======  ========  ==========  ========  ========
+Sizing                    ss_cold  tt     ff_hot  Code 15   Drift       Start-up  VREF, tt
+                          (dB)     (dB)   (dB)    (nA)      (ppm/C)     (us)      (%)
+========================  =======  =====  ======  ========  ==========  ========  ========
+No cascode                31.8     40.5   38.5    148.6     173.3       591       0.00
+lvt cascode, diode on c   59.8     64.2   66.3    126.1     177.9       1308      -0.97
+Native cascode, MN1 14    55.6     61.1   60.2    148.5     235.3       819       0.00
+Native cascode, MN1 15.5  55.2     61.2   60.5    134.4     180.2       878       -0.60
+========================  =======  =====  ======  ========  ==========  ========  ========
+
+The last sizing meets every row that was run, but its start-up at ss_cold
+keeps only 12 % margin on the schematic, and the drawn core has added
+about 135 us there before. Its VREF sits 0.60 % below the nominal recorded
+from the drawn core, so the nominal must be recorded again once the cascode
+is drawn. The trim, pad, loop, leakage and model rows were not run.
+
+16. Gate capacitor on b too small to hold the mirror's VSG
+==========================================================
+
+What failed
+   Ten pfet_01v8 devices of 20/20 um, gate on b and source, drain and well
+   on vdd in the mirror's own well (4000 um2, about a quarter of the cell),
+   gave 32.9 dB at ss_cold, 40.5 dB at tt and 38.5 dB at ff_hot with the psrr
+   command of entry 15, against 31.8, 40.5 and 38.5 dB without them.
+
+Cause
+   The capacitor helps only where the charge path dominates. Holding b on
+   vdd above a few hertz at ss_cold would take close to 1 nF, and scratch
+   runs with an ideal capacitor from b to vdd gave 32.3 dB at 5 pF, 34.9 dB
+   at 20 pF and 45.1 dB at 100 pF. At b's voltage the gate sits in weak
+   inversion, and the devices behaved like roughly 8 pF, a quarter of their
+   oxide capacitance. At
+   ff_hot the rejection is set by MN2's output conductance and is flat to
+   1 kHz, so no capacitor on b can lift it.
+
+Fix
+   None. The capacitor was removed. Supply current, drift and start-up were
+   not run.
+
+17. Longer channels moved rejection between corners
+===================================================
+
+What failed
+   Three changes of length were measured with the psrr command of entry 15.
+   Every pfet mirror unit on b at l=16 instead of l=8, trim legs and MP5
+   included, changed no corner by more than 0.05 dB. MN2 and MN3 at l=4 with
+   the same forty fingers gave 28.1 dB at ss_cold, 43.4 dB at tt and 43.6 dB
+   at ff_hot. MN2 and MN3 at l=4 with eighty fingers each, which keeps S=530,
+   gave 32.4, 43.5 and 41.0 dB.
+
+Cause
+   A longer MN2 cuts its output conductance, which lifts the flat part that
+   limits tt and ff_hot. The charge path through MN2's drain stays with the
+   same fingers and doubles with eighty, so ss_cold does not improve. The
+   threshold of the lvt devices also moves with length. With forty fingers
+   the core current at tt fell to 62 nA and VREF to 0.578 V (-3.4 %). With
+   eighty it rose to 244 nA at the default code and VREF to 0.627 V
+   (+4.9 %), which would break the supply current row. The mirror's output
+   conductance is not in the dominant path, so its length does nothing.
+
+Fix
+   None. The lengths were restored. The cascode of entry 15 removes both
+   paths of MN2's drain instead.
