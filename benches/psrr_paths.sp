@@ -26,8 +26,8 @@ let i_core_na = -1e9*i(Vsupply)
 print v(vref) i_core_na
 
 * Path products at the default code (base leg, legs 1 and 2)
-let gm4 = @m.xdut.xcore.xvref.xmp4_0.msky130_fd_pr__pfet_01v8[gm]
-+ + @m.xdut.xcore.xvref.xmp4_1.msky130_fd_pr__pfet_01v8[gm]
+* MP4 and MN2 are 34 and 40 equal fingers, each read from its first
+let gm4 = 34*@m.xdut.xcore.xvref.xmp4_0.msky130_fd_pr__pfet_01v8[gm]
 let gds3 = @m.xdut.xcore.xvref.xmp3_0.msky130_fd_pr__pfet_01v8[gds]
 + + @m.xdut.xcore.xvref.xmp3_1.msky130_fd_pr__pfet_01v8[gds]
 + + @m.xdut.xcore.xvref.xmp3_2.msky130_fd_pr__pfet_01v8[gds]
@@ -37,7 +37,7 @@ let gds3 = @m.xdut.xcore.xvref.xmp3_0.msky130_fd_pr__pfet_01v8[gds]
 + + @m.xdut.xcore.xvref.xmt2_1.msky130_fd_pr__pfet_01v8[gds]
 let gmp2 = @m.xdut.xcore.xbias.xmp2_0.msky130_fd_pr__pfet_01v8[gm]
 + + @m.xdut.xcore.xbias.xmp2_1.msky130_fd_pr__pfet_01v8[gm]
-let gdsn2 = 10*@m.xdut.xcore.xbias.xmn2_0.msky130_fd_pr__nfet_01v8_lvt[gds]
+let gdsn2 = 40*@m.xdut.xcore.xbias.xmn2_0.msky130_fd_pr__nfet_01v8_lvt[gds]
 let path_mp3 = gm4/gds3
 let path_b = (1 + 2*gmp2/gdsn2)/2
 let path_mp3_db = db(path_mp3)

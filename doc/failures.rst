@@ -280,14 +280,16 @@ Cause
    charge into the zero near 40 Hz. In scratch runs, zeroing MN2's drain
    areas lifted ss_cold to 35.5 dB, and an ideal cascode on MN2's drain
    gave 64.0 dB at ss_cold and 66.9 dB at tt. The mirror's own output
-   conductance is no limit. Note that ``make psrr-paths`` still sums two of
-   the 34 MP4 fingers and ten of the 40 MN2 fingers, so it prints path_mp3
-   as 46.8 dB and path_b as 48.6 dB at ss_cold, where every finger counted
-   gives 71.4 dB and 36.6 dB.
+   conductance is no limit. ``make psrr-paths`` summed only two of the 34
+   MP4 fingers and ten of the 40 MN2 fingers, so it printed path_mp3 as
+   46.8 dB and path_b as 48.6 dB at ss_cold. It now counts every finger and
+   prints 71.4 dB and 36.6 dB.
 
 Fix
-   MN2's drain is moved to a new node y under a native cascode, XMNC
-   (nfet_03v3_nvt, 5/0.9 um) with its gate on a, and MN1 is 15.5/2 um. Two
+   None in the drawn core, which keeps 29.6 dB at ss_cold and misses the
+   stretch row. The best attempt, on the schematic only, moves MN2's drain
+   to a new node y under a native cascode, XMNC (nfet_03v3_nvt, 5/0.9 um)
+   with its gate on a, with MN1 at 15.5/2 um. Two
    earlier sizings each broke a binding row. The first cascode was an lvt
    device (4/2 um) biased from c, a diode-connected lvt device (4/2 um)
    between MP1 and a, with the kick moved to c. With the kick left on a,
@@ -319,9 +321,11 @@ Native cascode, MN1 15.5  55.2     61.2   60.5    134.4     180.2       878     
 
 The last sizing meets every row that was run, but its start-up at ss_cold
 keeps only 12 % margin on the schematic, and the drawn core has added
-about 135 us there before. Its VREF sits 0.60 % below the nominal recorded
-from the drawn core, so the nominal must be recorded again once the cascode
-is drawn. The trim, pad, loop, leakage and model rows were not run.
+about 135 us there before, which would likely break the start-up row. Its
+VREF sits 0.60 % below the recorded nominal. The trim, pad, loop, leakage
+and model rows were not run, and the native device was neither drawn nor
+checked against its layout rules, so the cascode was not taken into the
+core.
 
 16. Gate capacitor on b too small to hold the mirror's VSG
 ==========================================================
@@ -370,3 +374,69 @@ Cause
 Fix
    None. The lengths were restored. The cascode of entry 15 removes both
    paths of MN2's drain instead.
+
+18. Model comparison stepped the code within one run
+====================================================
+
+What failed
+   The first model bench switched the core from code 4 to code 11 at 2 ms
+   and read VREF 0.3 ms later. At tt and 0 C the core's supply current then
+   sat 3.5 % above the bias block's prediction, and it was still falling
+   after 1 ms (19.90 nA at 2.3 ms, 19.66 nA at 3 ms).
+
+Cause
+   At 2.5 nA the divider's nodes recover slowly from the step that the
+   switched legs couple onto node b, as they do at start-up.
+
+Fix
+   benches/model/core_compare.sp starts the core afresh for each code and
+   temperature, and reads the last 100 us of a 2 ms transient, as the drift
+   bench does.
+
+19. Weak-inversion diode law left 3 mV of fit error
+===================================================
+
+What failed
+   Fitted with eq. (10) as it stands, MP4's source-gate voltage was off by up
+   to 3.1 mV at tt (70 C, the highest current), against 2 mV for the whole
+   model.
+
+Cause
+   At the highest codes and at 70 C, MP4 carries up to 1.7 uA and reaches an
+   inversion level near 1, where the logarithm of eq. (10) no longer holds.
+
+Fix
+   The model takes eq. (10) in its ACM form, F(i_f) in place of ln(i_f),
+   with I_SQP fitted on a grid. The worst fit error fell to 0.77 mV at tt,
+   and model_error_mv to 0.64 mV.
+
+20. Line runs of the bias block at the wrong temperature
+========================================================
+
+What failed
+   The bias block's runs at 1.62 V and 1.98 V both gave less current than
+   the run at 1.8 V, so the fitted line coefficient was meaningless.
+
+Cause
+   ngspice's reset, needed after alterparam, returns the temperature to the
+   header's .temp, so those runs were at 27 C, not at 30 C.
+
+Fix
+   benches/model/bias_block.sp sets the temperature after each reset.
+
+21. Current check caught the trim-leg fault as a crash
+======================================================
+
+What failed
+   With leg 2 one unit too wide, the model bench stopped at its current
+   check (7.9 % off) instead of printing model_error_mv, and a bench that
+   stops catches no fault.
+
+Cause
+   The check predicted the core's current at codes 4 and 11 with the binary
+   K2 of the model, so a trim leg's error counted against the bias block.
+
+Fix
+   The core is also run at code 0, the base leg alone, and only that run is
+   checked against the bias block. With the fault, the bench now prints
+   model_error_mv = 6.9 mV at tt.
