@@ -1,0 +1,684 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   majvref voltage reference datasheet
+.. ----------------------------------------------------------------------------
+
+==========================================================
+majvref: resistorless 0.6 V reference for the 1.8 V domain
+==========================================================
+
+1. Description
+==============
+
+majvref is a voltage reference for the always-on 1.8 V domain of a SKY130
+microcontroller. It holds no resistor, draws about 110 nA at 1.8 V and 27 C,
+and gives VREF near 0.598 V. A 4-bit code trims VREF in steps of 0.3 to
+0.9 %, and a production test mode, unlocked by an 8-bit serial key, copies
+VREF to a tester pad through a buffer.
+
+A self-biased MOS voltage divider (MN1 over the matched pair MN2 and MN3)
+sets a bias current that carries the NMOS threshold. A K2 mirror with
+binary-weighted trim legs copies that current into MP4, a diode-connected
+PMOS in its own n-well on vref, deep in weak inversion. VREF is then the
+threshold difference plus two PTAT log terms, and MP4's term cancels the fall
+of the threshold difference over temperature (Resistorless ultra-low-power
+voltage reference with exceptional PSRR, section Method, equation (11)). A
+start-up kick, released by a timer that one mirror unit charges, takes the
+divider out of its zero-current state.
+
+The block diagram shows the core, the test path and the decoder.
+
+.. code-block:: text
+
+                     rst_n
+                       |
+                 +-----v------+ kick  +------------------------+   b   +-------------------------+
+                 | start-up   |------>| bias: MN1, MN2/MN3,    |------>| VREF generator: K2 trim |----+---> vref
+                 | MP6, timer |<------| K1 mirror MP1/MP2      |       | mirror, MP4, filter     |    |
+                 +------------+   b   +------------------------+       +-----^-------------------+    |
+                                                                             | trim[3:0]              |
+      test_clk  +----------------+  test_en  +----------------------+ buf_in +-----------------+      |
+      test_data | unlock decoder |---------->| mux: replica, delay, |------->| buffer, Miller, |----------> pad
+      rst_n --->| key 8'hCA      |           | switch from vref     |<-------| power gate      |      |
+                +----------------+           +----------------------+  vref  +-----------------+      |
+                                                         ^------------------------------------------------+
+
+2. Ports
+========
+
+The top cell majvref has the ports below. Every digital input is a 1.8 V
+CMOS level from the always-on domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V always-on supply
+   * - vss
+     - supply
+     - ground
+   * - vref
+     - output
+     - reference voltage, filtered, for gate loads only (section 3.3)
+   * - trim3 to trim0
+     - input
+     - trim code, default 6 (0110b), held by the microcontroller
+   * - rst_n
+     - input
+     - power-on reset. Low forces test mode off, and its falling edge re-arms
+       the start-up timer
+   * - test_clk
+     - input
+     - key shift clock, rising edge, 1 MHz at most
+   * - test_data
+     - input
+     - key serial data, most significant bit first
+   * - pad
+     - output
+     - buffered VREF in test mode, high impedance otherwise
+
+3. Electrical characteristics
+=============================
+
+3.1 Conditions and sources
+--------------------------
+
+Figures are given at the three locked corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low
+passives). Minimum and maximum are over those corners, and over the 20
+fixed-seed mismatch samples at each where a row has them. Typical is tt
+without mismatch.
+
+Each figure names its source and its run. The runs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Run
+     - Command
+   * - S
+     - `signoff run signoff/majvref.toml` at commit f7a8abf (signoff 1.6c, 34 min on six
+       jobs), which ended in SIGNOFF PASS
+   * - R
+     - `signoff sim signoff/majvref.toml idd --corner CORNER --samples 0` at commit b3dcbd3,
+       whose circuit and benches are those of run S (README section 1.2)
+   * - C
+     - `make curves` (benches/curves.toml, extracted core, no mismatch), commit 75e9797
+   * - L
+     - `signoff sim signoff/majvref.toml loop --corner CORNER --at cpad=...`
+       (extracted core, schematic buffer), commit 4c62fb0
+   * - M
+     - `make model-record` (Verilog-A model fitted at each corner), commit f7a8abf
+
+Extracted means the core as extracted from its drawn layout, with the mux,
+buffer and decoder simulated from their schematics, since they are not
+drawn.
+
+3.2 Reference
+-------------
+
+The table below gives the reference figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 8 8 8 7 21
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, run
+   * - VREF, untrimmed
+     - code 6, each corner's own temperature
+     - 0.5947
+     - 0.5982
+     - 0.6155
+     - V
+     - extracted, S
+   * - VREF error against the nominal
+     - code 6, 0.598171 V nominal
+     - 
+     - 0.00
+     - 2.89
+     - %
+     - extracted, S
+   * - VREF spread, untrimmed
+     - code 6, 27 C, 20 samples, sigma
+     - 1.37
+     - 1.42
+     - 1.50
+     - mV
+     - extracted, S
+   * - Trimmed VREF error
+     - one-point trim at 27 C, 20 samples
+     - 0.01
+     - 
+     - 0.33
+     - %
+     - extracted, S
+   * - Trim step
+     - codes 0 to 15, 27 C, 20 samples
+     - 0.16
+     - 
+     - 0.85
+     - %
+     - extracted, S
+   * - Trim range about code 6
+     - code 0 and code 15, 27 C
+     - -3.39
+     - 
+     - +3.15
+     - %
+     - extracted, S
+   * - Temperature coefficient
+     - box method, 0 to 70 C, code 6
+     - 
+     - 94.6
+     - 173.3
+     - ppm/C
+     - extracted, S
+   * - Line sensitivity
+     - 1.62 to 1.98 V
+     - 
+     - 9.2
+     - 12.4
+     - mV/V
+     - extracted, C
+   * - Supply rejection
+     - 100 Hz, filter capacitor only
+     - 29.6
+     - 40.4
+     - 
+     - dB
+     - extracted, S
+   * - Supply rejection
+     - 1 kHz, filter capacitor only
+     - 14.4
+     - 31.0
+     - 
+     - dB
+     - extracted, C
+   * - Start-up time
+     - to 1 % of VREF and of the supply current, ramp, held reset and dip, codes 6 and 0
+     - 
+     - 183
+     - 726
+     - us
+     - extracted, S
+   * - Start-up time, VREF alone
+     - 100 us ramp, code 6
+     - 
+     - 126
+     - 361
+     - us
+     - extracted, C
+   * - Model against transistors
+     - VREF, 0 to 70 C, codes 4 and 11
+     - 
+     - 0.64
+     - 0.66
+     - mV
+     - model and extracted, S
+
+3.3 Supply current and output
+-----------------------------
+
+The supply current carries the NMOS threshold, so it spans about 350 times
+between ss_cold and ff_hot. Only the tt figure is a limit of the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 8 8 8 7 21
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, run
+   * - Supply current, code 6
+     - tt
+     - 
+     - 109.8
+     - 
+     - nA
+     - extracted, S
+   * - Supply current, code 15
+     - tt (limit 200 nA)
+     - 
+     - 148.6
+     - 
+     - nA
+     - extracted, S
+   * - Supply current, codes 0 to 15
+     - ss_cold
+     - 6.3
+     - 
+     - 10.9
+     - nA
+     - extracted, R
+   * - Supply current, codes 0 to 15
+     - ff_hot
+     - 2158
+     - 
+     - 3777
+     - nA
+     - extracted, R
+   * - Output resistance
+     - ss_cold, 0 C, code 6
+     - 
+     - 7
+     - 
+     - Mohm
+     - model, M
+
+vref is MP4's source, with an output resistance of m VT divided by MP4's
+current, so it must drive gates only. A DC load of 140 pA at ss_cold already
+moves VREF by 1 mV (model, run M, code 6, 0 C).
+
+3.4 Test mode
+-------------
+
+The test mode figures are taken with 100 pF and 1 Mohm on the pad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 8 8 8 7 21
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, run
+   * - Pad error against internal VREF
+     - codes 6 and 0, 20 samples
+     - 0.004
+     - 
+     - 1.19
+     - mV
+     - extracted, S
+   * - Pad settling to 3 mV
+     - after test_en rises, codes 6 and 0, 20 samples
+     - 13.9
+     - 
+     - 57.2
+     - us
+     - extracted, S
+   * - Buffer phase margin
+     - 100 pF and 1 Mohm
+     - 61.6
+     - 65.2
+     - 70.9
+     - deg
+     - extracted core, schematic buffer, S
+   * - Largest pad capacitance for 45 deg
+     - ff_hot
+     - 
+     - 
+     - 270
+     - pF
+     - extracted core, schematic buffer, L
+   * - VREF shift from the test path
+     - test mode off, 70 C
+     - 
+     - 0.0001
+     - 0.0001
+     - mV
+     - extracted, S
+
+4. Typical curves
+=================
+
+The curves below come from runs C and M, on the extracted core unless the
+caption says otherwise.
+
+.. figure:: vref_temperature.png
+
+   VREF against temperature at the default code, three corners (run C).
+
+.. figure:: vref_supply.png
+
+   VREF against supply at each corner's process and temperature (run C).
+
+.. figure:: vref_code.png
+
+   VREF against trim code at 0, 27 and 70 C, three corners, from the
+   Verilog-A model (run M).
+
+.. figure:: psrr_frequency.png
+
+   Supply rejection against frequency, filter capacitor only (run C).
+
+.. figure:: startup.png
+
+   Start-up after a 100 us supply ramp with rst_n released at its end
+   (run C).
+
+.. figure:: pad_entry.png
+
+   Test-mode entry: pad and vref around the eighth key edge (run C).
+
+.. figure:: vref_untrimmed.png
+
+   Untrimmed VREF at the default code and 27 C over the 20 mismatch samples
+   of each corner, from the tester's readings in run S, by
+   doc/plot_untrimmed.py.
+
+.. figure:: majvref_core_layout.png
+
+   The drawn core, 147 um x 120 um, from build/layout/majvref_core.gds by
+   layout/plot.py.
+
+5. Operation
+============
+
+5.1 Start-up and reset
+----------------------
+
+At power-up the start-up timer is discharged, so the kick device MP6 drives
+current into the divider until MP5, one mirror unit of the running core, has
+charged the timer. A falling edge of rst_n discharges the timer through MN5
+and MN7 for as long as rst_late takes to fall, so a supply dip that the
+power-on reset sees arms the kick for the return. A reset held low does not
+hold the kick on. The start-up bench covers a 100 us ramp, rst_n held low
+until 2.1 ms and a dip to 0.6 V for 50 us, each at codes 6 and 0.
+
+5.2 Trim
+--------
+
+The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units,
+against 2 units in MP2, so K2 is 2 + code/4. VREF moves with the logarithm
+of MP4's current, which makes the steps larger at low codes. The code is read
+continuously, with no latch, and a change settles in about four time
+constants of VREF (38 us at ss and 27 C).
+
+5.3 Test mode
+-------------
+
+In normal mode test_en is low, the mux is open, the buffer has no supply and
+the pad is high impedance. The decoder shifts test_data in on each rising
+test_clk, and test_en rises from a flip-flop on the edge that completes
+8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer
+powers up on a replica of VREF, and vref is switched onto the buffer input
+only after a delay made from a current source and a MOS capacitor, so the
+buffer's input charge never comes from vref.
+
+6. Production test
+==================
+
+The production trim is a one-point trim at 27 C, chosen from pad readings.
+tester/ runs it on the extracted core through `python3 -m tester` (the trim
+bench) and writes the chosen code. The key and its timing are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Key
+     - 8'hCA, most significant bit first
+   * - test_clk
+     - 1 MHz, rising edges sample test_data, 5 ns edges through 1 kohm
+   * - test_data
+     - changes 1 ns after the falling test_clk edge
+   * - Entry
+     - test_en rises on the eighth rising edge; the pad is within 3 mV of
+       VREF within 100 us
+   * - Exit
+     - one more test_clk edge, or rst_n low
+
+The tester takes these steps:
+
+1. Ramp the supply in 100 us with rst_n low, and release rst_n at the end of
+   the ramp. The trim register is cleared, so the core starts at code 0.
+2. Shift in the key from 120 us, while the core starts. The decoder does not
+   need VREF.
+3. Hold code 0 until 0.9 ms, then step the codes 1 to 15 every 150 us.
+4. Average the pad over the last 20 us of each step. A step whose pad moves
+   more than 0.1 mV across that window is refused, and so is a pad that
+   never left high impedance.
+5. Choose the code whose pad reading is nearest the nominal VREF,
+   0.598171 V, and write it to the trim register.
+
+7. Model
+========
+
+model/majvref.va models VREF and the supply current against temperature,
+trim code and supply with the equations of the technique. The divider
+current follows equation (9), with its slope factor m from equation (7) and
+a line coefficient for the supply. MP4's source-gate voltage at K2 times that
+current follows equation (10) in its ACM form (Design of a self-biased
+current source, section 2.1), and K2 keeps the binary weights of the trim
+legs. vref leaves the model through MP4's own small-signal resistance.
+
+`make model` compiles the model with OpenVAF and fits it at each corner from
+two block runs on the schematic cells, because the extracted core is flat.
+The bias block with its start-up gives the divider current over 0 to 70 C
+and at both supply ends, and MP4 alone, with its mirror off, gives its
+voltage against a forced current over the trim codes' range at each
+temperature. Each bias run's current is checked against the extracted
+core's settled current at code 0 within 2 %, so a divider resting at zero
+current cannot be fitted. The model is never fitted to the VREF that it is
+compared with.
+
+The fitted parameters are effective values over 0 to 70 C. n1 and n2 take up
+the temperature dependence of m and of the threshold slopes, which the
+equations hold constant, so they are far from mobility exponents. The table
+gives the fit at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 18 18 18
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - a
+     - A/K^(2-n1)
+     - 2.64e-31
+     - 2.96e-33
+     - 3.51e-30
+   * - n1
+     - 
+     - -8.05
+     - -8.65
+     - -7.73
+   * - vthn0
+     - V
+     - 0.2696
+     - 0.2554
+     - 0.2773
+   * - m
+     - 
+     - 1.077
+     - 1.055
+     - 1.104
+   * - lambda
+     - 1/V
+     - 0.251
+     - 0.258
+     - 0.247
+   * - isqp
+     - A
+     - 7.08e-10
+     - 5.31e-10
+     - 8.91e-10
+   * - n2
+     - 
+     - -1.30
+     - -0.90
+     - -2.10
+   * - vthp0
+     - V
+     - 1.2011
+     - 1.2250
+     - 1.1626
+   * - betap
+     - V/K
+     - 1.498e-03
+     - 1.568e-03
+     - 1.384e-03
+   * - mp
+     - 
+     - 1.348
+     - 1.326
+     - 1.375
+   * - model_error_mv
+     - mV
+     - 0.642
+     - 0.629
+     - 0.656
+
+b is ln(K1 S_MN2/S_MN1) = 4.887 from the drawn sizes, S_MP4 is 1258, K1 is
+2, and K2 is 2 + code/4. The fit takes about 85 s of one core at each corner.
+Its worst residuals are 0.32 % on the divider current and 1.12 mV on MP4's
+voltage (ff_hot, at the edge of the fitted current range), and each bias run
+agrees with the extracted core's current within 0.25 %.
+
+8. Unlock decoder
+=================
+
+The decoder is rtl/majvref_unlock.sv, synthesised by Yosys to
+sky130_fd_sc_hd and simulated at transistor level in every bench that
+unlocks the test mode. The table below gives its checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 15 15
+
+   * - Check
+     - Conditions
+     - Result
+     - Run
+   * - Testbench failures, RTL and gates
+     - 14528 checks in each view, Icarus
+     - 0
+     - S
+   * - Worst setup slack
+     - slow and fast Liberty, 5 % derate, routed
+     - 18.715 ns
+     - S
+   * - Worst hold slack
+     - slow and fast Liberty, 5 % derate, routed
+     - 0.167 ns
+     - S
+   * - Routing and antenna violations
+     - after detailed routing
+     - 0
+     - S
+
+The testbench compares test_en with a reference model of the unlock for the
+right key, each single-bit error of it, all 256 keys, bits after the unlock,
+keys within longer streams and reset in the middle of a key, and fails on any
+unknown output after reset. The flow is the kit's stock OpenROAD flow
+(sky130hd) driven by scripts/flow_unlock.sh, with test_clk at 1 MHz. Note
+that the 5 ns pin edges exceed the cells' 1.5 ns slew limit on the three
+input buffers, so their delays are extrapolated from the Liberty tables. The
+transistor-level benches, which drive the pins with those edges, unlock the
+decoder at every corner.
+
+9. Limits of use
+================
+
+9.1 Trim coverage at the skewed corners
+---------------------------------------
+
+The trim covers the locked corners with at least two codes to spare at each
+end. It cannot cover the skewed corners, because VREF follows ``|VTHP| - VTHN``,
+which sf and fs move in opposite directions, while the trim moves VREF only
+by m VT ln(K2). At sf the untrimmed VREF is 13.9 % above the nominal and code
+0 leaves +10.5 %. At fs it is 13.6 % below, and code 15 leaves -10.6 %
+(README section 1.4). A coarse trim of the output diode would be needed.
+
+9.2 Current at ff_hot
+---------------------
+
+At ff_hot the core draws 2.2 to 3.8 uA over codes 0 to 15, against 110 nA at
+tt. A supply budget for the always-on domain must take the ff_hot figure.
+
+9.3 Pad load
+------------
+
+The buffer keeps at least 45 degrees of phase margin up to about 270 pF of pad
+capacitance, set by ff_hot (run L).
+
+The table below gives the phase margin in degrees against the pad
+capacitance, with 1 Mohm in parallel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pad capacitance
+     - ss_cold
+     - tt
+     - ff_hot
+   * - 100 pF
+     - 70.9
+     - 65.2
+     - 61.6
+   * - 200 pF
+     - 64.0
+     - 56.3
+     - 50.9
+   * - 260 pF
+     - 
+     - 
+     - 46.3
+   * - 280 pF
+     - 
+     - 
+     - 44.9
+   * - 300 pF
+     - 58.1
+     - 49.5
+     - 43.7
+   * - 500 pF
+     - 49.2
+     - 40.4
+     - 35.0
+   * - 1 nF
+     - 36.6
+     - 29.4
+     - 25.3
+
+9.4 Open items
+--------------
+
+Each row that stays open in signoff/pending is listed below with its reason
+and best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 25 35
+
+   * - Row
+     - Aim
+     - Best figure
+     - Reason
+   * - psrr_100hz_stretch
+     - Rejection at 100 Hz of at least 40 dB (stretch)
+     - 29.6 dB at ss_cold, 40.4 dB at tt, 38.5 dB at ff_hot (run S)
+     - MN2's drain on node b sets it. Three attempts are recorded in doc/failures.rst, entries 15 to 17. A native cascode on MN2 reaches 55.2 dB at ss_cold on the schematic but keeps 12 % start-up margin there, and it is not drawn.
+   * - trim_skew_corners
+     - Trim within 2 % at sf and fs
+     - +10.5 % at sf, -10.6 % at fs
+     - A current trim moves VREF only by m VT ln(K2), section 9.1. These corners are not locked corners.
+   * - ci_cpu_time
+     - Whole sign-off within 90 CPU-minutes
+     - 180 CPU-minutes in run S
+     - The pad and trim benches, 60 runs each, take most of it.

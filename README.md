@@ -23,7 +23,7 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
 
 ### 1.1 Sign-off
 
-The table below is taken from spec/table.md of `signoff run signoff/majvref.toml`, with the margin to each limit added, in the CI run of commit b3dcbd3 (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-24). Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. The nominal VREF, 0.598171 V, was recorded once from the typical run of the vref bench on the extracted core at the default code (benches/nominal.spice names that run).
+The table below is taken from spec/table.md of `signoff run signoff/majvref.toml`, with the margin to each limit added, in the run of commit f7a8abf (`signoff run signoff/majvref.toml -j 6`, signoff 1.6c, 2026-12-24), which ended in SIGNOFF PASS. The circuit is the one of the CI run of commit b3dcbd3, and every row that both runs judge has the same figure. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. The nominal VREF, 0.598171 V, was recorded once from the typical run of the vref bench on the extracted core at the default code (benches/nominal.spice names that run).
 
 | Row | Limit | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -34,15 +34,18 @@ The table below is taken from spec/table.md of `signoff run signoff/majvref.toml
 | Internal VREF after a one-point trim at 27 C | at most 2 | 0.3257 | % | ff_hot sample 13 | 84 % | extracted core |
 | Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.1885 | mV | ff_hot sample 14 | 60 % | extracted core |
 | Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 57.214 | us | ss_cold sample 10 | 43 % | extracted core |
-| Model against transistors on VREF | at most 2 | | mV | | | not built |
+| Model against transistors on VREF, 0 to 70 C, codes 4 and 11 | at most 2 | 0.656 | mV | ff_hot | 67 % | model against extracted core |
 | Untrimmed VREF against the nominal, tt | at most 1 | 0.00002 | % | tt | | extracted core |
 | Untrimmed VREF against the nominal, every corner | at most 5 | 2.8934 | % | ff_hot | 42 % | extracted core |
 | Test buffer loop phase margin into the pad load | at least 45 | 61.594 | deg | ff_hot | 37 % | extracted core, schematic buffer |
-| Decoder bench, setup slack, hold slack, route violations | | | | | | not built |
+| Decoder testbench failures, RTL and gates | at most 0 | 0 | | | | Icarus |
+| Decoder worst setup slack, slow and fast, 5 % derate | at least 0 | 18.715 | ns | | | routed, OpenSTA |
+| Decoder worst hold slack, slow and fast, 5 % derate | at least 0 | 0.167 | ns | | | routed, OpenSTA |
+| Decoder routing and antenna violations | at most 0 | 0 | | | | stock OpenROAD flow |
 | Supply rejection at 100 Hz, stretch | at least 40 | 29.611 | dB | ss_cold | missed | extracted core |
 | VREF shift from the test path's leakage at 70 C, stretch | at most 0.5 | 0.0001 | mV | every corner | | extracted core |
 
-The rows without a figure have no model, decoder bench or decoder flow yet. They stand in signoff/pending with every other open item, and CI prints that list. The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match (58 devices and 8 ports after merging), 1837 fF of extracted wiring, a cell of 147 um x 120 um (17692 um2), core_vref_drift met at every corner (worst 173.3 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS. Both planted start-up faults were caught in the first configuration.
+Every binding row is met. The stretch rejection row is missed and stands in signoff/pending with the other open items, and CI prints that list. The four planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide (model_error_mv rose to 6.5 to 7.4 mV over the three corners) and the inverted key bit (328 testbench failures). The CI run of commit b3dcbd3 of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match (58 devices and 8 ports after merging), 1837 fF of extracted wiring, a cell of 147 um x 120 um (17692 um2), core_vref_drift met at every corner (worst 173.3 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS. The same configuration ended in SIGNOFF PASS again at commit 820af12 with the same figures.
 
 ### 1.2 Supply current at each corner
 
@@ -77,7 +80,7 @@ The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossi
 
 ### 1.5 CI time
 
-The CI run above took 25 min of wall time on 8 cores and 183 CPU-minutes, against the aim of 90 CPU-minutes that would let it pass on 2 cores within 120 minutes. Most of it is the two mismatch benches. Measured alone at ss_cold on the extracted core, the pad bench takes 82 CPU-s a run without mismatch (two entries, at codes 6 and 0) and about 100 CPU-s with it, and the trim bench about 67 CPU-s a run, each over 60 runs. The overrun is listed in signoff/pending as ci_cpu_time.
+The run of section 1.1 took 34 min of wall time on six jobs and 180 CPU-minutes, against the aim of 90 CPU-minutes that would let CI pass on 2 cores within 120 minutes. That run includes the model, the decoder's testbench and flow, and their two faults. Most of the time is the two mismatch benches. Measured alone at ss_cold on the extracted core with two mismatch samples (`signoff sim signoff/majvref.toml pad --corner ss_cold --samples 2`, and the same for trim), the pad bench (two entries, at codes 6 and 0) takes about 62 CPU-s a run and the trim bench about 38 CPU-s, each over 60 runs. The tester's earlier cuts (key shifted in during start-up, a 10 us maximum step, Gear and KLU) are the one recorded attempt so far, and the overrun is listed in signoff/pending as ci_cpu_time.
 
 ## 2. Ports
 
