@@ -22,8 +22,9 @@ Rreset  reset rst_n 1k
 
 * A 10 us maximum step keeps the wait before the key cheap. trtol=1
 * tightens the step control so that settle_us stays within 0.5 us of a run
-* with a 50 ns maximum step; the key's segmented edges are breakpoints and
-* keep their own short steps. KLU gives the same figures for less CPU time.
+* with a 50 ns maximum step, and lets the key's ten segments an edge shift
+* the key in correctly. The segment corners are breakpoints and keep their
+* own short steps. KLU gives the same figures for less CPU time.
 .option trtol=1 klu
 .tran 0.1u 1.16m 0 10u
 

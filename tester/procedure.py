@@ -33,10 +33,12 @@ STEP = 150e-6
 
 # Gear's method, because trapezoidal steps of 10 us let vref ring from point
 # to point by about 0.25 mV, which biases a 20 us average. The key's
-# segmented edges are breakpoints and keep their own short steps. KLU gives
-# the same readings for less CPU time.
+# segmented edges are breakpoints and keep their own short steps, 20 segments
+# an edge at this deck's default trtol. KLU gives the same readings for less
+# CPU time.
 MAX_STEP = 10e-6
 OPTIONS = ".option method=gear klu"
+KEY_SEGMENTS = 20
 
 
 def schedule(codes):
@@ -79,7 +81,7 @@ def deck(header, netlist, steps, waveform):
         "Rsupply supply vdd 10",
         f"Vreset reset 0 pwl(0 0 {RAMP} 0 {RAMP + EDGE} {{vdd}})",
         "Rreset reset rst_n 1k",
-        sources(KEY_START).rstrip("\n"),
+        sources(KEY_START, segments=KEY_SEGMENTS).rstrip("\n"),
     ]
     for bit in range(4):
         lines += [f"Vtrim{bit} trim_source{bit} 0 {_pwl(trims[bit])}", f"Rtrim{bit} trim_source{bit} trim{bit} 1k"]

@@ -13,23 +13,27 @@ BENCH_START = 1.0e-3
 CLOCK_PERIOD = 1e-6
 EDGE = 5e-9
 
-# Each 5 ns edge is written as 50 straight segments. The kit's cell netlists
+# Each 5 ns edge is written as straight segments. The kit's cell netlists
 # carry no junction areas, so ngspice's step control does not see the
 # flip-flops' inner nodes and a step across a clock edge can latch a wrong
-# bit. Every segment corner is a breakpoint, which keeps the step at 100 ps
-# through the edges while the waveform stays one straight ramp.
-SEGMENTS = 50
+# bit. Every segment corner is a breakpoint, after which ngspice restarts at
+# a tenth of the step, so the steps stay short through the edge while the
+# waveform stays one straight ramp. Ten segments are enough with trtol=1, as
+# in the pad bench. At the default trtol they let a stage take its
+# neighbour's new bit in 5 of 100 decoder-only mismatch runs at ff, so a deck
+# with the default trtol needs 20.
+SEGMENTS = 10
 
 # Data moves 1 ns after the falling clock edge, so no two sources have
 # breakpoints at the same instant.
 DATA_DELAY = 1e-9
 
 
-def _edge(start, rising):
+def _edge(start, rising, segments):
     points = []
-    for step in range(SEGMENTS + 1):
-        share = step / SEGMENTS if rising else 1 - step / SEGMENTS
-        points.append((start + EDGE * step / SEGMENTS, f"{{vdd*{share:.2f}}}"))
+    for step in range(segments + 1):
+        share = step / segments if rising else 1 - step / segments
+        points.append((start + EDGE * step / segments, f"{{vdd*{share:.2f}}}"))
     return points
 
 
@@ -45,30 +49,30 @@ def _pwl(points):
     return "pwl(" + "\n+ ".join(text) + ")"
 
 
-def clock_points(start=BENCH_START):
+def clock_points(start=BENCH_START, segments=SEGMENTS):
     points = [(0, "0")]
     for index in range(8):
         rise = start + index * CLOCK_PERIOD
-        points += _edge(rise, True) + _edge(rise + CLOCK_PERIOD / 2, False)
+        points += _edge(rise, True, segments) + _edge(rise + CLOCK_PERIOD / 2, False, segments)
     return points
 
 
-def data_points(start=BENCH_START, key=KEY):
+def data_points(start=BENCH_START, key=KEY, segments=SEGMENTS):
     points, level = [(0, "0")], 0
     for index in range(8):
         bit = (key >> (7 - index)) & 1
         if bit != level:
-            points += _edge(start + (index - 0.5) * CLOCK_PERIOD + DATA_DELAY, bit == 1)
+            points += _edge(start + (index - 0.5) * CLOCK_PERIOD + DATA_DELAY, bit == 1, segments)
             level = bit
     return points
 
 
-def sources(start=BENCH_START, key=KEY):
+def sources(start=BENCH_START, key=KEY, segments=SEGMENTS):
     """SPICE lines for the key sources, each through 1 kohm onto its pin."""
     return "\n".join([
-        f"Vclk clock 0 {_pwl(clock_points(start))}",
+        f"Vclk clock 0 {_pwl(clock_points(start, segments))}",
         "Rclk clock test_clk 1k",
-        f"Vdata data 0 {_pwl(data_points(start, key))}",
+        f"Vdata data 0 {_pwl(data_points(start, key, segments))}",
         "Rdata data test_data 1k",
     ]) + "\n"
 
