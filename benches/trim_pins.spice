@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 
 * Default code 6 (0110b)
-* A deck steps the code with alterparam code = N and reset, and reads the
-* default from the vector default_code.
+* A deck steps the code with alterparam code = N and reset, or alters the
+* four sources in place, and reads the default from the vector default_code.
 .param default_code = 6
 .param code = {default_code}
 .csparam default_code = {default_code}
