@@ -260,3 +260,136 @@ Fix
    nets and timer, a and vref. The coupling to the series node is gone,
    3.3 fF to rst_b remains, and the held-reset case then settles in 725 us
    at ss_cold.
+
+15. Key entry took most of the pad and trim CPU time
+====================================================
+
+What was tried
+   The sign-off took 183 CPU-minutes against an aim of 90, most of it in the
+   pad bench and the tester. Counting accepted time points showed that the
+   key entry took about 4200 of the pad bench's 4670 points for each entry
+   and 4080 of the tester's 5174. Each 5 ns key edge was written as 50
+   segments. Every segment corner is a breakpoint, after which ngspice
+   restarts at a tenth of the step, so each 100 ps segment cost about four
+   steps. The edges were cut to 10 segments in the pad bench
+   (benches/key.spice) and 20 in the tester (tester/procedure.py).
+
+Result
+   The CPU time below is user plus system time from
+   ``/usr/bin/time -v signoff sim signoff/majvref.toml BENCH --corner CORNER
+   --samples 0``, on the extracted core without mismatch. The same deck
+   varied by up to 1.8 times from run to run on the shared host, so each
+   pair was run back to back and the time points are given too.
+
+   ========  =======  =============  =============  ===========  ===========
+   Bench     Corner   CPU-s before   CPU-s after    Points       Points
+                                                    before       after
+   ========  =======  =============  =============  ===========  ===========
+   pad       ss_cold  70.2           38.8           4670, 4656   1526, 1523
+   pad       tt       85.2           48.8           4687, 4682   1522, 1520
+   pad       ff_hot   78.8           42.8           4676, 4678   1547, 1548
+   trim      ss_cold  62.0           34.8           5174         2817
+   trim      tt       51.8           35.9           5183         2814
+   trim      ff_hot   43.9           31.5           5186         2799
+   ========  =======  =============  =============  ===========  ===========
+
+   The figures moved as the next table shows (codes 6 and 0 for the pad).
+   The tester chose the same code at every corner, and its readings at
+   ss_cold and 27 C moved by at most 0.1 uV.
+
+   ========  =======================  =======================  =============
+   Corner    pad_error_mv             settle_us                trim_code,
+                                                               trim_error_pct
+   ========  =======================  =======================  =============
+   ss_cold   0.2597, 0.2345 before    38.231, 48.476 before    10, 0.0504
+             0.2592, 0.2364 after     38.268, 48.459 after     10, 0.0503
+   tt        0.0871, 0.0914 before    22.909, 24.333 before    6, 0.0006
+             0.0874, 0.0912 after     22.692, 23.866 after     6, 0.0006
+   ff_hot    0.0580, 0.0549 before    14.389, 14.285 before    2, 0.2981
+             0.0560, 0.0552 after     14.392, 14.320 after     2, 0.2981
+   ========  =======================  =======================  =============
+
+   The ss_cold trim figures are from ``--at temp=27``, the temperature of
+   the sign-off row. At 0 C the tester refused before and after alike,
+   because at code 2 the pad still moved by -0.368 mV across its read
+   window. A run with a 50 ns maximum step at tt gave settle_us of 20.695 us
+   and 21.209 us, so the shorter settling after the change lies nearer the
+   reference.
+
+Cause
+   Fewer segments make longer steps through the edges, and the decoder then
+   relies on ngspice's own step control. Decoder-only runs of 20 mismatch
+   samples at each of tt, ss 0 C, ss 27 C, ff 27 C and ff 70 C, with the
+   pad bench's options (trtol=1), shifted the key in on 100 of 100 runs
+   with 10 segments, and 5 segments passed 60 of 60 at ss 0 C and at ff.
+   With the tester's options (Gear, default trtol), 10 segments latched a
+   wrong bit in 5 of 100 runs, all at ff, where the second stage took the
+   first stage's new bit. The trapezoidal method at the default trtol
+   failed 5 of 40 at ff and Gear at trtol=1 passed 40 of 40, so trtol
+   decides. The tester with 20 segments passed 100 of 100, as did 50
+   segments in 40 of 40 at ff. Plain 5 ns ramps failed 13 of 20 at ss 0 C.
+
+Fix
+   Ten segments in the pad bench and 20 in the tester are kept. With two
+   mismatch samples at ss_cold the pad bench took 45.2 CPU-s a run against
+   93.9 and the tester 35.8 against 56.6, with the same codes, pad errors
+   within 0.004 mV and settling within 0.24 us.
+
+16. Looser Newton tolerance moved the tester's readings
+=======================================================
+
+What was tried
+   With the 10 and 20 segment edges in place, reltol was raised from the
+   default 1e-3 to 2e-3 in both benches, which cuts the Newton iterations
+   through the key edges. Two other options were run once on a scratch copy
+   of the pad deck with ten segments at ss_cold: bypass=1 and Gear's
+   method.
+
+Result
+   At ss_cold, measured as in entry 15, the pad bench took 35.6 CPU-s
+   against 34.6 to 56.4 CPU-s in six runs of the deck without the change,
+   with 1437 and 1431 points against 1526 and 1523. The tester took 28.1
+   CPU-s against 34.1 to 43.3 in three runs, with 2670 points against 2817.
+   The pad figures moved to 0.2644 and 0.2429 mV and to 38.179 and
+   48.257 us. The tester chose code 10 at 27 C with a trimmed error of
+   0.0490 % against 0.0503 %, but its readings moved by up to 0.028 mV and
+   the drift at code 12 rose from 0.057 to 0.071 mV against the tester's
+   0.1 mV limit. At 0 C the readings moved by up to 0.17 mV. bypass=1 moved
+   the pad error from 0.26 mV to 1.48 mV, and Gear's method moved the
+   settling at code 0 by 0.79 us.
+
+Cause
+   The key edges are set by breakpoints, so a looser tolerance saves
+   mainly Newton iterations there, while it adds error to every slow
+   analog node. The saving is 5 to 6 % of the time points and lies within
+   the run-to-run spread.
+
+Fix
+   None of the three is kept. Errors of 0.03 mV in the readings would let
+   the tester choose a different code near a tie and pass or fail its
+   settling check on numerical error.
+
+17. Second pad entry parsed the deck again
+==========================================
+
+What was tried
+   The pad bench stepped from code 6 to code 0 with alterparam and reset,
+   and reset parses the deck and the kit's models again. The four trim
+   sources are now altered in place between the two runs.
+
+Result
+   The figures at ss_cold are identical to the last digit (0.2592 and
+   0.2364 mV, 38.268 and 48.459 us), as are the time points. A scratch deck
+   that only parses and solves the operating point took 1.8 CPU-s, and 2.8
+   to 3.3 CPU-s with a reset and a second operating point, so about 1 to
+   1.5 CPU-s a run is saved. Three alternating runs of
+   ``signoff sim signoff/majvref.toml pad --corner ss_cold --samples 0``
+   took 37.2, 51.3 and 34.6 CPU-s before and 47.6, 35.9 and 42.4 CPU-s
+   after, so the saving is smaller than the run-to-run spread there.
+
+Cause
+   The parse is a small part of a run once the key edges are cheap.
+
+Fix
+   The in-place change is kept, because it saves a known 1 to 1.5 CPU-s a
+   run and leaves the figures unchanged.
