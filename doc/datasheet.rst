@@ -680,5 +680,5 @@ and best figure.
      - A current trim moves VREF only by m VT ln(K2), section 9.1. These corners are not locked corners.
    * - ci_cpu_time
      - Whole sign-off within 90 CPU-minutes
-     - 180 CPU-minutes in run S
+     - 180 CPU-minutes in run S, before the key-edge cuts of doc/failures.rst entry 22
      - The pad and trim benches, 60 runs each, take most of it.
