@@ -680,5 +680,5 @@ and best figure.
      - A current trim moves VREF only by m VT ln(K2), section 9.1. These corners are not locked corners.
    * - ci_cpu_time
      - Whole sign-off within 90 CPU-minutes
-     - 180 CPU-minutes in run S, before the key-edge cuts of doc/failures.rst entry 22
+     - 112 CPU-minutes in the CI run of commit aeafc62, after the key-edge cuts of doc/failures.rst entry 22 (180 in run S, before them)
      - The pad and trim benches, 60 runs each, take most of it.

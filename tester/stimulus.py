@@ -24,8 +24,8 @@ EDGE = 5e-9
 # with the default trtol needs 20.
 SEGMENTS = 10
 
-# Data moves 1 ns after the falling clock edge, so no two sources have
-# breakpoints at the same instant.
+# Data starts to move 1 ns into the falling clock edge, half a period away
+# from the rising edge that samples it.
 DATA_DELAY = 1e-9
 
 

@@ -80,7 +80,7 @@ The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossi
 
 ### 1.5 CI time
 
-The run of section 1.1 took 34 min of wall time on six jobs and 180 CPU-minutes, against the aim of 90 CPU-minutes that would let CI pass on 2 cores within 120 minutes. That run includes the model, the decoder's testbench and flow, and their two faults. Most of the time is the two mismatch benches, each over 60 runs. Three attempts at their CPU time are recorded in doc/failures.rst (entries 22 to 24). The key's 5 ns edges are now written as 10 segments in the pad bench and 20 in the tester instead of 50, because every segment corner restarts ngspice's step. Measured alone at ss_cold on the extracted core with two mismatch samples (`signoff sim signoff/majvref.toml pad --corner ss_cold --samples 2`, and the same for trim), this cut the pad bench from about 94 to 45 CPU-s a run and the trim bench from about 57 to 36 CPU-s, with every chosen code unchanged and the pad figures within 0.004 mV and 0.24 us. A looser Newton tolerance was tried and not kept, because it moved the tester's readings. The run of section 1.1 predates these cuts. The overrun is listed in signoff/pending as ci_cpu_time until a whole run meets the aim.
+The run of section 1.1 took 34 min of wall time on six jobs and 180 CPU-minutes, against the aim of 90 CPU-minutes that would let CI pass on 2 cores within 120 minutes. That run includes the model, the decoder's testbench and flow, and their two faults. Most of the time is the two mismatch benches, each over 60 runs. Three attempts at their CPU time are recorded in doc/failures.rst (entries 22 to 24). The key's 5 ns edges are now written as 10 segments in the pad bench and 20 in the tester instead of 50, because every segment corner restarts ngspice's step. Measured alone at ss_cold on the extracted core with two mismatch samples (`signoff sim signoff/majvref.toml pad --corner ss_cold --samples 2`, and the same for trim), this cut the pad bench from about 94 to 45 CPU-s a run and the trim bench from about 57 to 36 CPU-s, with every chosen code unchanged and the pad figures within 0.004 mV and 0.24 us. A looser Newton tolerance was tried and not kept, because it moved the tester's readings. The run of section 1.1 predates these cuts. The CI run of commit aeafc62, the first whole run with them (`bash .ci/run` on a clean clone, 8 cores), took 17.6 min of wall time and 112 CPU-minutes, and every row and fault passed again with the pad and trim figures within 0.04 mV and 0.04 us of section 1.1. It still misses the aim, so the overrun stays in signoff/pending as ci_cpu_time.
 
 ## 2. Ports
 
