@@ -11,8 +11,8 @@ majvref: resistorless 0.6 V reference for the 1.8 V domain
 
 majvref is a voltage reference for the always-on 1.8 V domain of a SKY130
 microcontroller. It holds no resistor, draws about 110 nA at 1.8 V and 27 C,
-and gives VREF near 0.598 V. A 4-bit code trims VREF in steps of 0.3 to
-0.9 %, and a production test mode, unlocked by an 8-bit serial key, copies
+and gives VREF near 0.598 V (extracted core, run S of section 3.1). A 4-bit
+code trims VREF in steps of 0.16 to 0.85 %, and a production test mode, unlocked by an 8-bit serial key, copies
 VREF to a tester pad through a buffer.
 
 A self-biased MOS voltage divider (MN1 over the matched pair MN2 and MN3)
@@ -400,8 +400,8 @@ until 2.1 ms and a dip to 0.6 V for 50 us, each at codes 6 and 0.
 The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units,
 against 2 units in MP2, so K2 is 2 + code/4. VREF moves with the logarithm
 of MP4's current, which makes the steps larger at low codes. The code is read
-continuously, with no latch, and a change settles in about four time
-constants of VREF (38 us at ss and 27 C).
+continuously, with no latch, and the tester allows 150 us for a code
+change to settle (section 6).
 
 5.3 Test mode
 -------------
@@ -547,7 +547,7 @@ b is ln(K1 S_MN2/S_MN1) = 4.887 from the drawn sizes, S_MP4 is 1258, K1 is
 2, and K2 is 2 + code/4. The fit takes about 85 s of one core at each corner.
 Its worst residuals are 0.32 % on the divider current and 1.12 mV on MP4's
 voltage (ff_hot, at the edge of the fitted current range), and each bias run
-agrees with the extracted core's current within 0.25 %.
+agrees with the extracted core's current within 0.25 % (run M).
 
 8. Unlock decoder
 =================
@@ -602,13 +602,14 @@ end. It cannot cover the skewed corners, because VREF follows ``|VTHP| - VTHN``,
 which sf and fs move in opposite directions, while the trim moves VREF only
 by m VT ln(K2). At sf the untrimmed VREF is 13.9 % above the nominal and code
 0 leaves +10.5 %. At fs it is 13.6 % below, and code 15 leaves -10.6 %
-(README section 1.4). A coarse trim of the output diode would be needed.
+(extracted core, `make crossings` and the tester at sf and fs, commit
+b3dcbd3, README section 1.4). A coarse trim of the output diode would be needed.
 
 9.2 Current at ff_hot
 ---------------------
 
 At ff_hot the core draws 2.2 to 3.8 uA over codes 0 to 15, against 110 nA at
-tt. A supply budget for the always-on domain must take the ff_hot figure.
+tt (extracted core, runs R and S). A supply budget for the always-on domain must take the ff_hot figure.
 
 9.3 Pad load
 ------------
