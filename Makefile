@@ -91,7 +91,7 @@ tester: logic layout
 # Crossings of supply, temperature and passives, and the skewed corners,
 # recorded outside CI. Each run's figures go to build/crossings/CORNER/BENCH.txt.
 CROSSINGS        := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_passives ff_hot_high_passives sf fs
-CROSSING_BENCHES := vref idd startup psrr loop pad
+CROSSING_BENCHES := vref idd startup psrr line reset loop pad
 
 crossings: logic layout
 	@for corner in $(CROSSINGS); do \
@@ -133,18 +133,34 @@ model-record: model
 
 # Datasheet curves at the three corners on the extracted core, outside CI. The
 # folder is emptied first so that a failed run leaves no old waveform behind.
+# Drift runs at the code that the production tester chooses at 27 C at each
+# corner. signoff names the tester's run folder after --at temp=27.
 CURVE_CORNERS := tt ss_cold ff_hot
-CURVE_BENCHES := temperature supply rejection startup pad
+CURVE_BENCHES := temperature supply rejection startup pad noise output
 
 curves: logic layout
 	rm -rf build/curves
 	@for corner in $(CURVE_CORNERS); do \
+	  mkdir -p build/curves/$$corner; \
 	  for bench in $(CURVE_BENCHES); do \
-	    mkdir -p build/curves/$$corner; \
 	    signoff sim benches/curves.toml $$bench --corner $$corner --samples 0 \
 	      --out build/curves/$$corner/$$bench > build/curves/$$corner/$$bench.log 2>&1; \
 	    head -n 1 build/curves/$$corner/$$bench.log; \
 	  done; \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 --at temp=27 \
+	    --out build/curves/$$corner/tester > build/curves/$$corner/tester.log 2>&1; \
+	  head -n 1 build/curves/$$corner/tester.log; \
+	  code_file=build/curves/$$corner/tester/spec/trim/$${corner}_temp_27.0/trim_code.txt; \
+	  code=$$(cat $$code_file 2>/dev/null); \
+	  case "$$code" in \
+	    [0-9]|1[0-5]) \
+	      echo $$code > build/curves/$$corner/trim_code.txt; \
+	      signoff sim benches/curves.toml drift --corner $$corner --samples 0 --at tester_code=$$code \
+	        --out build/curves/$$corner/drift > build/curves/$$corner/drift.log 2>&1; \
+	      head -n 1 build/curves/$$corner/drift.log;; \
+	    *) \
+	      echo "curves: $$code_file is missing or holds no code from 0 to 15, so drift was not run at $$corner" >&2;; \
+	  esac; \
 	done
 	$(PYTHON) doc/plot_curves.py
 

@@ -1,4 +1,4 @@
-majvref supply rejection at 100 Hz
+majvref supply rejection at 100 Hz and from 10 Hz to 10 MHz, codes 0, 6 and 15
 * ------------------------------------------------------------------------------
 * psrr.sp   Supply rejection through a 10 ohm source
 * ------------------------------------------------------------------------------
@@ -27,42 +27,66 @@ Rdata test_data 0 1k
 .save v(vref) i(Vsupply)
 
 .control
+* Each code is started afresh, checked and swept, and every figure is the
+* worst over the lowest, default and highest codes. A code whose operating
+* point is not the running core withholds both figures.
+let settled = vector(2)
+let running = 1
+let psrr_100hz_worst = 1000
+let psrr_wideband_worst = 1000
+foreach code 0 $&default_code 15
+  alterparam code = $code
+  reset
+
 * ------------------------------------------------------------------------------
 * Start-up from a dead supply
 * ------------------------------------------------------------------------------
 * The transient's own operating point is taken with the ramps at 0 V, where
 * every node sits at 0 V, so it owes nothing to the operating point that it
 * checks. uic is not used, because ngspice then starts from the nodeset.
-tran 2u 2m
-meas tran vref_settled avg v(vref) from=1.9m to=2m
-meas tran supply_settled avg i(Vsupply) from=1.9m to=2m
+  tran 2u 2m
+  meas tran vref_settled avg v(vref) from=1.9m to=2m
+  meas tran supply_settled avg i(Vsupply) from=1.9m to=2m
+  let settled[0] = vref_settled
+  let settled[1] = supply_settled
 
 * ------------------------------------------------------------------------------
 * Operating point against the settled transient
 * ------------------------------------------------------------------------------
-op
-let vref_op = v(vref)
-let supply_op = i(Vsupply)
-let vref_settled = tran1.vref_settled
-let supply_settled = tran1.supply_settled
-let vref_diff_pct = 100*abs(vref_op - vref_settled)/abs(vref_settled)
-let supply_diff_pct = 100*abs(supply_op - supply_settled)/abs(supply_settled)
-let i_core_na = -1e9*supply_op
-let i_settled_na = -1e9*supply_settled
-print vref_op vref_settled vref_diff_pct
-print i_core_na i_settled_na supply_diff_pct
+  op
+  let vref_diff_pct = 100*abs(v(vref) - settled[0])/abs(settled[0])
+  let supply_diff_pct = 100*abs(i(Vsupply) - settled[1])/abs(settled[1])
+  let i_core_na = -1e9*i(Vsupply)
+  let vref_op = v(vref)
+  let vref_transient = settled[0]
+  echo "code $code: VREF $&vref_op V against $&vref_transient V, core $&i_core_na nA, differences $&vref_diff_pct % and $&supply_diff_pct %"
+  if vref_diff_pct > 2 | supply_diff_pct > 2
+    let running = 0
+  end
 
 * ------------------------------------------------------------------------------
 * Rejection
 * ------------------------------------------------------------------------------
-ac dec 10 1 100k
-meas ac vref_gain find vdb(vref) at=100
-meas ac vref_gain_1k find vdb(vref) at=1k
-let psrr_1k_db = -vref_gain_1k
-print psrr_1k_db
-if op1.vref_diff_pct < 2 & op1.supply_diff_pct < 2
-  let psrr_db = -vref_gain
-  print psrr_db
+  ac dec 10 10 10meg
+  let rejection_db = -vdb(vref)
+  meas ac at_100hz find rejection_db at=100
+  meas ac at_1khz find rejection_db at=1k
+  meas ac least min rejection_db from=10 to=10meg
+  let least_hz = maximum(real(frequency)*(rejection_db le least + 1e-3))
+  echo "code $code: $&at_100hz dB at 100 Hz, $&at_1khz dB at 1 kHz, least $&least dB at $&least_hz Hz"
+  if at_100hz < psrr_100hz_worst
+    let psrr_100hz_worst = at_100hz
+  end
+  if least < psrr_wideband_worst
+    let psrr_wideband_worst = least
+  end
+  destroy all
+end
+
+if running = 1
+  let psrr_db = psrr_100hz_worst
+  let psrr_wideband_db = psrr_wideband_worst
+  print psrr_db psrr_wideband_db
 else
   echo "operating point is not the running core: no rejection figure"
 end

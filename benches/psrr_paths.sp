@@ -38,8 +38,13 @@ let gds3 = @m.xdut.xcore.xvref.xmp3_0.msky130_fd_pr__pfet_01v8[gds]
 let gmp2 = @m.xdut.xcore.xbias.xmp2_0.msky130_fd_pr__pfet_01v8[gm]
 + + @m.xdut.xcore.xbias.xmp2_1.msky130_fd_pr__pfet_01v8[gm]
 let gdsn2 = 40*@m.xdut.xcore.xbias.xmn2_0.msky130_fd_pr__nfet_01v8_lvt[gds]
+
+* The cascode divides MN2's output conductance by its own gain.
+let gmc = @m.xdut.xcore.xbias.xmnc.msky130_fd_pr__nfet_03v3_nvt[gm]
+let gdsc = @m.xdut.xcore.xbias.xmnc.msky130_fd_pr__nfet_03v3_nvt[gds]
+let gds_b = gdsn2*gdsc/(gmc + gdsc)
 let path_mp3 = gm4/gds3
-let path_b = (1 + 2*gmp2/gdsn2)/2
+let path_b = (1 + 2*gmp2/gds_b)/2
 let path_mp3_db = db(path_mp3)
 let path_b_db = db(path_b)
 print path_mp3 path_mp3_db path_b path_b_db

@@ -119,6 +119,8 @@ landed circuit.
        1 ms after the supply leaves VREF 17 to 20 % high.
      - Serious
      - The timer is re-armed only by a pulse on the falling edge of rst_n.
+       Since replaced by the re-arm of finding 17, which a held reset cannot
+       hold either.
      - startup bench, held-reset case (rst_n low until 2.1 ms)
    * - 10
      - The rejection bench takes its figure from an operating point steered
@@ -185,7 +187,94 @@ and at the crossings. Each repair below is kept as a run.
        2.8 uA at the default code without cost to any locked row.
      - idd bench at every corner, recorded in the README
 
-5. Other notes
+5. Review of the work beyond the specification
+=============================================
+
+The plan for the cascoded divider and the brown-out output was reviewed by
+working cases through it with single-device operating points, and by
+simulating the landed extracted core at the corners, at sf and fs and at the
+crossings. Findings 20 to 23 belong to the brown-out output and stay open
+until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A 10 us rst_n pulse at a steady supply discharged the timer, so the
+       kick lifted VREF by 14.4 % at ss_cold (282 us to return within 1 %),
+       11.6 % at tt and 5.4 % at ff_hot.
+     - Serious
+     - The timer is discharged only while rst_n is low and a current sense
+       reports the core stopped. One mirror unit's worth of pull-up on b
+       against a unit copied from MN1 holds run high in a running core. In a
+       dip the mirror collapses while a holds its charge, so run falls and
+       the timer is discharged. The copy is opened while the timer is low,
+       because the kick lifts a.
+     - reset bench (reset_disturbance, 1, 10 and 200 us pulses at codes 0,
+       6 and 15), startup bench dip and held-reset cases, every corner
+   * - 18
+     - The recorded native cascode, nfet_03v3_nvt at 5/0.9 um, is not a size
+       that the kit's models bin, and its start-up left 12 % margin on the
+       schematic before extraction.
+     - Serious
+     - nfet_03v3_nvt at 4/0.5 um, a binned size, with its gate on vss so
+       that MN2's drain sits near 0.37 V. Start-up was slowed by an
+       undershoot of the core current while x settled, which a 1 pF MIM
+       capacitor from a to x removes. Drawn, DRC clean and LVS matched.
+     - startup and psrr benches on the extracted core, planted fault
+       cascode_gate_on_drain
+   * - 19
+     - With the cascode, the extracted core kept 23 to 27 dB from 10 kHz to
+       10 MHz, because trim-leg drains and b followed vdd beside vref's
+       tracks and straps.
+     - Moderate
+     - Track and strap orders keep vref and every leg's drain beside quiet
+       nets or free places, and the filter grows to 1.6 pF, which start-up
+       allows because the core current, not VREF, sets the settling time.
+     - psrr bench (psrr_wideband) at codes 0, 6 and 15, every corner
+   * - 20
+     - The test buffer's diode load leaves the feedback device in triode
+       above about 1.05 V at 1.62 V and ss_cold, so it cannot follow VBOR.
+     - Serious
+     - Open until the brown-out output exists.
+     - Open
+   * - 21
+     - NMOS trim switches on a node near 1.2 V pass under a picoampere at
+       1.62 V and ss_cold, which leaves the VBOR trim dead.
+     - Serious
+     - Open until the brown-out output exists.
+     - Open
+   * - 22
+     - The VBOR branch was budgeted at half its current, which would put
+       both trims at code 15 at 197 nA against 200 nA.
+     - Serious
+     - Open until the brown-out output exists.
+     - Open
+   * - 23
+     - Entering test mode lifts the internal vref by 33 mV at ss_cold, which
+       VBOR would carry into the brown-out comparator.
+     - Moderate
+     - Open until the brown-out output exists.
+     - Open
+   * - 24
+     - A second key that is a shift of 8'hCA would switch the selected output
+       while the switch is closed.
+     - Moderate
+     - Open until the brown-out output exists.
+     - Open
+
+The same review noted that the trim moves drift (box over 0, 35 and 70 C at
+ss and 1.62 V from 312 ppm/C at code 0 to 89 ppm/C at code 15). The drift at
+codes 0, 6 and 15 and at the code that the tester chooses is recorded in the
+datasheet from make curves.
+
+6. Other notes
 ==============
 
 The locked configuration of kind models runs no DRC, LVS or extraction. The

@@ -23,14 +23,27 @@ CORNERS = [
     ("ff_hot",  "ff", "1.98 V", "70 C", "tab:red"),
 ]
 
-# Bench, file, columns as wrdata names them, least number of rows
+# Curve, bench, file, columns as wrdata names them, least number of rows
 WAVEFORMS = {
-    "temperature": ("temperature.txt", ["temp_c", "vref_v"], 16),
-    "supply":      ("supply.txt",      ["vdd_v", "vref_v"], 13),
-    "rejection":   ("rejection.txt",   ["frequency", "rejection_db"], 101),
-    "startup":     ("startup.txt",     ["time", "vdd_v", "vref_v", "supply_a"], 100),
-    "pad":         ("pad.txt",         ["time", "test_en_v", "vref_v", "pad_v"], 100),
+    "temperature": ("temperature", "temperature.txt", ["temp_c", "vref_v"], 16),
+    "supply":      ("supply",      "supply.txt",      ["vdd_v", "vref_v"], 13),
+    "line":        ("supply",      "line.txt",        ["vdd_v", "vref_code0_v", "vref_code6_v", "vref_code15_v"], 2),
+    "rejection":   ("rejection",   "rejection.txt",   ["frequency", "rejection_db"], 141),
+    "startup":     ("startup",     "startup.txt",     ["time", "vdd_v", "vref_v", "supply_a"], 100),
+    "pad":         ("pad",         "pad.txt",         ["time", "test_en_v", "vref_v", "pad_v"], 100),
+    "noise":       ("noise",       "noise.txt",       ["frequency", "density_v_rthz"], 121),
+    "impedance":   ("output",      "impedance.txt",   ["frequency", "impedance_ohm"], 21),
+    "load":        ("output",      "load.txt",        ["load_a", "vref_v"], 2),
+    "drift":       ("drift",       "drift.txt",
+                    ["temp_c", "tester_code", "vref_code0_v", "vref_code6_v", "vref_code15_v", "vref_tester_v"], 8),
 }
+
+# The drift bench runs with --at tester_code=N, and signoff names its run
+# folder after that value.
+RUN_FOLDERS = {"drift": "{corner}_tester_code_*"}
+
+# The tester's chosen code at 27 C, copied beside the corner's runs by make curves
+TRIM_CODE_FILE = "trim_code.txt"
 
 # Windows and thresholds, as the benches under benches/ use them
 VREF_END_WINDOW   = (1.9e-3, 2.0e-3)
@@ -39,6 +52,20 @@ ENTRY_THRESHOLD   = 0.9
 VREF_ENTRY_WINDOW = (1.0062e-3, 1.0069e-3)
 PAD_BAND          = 3e-3
 PAD_SETTLE_WINDOW = (1.0e-3, 1.16e-3)
+
+# Noise bands, spot frequencies and the other points of the quoted figures
+NOISE_LOW_BAND     = (0.1, 10)
+NOISE_WIDE_BAND    = (10, 1e5)
+NOISE_SPOTS        = (100, 1e3)
+ROUT_FREQUENCY     = 1
+LOAD_CURRENT       = 1e-9
+DRIFT_TEMPERATURES = [0, 10, 20, 30, 40, 50, 60, 70]
+LINE_SUPPLIES      = (1.62, 1.98)
+FIXED_CODES        = (0, 6, 15)
+
+# A sweep's last frequency falls short of its stop by rounding, as in
+# 99999.99999999904 for 100 kHz.
+FREQUENCY_RTOL = 1e-9
 
 # Plotted time ranges, in us
 STARTUP_SHOWN_US = 1000
@@ -53,9 +80,14 @@ class CurveError(Exception):
 # Waveform files
 # ------------------------------------------------------------------------------
 
-def waveform_path(runs, corner, bench):
-    name = WAVEFORMS[bench][0]
-    return runs / corner / bench / "spec" / bench / corner / name
+def waveform_path(runs, corner, curve):
+    bench, name = WAVEFORMS[curve][:2]
+    folder = runs / corner / bench / "spec" / bench
+    pattern = RUN_FOLDERS.get(bench, "{corner}").format(corner=corner)
+    matches = sorted(folder.glob(pattern)) if folder.is_dir() else []
+    if len(matches) > 1:
+        raise CurveError(f"{folder}: {len(matches)} runs match {pattern}, expected one")
+    return (matches[0] if matches else folder / pattern) / name
 
 
 def read_waveform(path, columns, least_rows):
@@ -85,15 +117,28 @@ def read_waveform(path, columns, least_rows):
     return {name: table[:, index] for index, name in enumerate(columns)}
 
 
+def read_trim_code(path):
+    if not path.is_file():
+        raise CurveError(f"{path}: missing (the tester's run failed or make curves was not run)")
+    text = path.read_text().strip()
+    if not text.isdigit() or not 0 <= int(text) <= 15:
+        raise CurveError(f"{path}: '{text}' is not a trim code from 0 to 15")
+    return int(text)
+
+
 def read_all(runs):
     data = {}
     errors = []
     for corner, *_ in CORNERS:
-        for bench, (_, columns, least_rows) in WAVEFORMS.items():
+        for curve, (_, _, columns, least_rows) in WAVEFORMS.items():
             try:
-                data[corner, bench] = read_waveform(waveform_path(runs, corner, bench), columns, least_rows)
+                data[corner, curve] = read_waveform(waveform_path(runs, corner, curve), columns, least_rows)
             except (CurveError, OSError, UnicodeDecodeError) as error:
                 errors.append(str(error))
+        try:
+            data[corner, "trim_code"] = read_trim_code(runs / corner / TRIM_CODE_FILE)
+        except (CurveError, OSError, UnicodeDecodeError) as error:
+            errors.append(str(error))
     if errors:
         raise CurveError("\n".join(errors))
     return data
@@ -158,6 +203,82 @@ def rejection_at(curve, frequency):
     return np.interp(np.log10(frequency), np.log10(frequencies), curve["rejection_db"])
 
 
+def log_interpolate(scale, value, point, name):
+    """Value at point, straight between samples on log-log axes."""
+    if not scale[0] * (1 - FREQUENCY_RTOL) <= point <= scale[-1] * (1 + FREQUENCY_RTOL):
+        raise CurveError(f"{name}: the curve does not reach {point:g} Hz")
+    if np.any(value <= 0):
+        raise CurveError(f"{name}: a value is not positive")
+    point = min(max(point, scale[0]), scale[-1])
+    return math.exp(np.interp(math.log(point), np.log(scale), np.log(value)))
+
+
+def band_noise(curve, low, high):
+    """RMS noise from low to high, each segment's density taken as a power law of frequency."""
+    if not low < high:
+        raise CurveError(f"noise band {low:g} to {high:g} Hz: the lower edge is not below the upper")
+    frequency, density = curve["frequency"], curve["density_v_rthz"]
+    edges = [log_interpolate(frequency, density, edge, f"noise at {edge:g} Hz") for edge in (low, high)]
+    inside = (frequency > low * (1 + FREQUENCY_RTOL)) & (frequency < high * (1 - FREQUENCY_RTOL))
+    points = np.concatenate(([low], frequency[inside], [high]))
+    power = np.concatenate(([edges[0]], density[inside], [edges[1]])) ** 2
+    total = 0.0
+    for first in range(len(points) - 1):
+        ratio = points[first + 1] / points[first]
+        slope = math.log(power[first + 1] / power[first]) / math.log(ratio)
+        if abs(slope + 1) < 1e-9:
+            total += power[first] * points[first] * math.log(ratio)
+        else:
+            total += power[first] * points[first] * (ratio ** (slope + 1) - 1) / (slope + 1)
+    return math.sqrt(total)
+
+
+def spot_noise(curve, frequency):
+    return log_interpolate(curve["frequency"], curve["density_v_rthz"], frequency, f"noise at {frequency:g} Hz")
+
+
+def output_resistance(curve):
+    return log_interpolate(curve["frequency"], curve["impedance_ohm"], ROUT_FREQUENCY,
+                           f"output impedance at {ROUT_FREQUENCY:g} Hz")
+
+
+def load_shift(curve):
+    load, vref = curve["load_a"], curve["vref_v"]
+    if len(load) != 2 or load[0] != 0 or not math.isclose(load[1], LOAD_CURRENT, rel_tol=1e-6):
+        raise CurveError(f"load: loads are {list(load)} A, expected 0 and {LOAD_CURRENT:g}")
+    return vref[1] - vref[0]
+
+
+def box_drift_ppm(temperature, vref):
+    """Box drift, (max - min) / (mean x temperature span), in ppm/C."""
+    expected = DRIFT_TEMPERATURES
+    if len(temperature) != len(expected) or not np.allclose(temperature, expected, rtol=0, atol=1e-9):
+        raise CurveError(f"drift: temperatures are {list(temperature)}, expected {DRIFT_TEMPERATURES}")
+    span = temperature[-1] - temperature[0]
+    return 1e6 * (np.max(vref) - np.min(vref)) / (np.mean(vref) * span)
+
+
+def drift_table(curve, trim_code):
+    """Box drift by code, in the order 0, 6, 15 and the tester's code."""
+    codes = curve["tester_code"]
+    if not np.all(codes == trim_code):
+        raise CurveError(f"drift: run at tester code {codes[0]:g}, but the tester chose {trim_code}")
+    rows = [(str(code), curve[f"vref_code{code}_v"]) for code in FIXED_CODES]
+    rows.append((f"{trim_code} (tester)", curve["vref_tester_v"]))
+    return [(label, np.min(vref), np.max(vref), box_drift_ppm(curve["temp_c"], vref)) for label, vref in rows]
+
+
+def line_by_code(curve, supply_curve):
+    """Line sensitivity at each fixed code, with code 6 checked against the supply sweep."""
+    if not np.allclose(curve["vdd_v"], LINE_SUPPLIES, rtol=0, atol=1e-9):
+        raise CurveError(f"line: supplies are {list(curve['vdd_v'])} V, expected {list(LINE_SUPPLIES)}")
+    sweep_ends = supply_curve["vref_v"][[0, -1]]
+    if not np.allclose(curve["vref_code6_v"], sweep_ends, rtol=0, atol=1e-9):
+        raise CurveError("line: code 6 does not match the ends of the supply sweep")
+    return {code: line_sensitivity_mv_per_v({"vdd_v": curve["vdd_v"], "vref_v": curve[f"vref_code{code}_v"]})
+            for code in FIXED_CODES}
+
+
 def startup_time(curve):
     time, vref = curve["time"], curve["vref_v"]
     vref_end = window_average(time, vref, *VREF_END_WINDOW)
@@ -191,17 +312,34 @@ def measure(data):
         try:
             vref_end, settle = startup_time(data[corner, "startup"])
             entry, vref_before, pad_settle = pad_entry(data[corner, "pad"])
+            drift = drift_table(data[corner, "drift"], data[corner, "trim_code"])
+            line = line_by_code(data[corner, "line"], data[corner, "supply"])
+            noise = data[corner, "noise"]
             figures[corner] = {
                 "vref_0":        vref_at_temperature(data[corner, "temperature"], 0),
                 "vref_27":       vref_at_temperature(data[corner, "temperature"], 27),
                 "vref_70":       vref_at_temperature(data[corner, "temperature"], 70),
-                "line":          line_sensitivity_mv_per_v(data[corner, "supply"]),
+                "line_code6":    line_sensitivity_mv_per_v(data[corner, "supply"]),
                 "rejection_100": rejection_at(data[corner, "rejection"], 100),
                 "rejection_1k":  rejection_at(data[corner, "rejection"], 1e3),
                 "startup_us":    1e6 * settle,
                 "pad_settle_us": 1e6 * pad_settle,
                 "entry":         entry,
                 "vref_before":   vref_before,
+                "noise_low_uv":  1e6 * band_noise(noise, *NOISE_LOW_BAND),
+                "noise_wide_uv": 1e6 * band_noise(noise, *NOISE_WIDE_BAND),
+                "density_100":   1e9 * spot_noise(noise, NOISE_SPOTS[0]),
+                "density_1k":    1e9 * spot_noise(noise, NOISE_SPOTS[1]),
+                "rout_mohm":     1e-6 * output_resistance(data[corner, "impedance"]),
+                "load_shift_mv": 1e3 * load_shift(data[corner, "load"]),
+                "line_code0":    line[0],
+                "line_code15":   line[15],
+                "trim_code":     data[corner, "trim_code"],
+                "drift_code0":   drift[0][3],
+                "drift_code6":   drift[1][3],
+                "drift_code15":  drift[2][3],
+                "drift_tester":  drift[3][3],
+                "drift_table":   drift,
             }
         except CurveError as error:
             raise CurveError(f"{corner}: {error}") from None
@@ -213,19 +351,38 @@ def measure(data):
 # ------------------------------------------------------------------------------
 
 SUMMARY_ROWS = [
-    ("VREF at 0 C",                 "V",    "vref_0",        "{:.5f}"),
-    ("VREF at 27 C",                "V",    "vref_27",       "{:.5f}"),
-    ("VREF at 70 C",                "V",    "vref_70",       "{:.5f}"),
-    ("Line sensitivity",            "mV/V", "line",          "{:.2f}"),
-    ("Rejection at 100 Hz",         "dB",   "rejection_100", "{:.2f}"),
-    ("Rejection at 1 kHz",          "dB",   "rejection_1k",  "{:.2f}"),
-    ("Start-up to 1 % of VREF",     "us",   "startup_us",    "{:.1f}"),
-    ("Pad settling to 3 mV",        "us",   "pad_settle_us", "{:.1f}"),
+    ("VREF at 0 C",                 "V",       "vref_0",        "{:.5f}"),
+    ("VREF at 27 C",                "V",       "vref_27",       "{:.5f}"),
+    ("VREF at 70 C",                "V",       "vref_70",       "{:.5f}"),
+    ("Line sensitivity, code 0",    "mV/V",    "line_code0",    "{:.2f}"),
+    ("Line sensitivity, code 6",    "mV/V",    "line_code6",    "{:.2f}"),
+    ("Line sensitivity, code 15",   "mV/V",    "line_code15",   "{:.2f}"),
+    ("Rejection at 100 Hz",         "dB",      "rejection_100", "{:.2f}"),
+    ("Rejection at 1 kHz",          "dB",      "rejection_1k",  "{:.2f}"),
+    ("Start-up to 1 % of VREF",     "us",      "startup_us",    "{:.1f}"),
+    ("Pad settling to 3 mV",        "us",      "pad_settle_us", "{:.1f}"),
+    ("Noise, 0.1 Hz to 10 Hz",      "uV rms",  "noise_low_uv",  "{:.2f}"),
+    ("Noise, 10 Hz to 100 kHz",     "uV rms",  "noise_wide_uv", "{:.2f}"),
+    ("Noise density at 100 Hz",     "nV/rtHz", "density_100",   "{:.0f}"),
+    ("Noise density at 1 kHz",      "nV/rtHz", "density_1k",    "{:.0f}"),
+    ("Output resistance at 1 Hz",   "Mohm",    "rout_mohm",     "{:.3f}"),
+    ("VREF change, 1 nA load",      "mV",      "load_shift_mv", "{:.3f}"),
+    ("Tester's code at 27 C",       "",        "trim_code",     "{:d}"),
+    ("Box drift, code 0",           "ppm/C",   "drift_code0",   "{:.2f}"),
+    ("Box drift, code 6",           "ppm/C",   "drift_code6",   "{:.2f}"),
+    ("Box drift, code 15",          "ppm/C",   "drift_code15",  "{:.2f}"),
+    ("Box drift, tester's code",    "ppm/C",   "drift_tester",  "{:.2f}"),
 ]
+
+# Figures of the per-corner summary, which the datasheet quotes
+CORNER_KEYS = ["line_code0", "line_code6", "line_code15", "noise_low_uv", "noise_wide_uv", "density_100",
+               "density_1k", "rout_mohm", "load_shift_mv", "trim_code", "drift_code0", "drift_code6",
+               "drift_code15", "drift_tester"]
+CORNER_FIGURES = [row for key in CORNER_KEYS for row in SUMMARY_ROWS if row[2] == key]
 
 METHODS = """\
 Every figure is read from the waveform files of the same runs as the plots,
-default trim code 6, no mismatch.
+at the default trim code 6 where no code is named, without mismatch.
 - VREF at 0, 27 and 70 C: mean VREF over 1.9 to 2.0 ms of a 2 ms start-up
   transient at that temperature, at the corner's process and supply
   (benches/curves/temperature.sp).
@@ -241,18 +398,46 @@ default trim code 6, no mismatch.
   row also waits for the supply current to settle within 1 %.
 - Pad settling: time from test_en rising through 0.9 V to the last entry of
   the pad into 3 mV of the VREF mean over 1.0062 to 1.0069 ms, just before
-  entry, into 100 pF and 1 Mohm (benches/curves/pad.sp)."""
+  entry, into 100 pF and 1 Mohm (benches/curves/pad.sp).
+- Line sensitivity at codes 0 and 15: as for code 6, from start-ups at 1.62
+  and 1.98 V only (benches/curves/supply.sp).
+- Noise: output noise density of vref from ngspice's noise analysis, 20
+  points a decade, at the operating point checked as for rejection. The
+  power in each band is integrated with each segment taken as a power law of
+  frequency, and spot densities are read on log-log axes
+  (benches/curves/noise.sp).
+- Output resistance: |v(vref)| at 1 Hz for 1 A ac into vref, supply ac at 0,
+  at the checked operating point. The 1 nA load figure is VREF settled with
+  1 nA drawn from vref to ground minus VREF settled without it
+  (benches/curves/output.sp).
+- Box drift: (max - min) / (mean x 70 C) of VREF settled at 0, 10, ..., 70 C
+  at the corner's process and supply, at codes 0, 6 and 15 and at the code
+  that the production tester chose at 27 C at that corner
+  (benches/curves/drift.sp, tester from signoff/majvref.toml trim)."""
 
 
 def summary(figures, source):
     width = 30
     lines = [f"majvref datasheet figures, {source}", ""]
-    lines.append(f"{'Figure':<{width}}{'Unit':<6}" + "".join(f"{corner:>10}" for corner, *_ in CORNERS))
+    lines.append(f"{'Figure':<{width}}{'Unit':<9}" + "".join(f"{corner:>10}" for corner, *_ in CORNERS))
     for label, unit, key, layout in SUMMARY_ROWS:
         cells = "".join(f"{layout.format(figures[corner][key]):>10}" for corner, *_ in CORNERS)
-        lines.append(f"{label:<{width}}{unit:<6}{cells}")
+        lines.append(f"{label:<{width}}{unit:<9}{cells}")
+    for corner, *_ in CORNERS:
+        lines += ["", f"Box drift over 0 to 70 C, {corner}",
+                  f"{'Code':<14}{'VREF min (V)':>14}{'VREF max (V)':>14}{'Drift (ppm/C)':>15}"]
+        for label, vref_min, vref_max, drift in figures[corner]["drift_table"]:
+            lines.append(f"{label:<14}{vref_min:>14.6f}{vref_max:>14.6f}{drift:>15.2f}")
     lines += ["", METHODS, ""]
     return "\n".join(lines)
+
+
+def corner_summary(figures, corner, source):
+    """One corner's quoted figures as CSV."""
+    lines = [f"# majvref datasheet figures at {corner}, {source}", "figure,unit,value"]
+    for label, unit, key, layout in CORNER_FIGURES:
+        lines.append(f"{key},{unit},{layout.format(figures[corner][key])}")
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -293,7 +478,7 @@ def plot_supply(data, figures, source, path):
     for corner, process, _, temperature, colour in CORNERS:
         curve = data[corner, "supply"]
         axis.plot(curve["vdd_v"], 1e3 * curve["vref_v"], "o-", color=colour, markersize=3, linewidth=1.2,
-                  label=f"{process}, {temperature} ({figures[corner]['line']:.1f} mV/V)")
+                  label=f"{process}, {temperature} ({figures[corner]['line_code6']:.1f} mV/V)")
     axis.set_xlabel("Supply (V)", fontsize=9)
     axis.set_ylabel("VREF (mV)", fontsize=9)
     axis.set_title("VREF against supply, code 6", fontsize=10)
@@ -311,7 +496,21 @@ def plot_rejection(data, source, path):
     axis.set_xlabel("Frequency (Hz)", fontsize=9)
     axis.set_ylabel("Supply rejection (dB)", fontsize=9)
     axis.set_title("Supply rejection, 10 ohm source, filter capacitor only", fontsize=10)
-    axis.set_xlim(1, 1e5)
+    axis.set_xlim(1, 1e7)
+    axis.legend(fontsize=8)
+    finish(figure, [axis], source, path)
+
+
+def plot_noise(data, source, path):
+    figure, (axis,) = new_figure()
+    for corner, process, supply, temperature, colour in CORNERS:
+        curve = data[corner, "noise"]
+        axis.loglog(curve["frequency"], 1e9 * curve["density_v_rthz"], color=colour, linewidth=1.2,
+                    label=f"{process}, {supply}, {temperature}")
+    axis.set_xlabel("Frequency (Hz)", fontsize=9)
+    axis.set_ylabel("Noise density (nV/rtHz)", fontsize=9)
+    axis.set_title("Output noise density of VREF, code 6", fontsize=10)
+    axis.set_xlim(0.1, 1e5)
     axis.legend(fontsize=8)
     finish(figure, [axis], source, path)
 
@@ -371,7 +570,7 @@ def plot_pad(data, figures, source, path):
 # Main
 # ------------------------------------------------------------------------------
 
-def source_line():
+def source_line(schematic=False):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                                 capture_output=True, text=True).stdout.strip()
@@ -380,6 +579,8 @@ def source_line():
     except (OSError, subprocess.CalledProcessError) as error:
         raise CurveError(f"cannot read the commit with git: {error}") from None
     suffix = " with local changes" if changed else ""
+    if schematic:
+        return f"schematic core, signoff sim --schematic, commit {commit}{suffix}"
     return f"extracted core, make curves, commit {commit}{suffix}"
 
 
@@ -388,6 +589,7 @@ def main():
     parser.add_argument("--runs", type=Path, default=ROOT / "build/curves")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     parser.add_argument("--summary", type=Path, default=ROOT / "build/curves/summary.txt")
+    parser.add_argument("--schematic", action="store_true", help="label the figures as runs on the schematic core")
     arguments = parser.parse_args()
 
     # Read and measure everything before any file is written, so that a
@@ -395,7 +597,7 @@ def main():
     try:
         data = read_all(arguments.runs)
         figures = measure(data)
-        source = source_line()
+        source = source_line(arguments.schematic)
     except CurveError as error:
         print(f"plot_curves: error:\n{error}", file=sys.stderr)
         return 1
@@ -405,7 +607,10 @@ def main():
     plot_rejection(data, source, arguments.out / "psrr_frequency.png")
     plot_startup(data, source, arguments.out / "startup.png")
     plot_pad(data, figures, source, arguments.out / "pad_entry.png")
+    plot_noise(data, source, arguments.out / "vref_noise.png")
 
+    for corner, *_ in CORNERS:
+        (arguments.runs / corner / "figures.csv").write_text(corner_summary(figures, corner, source))
     text = summary(figures, source)
     arguments.summary.parent.mkdir(parents=True, exist_ok=True)
     arguments.summary.write_text(text)

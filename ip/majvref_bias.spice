@@ -11,46 +11,46 @@ XMN1   a  a  vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.
 
 * MN2 over MN3, forty 26.5 um fingers each, interdigitated in layout
 * Fingers stop at 26.5 um so that every diffusion lies within 15 um of a tap.
-XMN2_0  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58  $ S=530 in all sets the divider current
-XMN2_1  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58  $ l=2 for the settling of x at ss_cold
-XMN2_2  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_3  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_4  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_5  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_6  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_7  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_8  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_9  b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_10 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_11 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_12 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_13 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_14 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_15 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_16 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_17 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_18 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_19 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_20 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_21 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_22 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_23 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_24 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_25 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_26 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_27 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_28 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_29 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_30 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_31 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_32 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_33 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_34 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_35 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_36 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_37 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_38 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMN2_39 b  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_0  y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58  $ S=530 in all sets the divider current
+XMN2_1  y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58  $ l=2 for the settling of x at ss_cold
+XMN2_2  y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_3  y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_4  y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_5  y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_6  y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_7  y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_8  y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_9  y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_10 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_11 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_12 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_13 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_14 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_15 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_16 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_17 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_18 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_19 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_20 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_21 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_22 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_23 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_24 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_25 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_26 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_27 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_28 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_29 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_30 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_31 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_32 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_33 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_34 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_35 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_36 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_37 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_38 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMN2_39 y  a  x   vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
 XMN3_0  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58  $ matched to MN2
 XMN3_1  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
 XMN3_2  x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
@@ -91,6 +91,12 @@ XMN3_36 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 p
 XMN3_37 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
 XMN3_38 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
 XMN3_39 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+
+* Cascode on MN2's drain
+XMNC   b  vss y  vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Divider compensation
+XCAX   x  a  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Mirror, unit w=4 l=8
 * MP2 is two units, MP1 four, so K1 = 2.

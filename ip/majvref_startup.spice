@@ -9,18 +9,25 @@ XMP6   a     timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd
 XMP5   timer b     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one mirror unit charges the timer
 XMN4   vss   timer vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MOS capacitor, about 0.13 pF, holds the kick until the divider is near its point
 
-* Timer re-arm on the falling edge of rst_n
-* The timer is discharged only while rst_b has risen and rst_late has not yet
-* fallen, so a reset held low never holds the kick on.
-XMN5   timer rst_b  disarm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lvt still conducts at a 0.6 V dip
-XMN7   disarm rst_late vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XMN5, series pair
+* Timer re-arm while the core is stopped
+* The timer is discharged only while rst_n is low and the core has stopped, so
+* a reset pulse at a steady supply leaves a running core alone and a reset
+* held low never holds the kick on.
+XMN5   timer rst_b disarm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lvt still conducts at a 0.6 V dip
+XMN7   disarm stop vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XMN5, series pair
 XMP7   rst_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reset inverter, l=0.5 for low leakage
 XMN6   rst_b rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reset inverter, l=0.5 for low leakage
 
-* Pulse width
-XMP8   rst_late rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ fast rise re-enables the discharge
-XMN8A  rst_late rst_b slow vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-down sets the pulse width
-XMN8B  slow rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ second half, models stop at l=20
-XMN9   vss rst_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MOS capacitor, about 0.27 pF
+* Core current sense
+* MPR pulls run up with about four mirror units against one unit copied from
+* MN1, so run is high whenever the mirror carries current. In a dip the mirror
+* collapses while a holds on the divider's gate charge, and run falls. MNT
+* opens the copy while the timer is low, because the kick lifts a and would
+* otherwise hold run low and the kick on.
+XMPR   run   b     vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four units' W/L, short to keep run light
+XMNT   run   timer sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ blocks the copy during the kick
+XMNR   sense a     vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MN1/4, one unit
+XMPI   stop  run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ stop inverter
+XMNI   stop  run   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ stop inverter
 
 .ends majvref_startup

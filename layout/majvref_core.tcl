@@ -8,12 +8,15 @@ set mn1_l        2
 set mn23_w       106
 set mn23_l       2
 set mn23_count   10
+set cascode_w    4
+set cascode_l    0.5
 set mp4_w        314.5
 set mp4_l        0.5
 set mp4_count    2
 set unit_w       4
 set unit_l       8
 set cap_side     10
+set comp_side    22
 
 # Finger limits
 # MN fingers are kept short enough that no n-diffusion lies 15 um from a tap
@@ -37,6 +40,18 @@ set unit_kinds {
     dummy  vdd    vdd   vdd
 }
 
+# Track order in each row of the array, bottom to top, with empty places (-).
+# b, m0, timer and an off trim leg's drain follow vdd at high frequency, and
+# the tracks run the width of the array, so vref and every leg's drain keep
+# quiet neighbours or a free place and stay away from the b gate track above
+# the row. The free places are not vss shields, because a track over the row
+# also couples to b's gates and b must follow vdd.
+set mirror_tracks {
+    {- d3 a vref - vdd b m0}
+    {- d1 a d2 - timer vdd}
+    {d0 a vref - d3 - vdd b m0}
+}
+
 # Point symmetric about leg1, the one unit that can sit at the centre. MP5 is
 # at the end nearest the spine, to keep the timer net short.
 set mirror_map {
@@ -45,35 +60,40 @@ set mirror_map {
     {mp2   mp3   leg3  leg0a leg3  mp3   mp1}
 }
 
-# Start-up and trim switches, with the timer devices nearest the spine
+# Start-up, core sense and trim switches, with the timer devices nearest the
+# spine
 # name  type               w     l    left      right   gate
 set small_devices {
-    MN8A  nfet_01v8        0.42  16   rst_late  slow    rst_b
-    MN8B  nfet_01v8        0.42  16   slow      vss     rst_b
     MN6   nfet_01v8        0.42  0.5  rst_b     vss     rst_n
-    MN7   nfet_01v8_lvt    0.42  1    disarm    vss     rst_late
+    MN7   nfet_01v8_lvt    0.42  1    disarm    vss     stop
+    MNI   nfet_01v8        0.42  0.5  stop      vss     run
+    MNR   nfet_01v8_lvt    4     2    sense     vss     a
+    MNT   nfet_01v8        1     0.5  run       sense   timer
     MS0   nfet_01v8        1     0.5  vref      d0      trim0
     MS1   nfet_01v8        1     0.5  vref      d1      trim1
     MS2   nfet_01v8        1     0.5  vref      d2      trim2
     MS3   nfet_01v8        1     0.5  vref      d3      trim3
-    MN9   nfet_01v8        4     8    vss       vss     rst_late
     MN4   nfet_01v8        4     4    vss       vss     timer
     MN5   nfet_01v8_lvt    0.42  1    timer     disarm  rst_b
     MP7   pfet_01v8        0.42  0.5  rst_b     vdd     rst_n
-    MP8   pfet_01v8        0.42  0.5  rst_late  vdd     rst_b
+    MPI   pfet_01v8        0.42  0.5  stop      vdd     run
+    MPR   pfet_01v8        4     2    run       vdd     b
     MP6   pfet_01v8        0.42  4    a         vdd     timer
 }
 
 # Spine order, left to right
+# Nets that follow vdd at high frequency sit left, and every trim leg's drain
+# lies between quiet straps, because an off leg's drain follows vdd while an
+# on leg's drain is vref.
 set spine_nets {
-    vss vdd a b x vref timer m0 d0 d1 d2 d3
-    trim0 trim1 trim2 trim3 rst_n rst_b rst_late disarm slow
+    vdd b run sense m0 timer disarm rst_n rst_b trim0 trim1 trim2 trim3
+    y d3 a d2 x d1 stop d0 vss vref
 }
 set ports {vdd vss rst_n trim3 trim2 trim1 trim0 vref}
 
 # Inner nets are labelled with their flattened schematic names, so the benches
 # still find them when a planted fault breaks the match.
-set probes {a a b b x xbias_x timer timer}
+set probes {a a b b x xbias_x timer timer run xstart_run stop xstart_stop}
 
 # Rules in use
 set track_pitch  0.5
@@ -229,6 +249,29 @@ proc row_tracks {nets y} {
     return $result
 }
 
+# Tracks centred on a row, where a listed net that no device of the row uses
+# is a shield from x0 to its strap, and - is a free place. A bundle wider than
+# span closes up to a pitch of 0.45 um, which still keeps metal2 spacing.
+proc shielded_tracks {nets y used x0 {span 1e9}} {
+    global track_pitch
+    set result [dict create]
+    set i 0
+    set count [llength $nets]
+    set pitch $track_pitch
+    if {$count > 1} {set pitch [expr {max(0.45, min($track_pitch, $span / ($count - 1)))}]}
+    foreach net $nets {
+        set track_y [expr {$y + ($i - ($count - 1) / 2.0) * $pitch}]
+        if {$net eq "-"} {
+        } elseif {$net in $used} {
+            dict set result $net $track_y
+        } else {
+            on_track $net $track_y $x0
+        }
+        incr i
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
@@ -253,15 +296,16 @@ set row_pitch [expr {2 * ($half_height + $ring_margin)}]
 set per_row [expr {$mn23_count * $fingers}]
 for {set r 0} {$r < 2} {incr r} {
     set y [expr {$cursor + $ring_margin + $half_height + $r * $row_pitch}]
-    set sd_tracks [row_tracks {b x vss a} $y]
-    set gate_tracks [dict create a [expr {$y + $finger_w / 2.0 + 0.275}]]
+    set sd_tracks [row_tracks {b y x vss a} $y]
+    set gate_tracks [dict create a [expr {$y + $finger_w / 2.0 + 0.275}] \
+        vss [expr {$y + $cascode_w / 2.0 + 0.275}]]
     set x [expr {$ring_margin + 1.5 + $half_width}]
     set row [list $x $y $half_width $half_height]
     transistor MND${r}_0 nfet_01v8_lvt $x $y $finger_w $mn23_l 1 vss vss vss
     for {set i 0} {$i < $per_row} {incr i} {
         set x [expr {$x + $pitch}]
         if {($i + $r) % 2 == 0} {
-            transistor MN2_${r}_$i nfet_01v8_lvt $x $y $finger_w $mn23_l 1 x b a
+            transistor MN2_${r}_$i nfet_01v8_lvt $x $y $finger_w $mn23_l 1 x y a
         } else {
             transistor MN3_${r}_$i nfet_01v8_lvt $x $y $finger_w $mn23_l 1 x vss x
         }
@@ -273,6 +317,12 @@ for {set r 0} {$r < 2} {incr r} {
         set x [expr {$x + ($mn23_l + $mn1_l) / 2.0 + 0.85}]
         transistor MN1 nfet_01v8_lvt $x $y $mn1_w $mn1_l 1 a vss a
         lappend row $x $y [expr {$mn1_l / 2.0 + 0.29}] [expr {$mn1_w / 2.0 + 0.44}]
+    } else {
+        # The native cascode's thick oxide keeps its distance from the thin
+        # devices of the row.
+        set x [expr {$x + ($mn23_l + $cascode_l) / 2.0 + 2.5}]
+        transistor MNC nfet_03v3_nvt $x $y $cascode_w $cascode_l 1 y b vss
+        lappend row $x $y [expr {$cascode_l / 2.0 + 0.29}] [expr {$cascode_w / 2.0 + 0.44}]
     }
     lassign [box_around $row $ring_margin] x0 y0 x1 y1
     ring p vss $x0 $y0 $x1 $y1
@@ -280,20 +330,40 @@ for {set r 0} {$r < 2} {incr r} {
 }
 set cursor [expr {$y1 + $block_gap}]
 
+# Divider compensation over the second row
+# The bottom plate drops to the a track beneath it, and the top plate reaches
+# the x track left of the bottom plate.
+set center_x [expr {$ring_margin + 1.5 + $comp_side / 2.0 + 20.0}]
+set center_y $y
+device CAX cap_mim_m3_1 $center_x $center_y w $comp_side l $comp_side
+set plate_half [expr {$comp_side / 2.0}]
+set link_x [expr {$center_x - $plate_half - 2.8}]
+set x_y [dict get $sd_tracks x]
+set a_y [dict get $sd_tracks a]
+rect metal4 [expr {$link_x - 0.25}] [expr {$x_y - 0.2}] [expr {$center_x - $plate_half + 0.5}] [expr {$x_y + 0.2}]
+square via3 $link_x $x_y 0.16
+square metal3 $link_x $x_y 0.3
+square via2 $link_x $x_y 0.14
+on_track x $x_y $link_x
+square via2 [expr {$center_x + $plate_half - 0.3}] $a_y 0.14
+on_track a $a_y [expr {$center_x + $plate_half - 0.3}]
+
 # MP4 with its filter, and beside it the start-up row
 # The start-up devices are too short to take a via for every net, so their
 # tracks run below and above the row. The tracks of MP4 and its rings cross the
 # row between those, where it has no via.
-# Source and drain tracks in a fixed order: vdd shields the reset nets from
+# Tracks in a fixed order. Below the row vdd shields the reset nets from
 # timer, a and vref, because a reset edge 0.2 um beside the vref track put a
-# 9 mV step on vref at ss_cold.
-set sd_nets {rst_late slow rst_b disarm vdd timer a d3 d2 d1 d0 vref vss}
-set gate_nets {}
+# 9 mV step on vref at ss_cold. Above it the trim lines, driven from outside,
+# keep rst_b away from b, because a reset edge beside the b track lifted b by
+# 5 mV and moved VREF by 0.6 % at ss_cold.
+set sd_nets   {rst_b disarm vdd run sense timer x d3 stop d2 a d1 vss d0 y vref}
+set gate_nets {rst_n rst_b stop trim0 trim1 trim2 trim3 run timer a b}
 foreach {name type w l left right gate} $small_devices {
     foreach net [list $left $right] {
         if {$net ni $sd_nets} {error "start-up row: net $net has no track"}
     }
-    if {$gate ni $gate_nets} {lappend gate_nets $gate}
+    if {$gate ni $gate_nets} {error "start-up row: gate $gate has no track"}
 }
 set lower_height [expr {[llength $sd_nets] * $track_pitch}]
 set fingers [expr {int(ceil(double($mp4_w) * $mp4_count / $mp4_finger_max))}]
@@ -330,10 +400,14 @@ square via2 [expr {$center_x + $plate_half - 0.3}] $vss_y 0.14
 on_track vss $vss_y [expr {$center_x + $plate_half - 0.3}]
 set top_edge [expr {$center_y + $reach}]
 
-set sd_tracks [row_tracks $sd_nets [expr {$center_y - $lower_height / 2.0 - 6.0}]]
+set x [expr {$x1 + 1.5 + 1.2 + $ring_margin + 1.5}]
+set used {}
+foreach {name type w l left right gate} $small_devices {
+    lappend used $left $right
+}
+set sd_tracks [shielded_tracks $sd_nets [expr {$center_y - $lower_height / 2.0 - 6.0}] $used $x]
 set gate_tracks [row_tracks $gate_nets \
     [expr {$center_y + 5.0 + [llength $gate_nets] * $track_pitch / 2.0}]]
-set x [expr {$x1 + 1.5 + 1.2 + $ring_margin + 1.5}]
 set pmos {}
 set nmos {}
 foreach {name type w l left right gate} $small_devices {
@@ -373,17 +447,20 @@ for {set r 0} {$r < $rows} {incr r} {
         if {$r == 0 || $r == $rows - 1 || $c == 0 || $c == $columns - 1} {set kind dummy}
         lappend kinds $kind
     }
-    set nets {}
+    set used {}
     foreach kind $kinds {
         foreach {name drain gate source} $unit_kinds {
             if {$name ne $kind} continue
-            foreach net [list $drain $source] {
-                if {$net ni $nets} {lappend nets $net}
-            }
+            lappend used $drain $source
         }
     }
+    set nets [expr {$r == 0 || $r == $rows - 1 ? "vdd" : [lindex $mirror_tracks [expr {$r - 1}]]}]
+    foreach net $used {
+        if {$net ni $nets} {error "mirror array: net $net has no track in row $r"}
+    }
+    # Both gate strips of a unit bound the bundle to 3.6 um.
     set y [expr {$origin_y + $r * $pitch_y}]
-    set sd_tracks [row_tracks $nets $y]
+    set sd_tracks [shielded_tracks $nets $y $used [expr {$origin_x - $unit_l / 2.0}] 3.6]
     set gate_tracks [dict create b [expr {$y + $unit_w / 2.0 + 0.32}]]
     for {set c 0} {$c < $columns} {incr c} {
         set kind [lindex $kinds $c]

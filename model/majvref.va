@@ -3,7 +3,7 @@
 // -----------------------------------------------------------------------------
 // Resistorless ultra-low-power voltage reference with exceptional PSRR,
 // section Method, equations (9) to (11). The parameters carry the names of
-// the equations. model/fit.py sets them from block runs at each corner.
+// the equations. model/bench.py fits them from block runs at each corner.
 
 `include "constants.vams"
 `include "disciplines.vams"

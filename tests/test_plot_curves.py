@@ -76,9 +76,167 @@ def test_rejection_is_read_at_the_asked_frequency():
         plot_curves.rejection_at(curve, 1e6)
 
 
+def ngspice_decades(start, stop, per_decade):
+    """A log sweep as ngspice writes it, ending a hair short of its stop."""
+    count = round(per_decade * math.log10(stop / start)) + 1
+    return start * 10 ** (np.arange(count) / per_decade) * (1 - 1e-14)
+
+
+def test_white_noise_integrates_to_density_times_root_bandwidth():
+    frequency = ngspice_decades(0.1, 1e5, 20)
+    curve = {"frequency": frequency, "density_v_rthz": np.full_like(frequency, 100e-9)}
+    assert plot_curves.band_noise(curve, 10, 1e5) == pytest.approx(100e-9 * math.sqrt(1e5 - 10), rel=1e-9)
+    assert plot_curves.band_noise(curve, 0.1, 10) == pytest.approx(100e-9 * math.sqrt(9.9), rel=1e-9)
+
+
+def test_flicker_noise_integrates_to_log_of_the_band():
+    frequency = ngspice_decades(0.1, 1e5, 20)
+    curve = {"frequency": frequency, "density_v_rthz": 4e-6 / np.sqrt(frequency)}
+    assert plot_curves.band_noise(curve, 0.1, 10) == pytest.approx(4e-6 * math.sqrt(math.log(100)), rel=1e-9)
+    assert plot_curves.band_noise(curve, 0.15, 7) == pytest.approx(4e-6 * math.sqrt(math.log(7 / 0.15)), rel=1e-9)
+
+
+def test_noise_of_a_sloped_density_between_grid_points():
+    frequency = ngspice_decades(1, 1e4, 5)
+    curve = {"frequency": frequency, "density_v_rthz": 1e-9 * frequency}
+    expected = 1e-9 * math.sqrt((300 ** 3 - 30 ** 3) / 3)
+    assert plot_curves.band_noise(curve, 30, 300) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high, message", [
+    (10, 0.1, "not below"),
+    (10, 10, "not below"),
+    (0.01, 10, "does not reach"),
+    (10, 1e6, "does not reach"),
+])
+def test_noise_band_outside_or_reversed_fails(low, high, message):
+    frequency = ngspice_decades(0.1, 1e5, 20)
+    curve = {"frequency": frequency, "density_v_rthz": np.full_like(frequency, 100e-9)}
+    with pytest.raises(CurveError, match=message):
+        plot_curves.band_noise(curve, low, high)
+
+
+def test_noise_density_that_is_not_positive_fails():
+    frequency = ngspice_decades(0.1, 1e5, 20)
+    density = np.full_like(frequency, 100e-9)
+    density[40] = -1e-9
+    with pytest.raises(CurveError, match="not positive"):
+        plot_curves.band_noise({"frequency": frequency, "density_v_rthz": density}, 10, 1e5)
+
+
+def test_spot_noise_is_read_on_log_log_axes():
+    frequency = ngspice_decades(0.1, 1e5, 2)
+    curve = {"frequency": frequency, "density_v_rthz": 4e-6 / np.sqrt(frequency)}
+    assert plot_curves.spot_noise(curve, 100) == pytest.approx(400e-9, rel=1e-9)
+    assert plot_curves.spot_noise(curve, 1e3) == pytest.approx(4e-6 / math.sqrt(1e3), rel=1e-9)
+    assert plot_curves.spot_noise(curve, 2e3) == pytest.approx(4e-6 / math.sqrt(2e3), rel=1e-9)
+    with pytest.raises(CurveError, match="does not reach"):
+        plot_curves.spot_noise(curve, 0.05)
+
+
+def test_output_resistance_is_read_at_1_hz():
+    frequency = ngspice_decades(0.1, 10, 10)
+    pole = 1.0
+    impedance = 2e6 / np.sqrt(1 + (frequency / pole) ** 2)
+    resistance = plot_curves.output_resistance({"frequency": frequency, "impedance_ohm": impedance})
+    assert resistance == pytest.approx(2e6 / math.sqrt(2), rel=1e-6)
+
+
+def test_load_shift_keeps_its_sign():
+    falling = {"load_a": np.array([0, 1e-9]), "vref_v": np.array([0.5935, 0.5928])}
+    rising = {"load_a": np.array([0, 1e-9]), "vref_v": np.array([0.5928, 0.5935])}
+    assert plot_curves.load_shift(falling) == pytest.approx(-0.7e-3, abs=1e-12)
+    assert plot_curves.load_shift(rising) == pytest.approx(0.7e-3, abs=1e-12)
+    with pytest.raises(CurveError, match="loads"):
+        plot_curves.load_shift({"load_a": np.array([0, 1e-6]), "vref_v": np.array([0.5935, 0.5928])})
+
+
+def test_box_drift_of_a_line_and_a_bow():
+    temperature = np.array(plot_curves.DRIFT_TEMPERATURES, dtype=float)
+    line = 0.6 * (1 + 10e-6 * (temperature - 35))
+    assert plot_curves.box_drift_ppm(temperature, line) == pytest.approx(10.0, rel=1e-9)
+    assert plot_curves.box_drift_ppm(temperature, line[::-1]) == pytest.approx(10.0, rel=1e-9)
+
+    # Peak at 30 C, lowest at 70 C, so the ends alone would give the wrong box
+    bow = 0.6 - 2e-7 * (temperature - 30) ** 2
+    expected = 1e6 * (0.6 - (0.6 - 2e-7 * 1600)) / ((0.6 - 2e-7 * 550) * 70)
+    assert plot_curves.box_drift_ppm(temperature, bow) == pytest.approx(expected, rel=1e-9)
+    assert plot_curves.box_drift_ppm(temperature, bow[::-1]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_box_drift_on_other_temperatures_fails():
+    temperature = np.array([0, 10, 20, 30, 40, 50, 60, 65], dtype=float)
+    with pytest.raises(CurveError, match="temperatures"):
+        plot_curves.box_drift_ppm(temperature, np.full_like(temperature, 0.6))
+
+
+def drift_curve(tester_code):
+    temperature = np.array(plot_curves.DRIFT_TEMPERATURES, dtype=float)
+    return {
+        "temp_c":        temperature,
+        "tester_code":   np.full_like(temperature, tester_code),
+        "vref_code0_v":  0.58 * (1 + 20e-6 * (temperature - 35)),
+        "vref_code6_v":  0.59 * (1 + 5e-6 * (temperature - 35)),
+        "vref_code15_v": 0.61 * (1 - 15e-6 * (temperature - 35)),
+        "vref_tester_v": 0.60 * (1 + 2e-6 * (temperature - 35)),
+    }
+
+
+def test_drift_table_keeps_each_code_in_its_row():
+    rows = plot_curves.drift_table(drift_curve(8), 8)
+    assert [row[0] for row in rows] == ["0", "6", "15", "8 (tester)"]
+    assert [row[3] for row in rows] == pytest.approx([20.0, 5.0, 15.0, 2.0], rel=1e-9)
+    assert rows[2][1] == pytest.approx(0.61 * (1 - 15e-6 * 35))
+    assert rows[2][2] == pytest.approx(0.61 * (1 + 15e-6 * 35))
+
+
+def test_drift_at_another_code_than_the_tester_chose_fails():
+    with pytest.raises(CurveError, match="tester chose 9"):
+        plot_curves.drift_table(drift_curve(8), 9)
+
+
+def test_line_sensitivity_by_code_keeps_codes_apart():
+    supply = np.linspace(1.62, 1.98, 13)
+    sweep = {"vdd_v": supply, "vref_v": 0.59 + 0.005 * (supply - 1.8)}
+    ends = np.array([1.62, 1.98])
+    curve = {"vdd_v": ends, "vref_code0_v": 0.58 + 0.010 * (ends - 1.8),
+             "vref_code6_v": 0.59 + 0.005 * (ends - 1.8), "vref_code15_v": 0.61 - 0.020 * (ends - 1.8)}
+    line = plot_curves.line_by_code(curve, sweep)
+    assert line == pytest.approx({0: 10.0, 6: 5.0, 15: -20.0})
+    curve["vref_code6_v"] = curve["vref_code6_v"][::-1]
+    with pytest.raises(CurveError, match="supply sweep"):
+        plot_curves.line_by_code(curve, sweep)
+
+
 # ------------------------------------------------------------------------------
 # Missing and garbled inputs
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["", "8x\n", "16\n", "-1\n", "7.5\n", "8\n9\n"])
+def test_garbled_trim_code_fails(tmp_path, text):
+    path = tmp_path / "trim_code.txt"
+    path.write_text(text)
+    with pytest.raises(CurveError, match="not a trim code"):
+        plot_curves.read_trim_code(path)
+
+
+def test_trim_code_is_read_and_missing_fails(tmp_path):
+    path = tmp_path / "trim_code.txt"
+    with pytest.raises(CurveError, match="missing"):
+        plot_curves.read_trim_code(path)
+    path.write_text("8\n")
+    assert plot_curves.read_trim_code(path) == 8
+
+
+def test_drift_run_is_found_by_its_tester_code(tmp_path):
+    folder = tmp_path / "tt" / "drift" / "spec" / "drift"
+    assert not plot_curves.waveform_path(tmp_path, "tt", "drift").exists()
+    (folder / "tt_tester_code_8.0").mkdir(parents=True)
+    assert plot_curves.waveform_path(tmp_path, "tt", "drift") == folder / "tt_tester_code_8.0" / "drift.txt"
+    (folder / "tt_tester_code_9.0").mkdir()
+    with pytest.raises(CurveError, match="2 runs"):
+        plot_curves.waveform_path(tmp_path, "tt", "drift")
+
 
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(CurveError, match="missing"):
@@ -101,6 +259,79 @@ def test_garbled_waveform_fails(tmp_path, damage, message):
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
     with pytest.raises(CurveError, match=message):
         plot_curves.read_waveform(path, ["vdd_v", "vref_v"], 13)
+
+
+def write_runs(runs, trim_code=8):
+    """Every waveform of make curves at every corner, with known figures."""
+    time = np.linspace(0, 2e-3, 4001)
+    startup = np.where(time > 100e-6, 0.6 * (1 - np.exp(-(time - 100e-6) / 50e-6)), 0.0)
+    pad_time = np.linspace(0, 1.16e-3, 11601)
+    test_en = np.where(pad_time >= 1.007e-3, 1.8, 0.0)
+    pad = np.where(pad_time > 1.007e-3, 0.6 * (1 - np.exp(-(pad_time - 1.007e-3) / 8e-6)), 0.0)
+    temperature = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70], dtype=float)
+    supply = np.linspace(1.62, 1.98, 13)
+    rejection = ngspice_decades(1, 1e7, 20)
+    noise = ngspice_decades(0.1, 1e5, 20)
+    impedance = ngspice_decades(0.1, 10, 10)
+    drift = drift_curve(trim_code)
+    tables = {
+        "temperature": [temperature, 0.6 + 1e-5 * (temperature - 27)],
+        "supply":      [supply, 0.59 + 0.005 * (supply - 1.8)],
+        "line":        [supply[[0, -1]], 0.58 + 0.010 * (supply[[0, -1]] - 1.8),
+                        0.59 + 0.005 * (supply[[0, -1]] - 1.8), 0.61 - 0.020 * (supply[[0, -1]] - 1.8)],
+        "rejection":   [rejection, 60 - 10 * np.log10(rejection)],
+        "startup":     [time, np.full_like(time, 1.8), startup, np.full_like(time, 100e-9)],
+        "pad":         [pad_time, test_en, np.full_like(pad_time, 0.6), pad],
+        "noise":       [noise, 4e-6 / np.sqrt(noise)],
+        "impedance":   [impedance, np.full_like(impedance, 7e5)],
+        "load":        [np.array([0, 1e-9]), np.array([0.5935, 0.5928])],
+        "drift":       [drift[name] for name in plot_curves.WAVEFORMS["drift"][2]],
+    }
+    for corner, *_ in plot_curves.CORNERS:
+        for curve, columns in tables.items():
+            bench, name, names, _ = plot_curves.WAVEFORMS[curve]
+            run = f"{corner}_tester_code_{trim_code}.0" if bench == "drift" else corner
+            folder = runs / corner / bench / "spec" / bench / run
+            folder.mkdir(parents=True, exist_ok=True)
+            write(folder / name, names, zip(*columns))
+        (runs / corner / "trim_code.txt").write_text(f"{trim_code}\n")
+
+
+def run_main(tmp_path, monkeypatch):
+    out = tmp_path / "doc"
+    out.mkdir(exist_ok=True)
+    monkeypatch.setattr("sys.argv", ["plot_curves.py", "--runs", str(tmp_path / "runs"), "--out", str(out),
+                                     "--summary", str(tmp_path / "summary.txt")])
+    return plot_curves.main(), out
+
+
+def test_complete_runs_give_every_plot_and_corner_summary(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path / "runs")
+    status, out = run_main(tmp_path, monkeypatch)
+    assert status == 0
+    assert sorted(path.name for path in out.iterdir()) == [
+        "pad_entry.png", "psrr_frequency.png", "startup.png", "vref_noise.png", "vref_supply.png",
+        "vref_temperature.png"]
+    assert "Box drift, tester's code" in capsys.readouterr().out
+    rows = (tmp_path / "runs" / "ff_hot" / "figures.csv").read_text().splitlines()
+    figures = {row.split(",")[0]: row.split(",")[2] for row in rows[2:]}
+    assert float(figures["noise_low_uv"]) == pytest.approx(4 * math.sqrt(math.log(100)), abs=0.01)
+    assert float(figures["density_1k"]) == pytest.approx(4e3 / math.sqrt(1e3), abs=1)
+    assert float(figures["rout_mohm"]) == pytest.approx(0.7)
+    assert float(figures["load_shift_mv"]) == pytest.approx(-0.7)
+    assert float(figures["line_code15"]) == pytest.approx(-20.0)
+    assert figures["trim_code"] == "8"
+    assert float(figures["drift_tester"]) == pytest.approx(2.0)
+
+
+def test_garbled_trim_code_fails_without_writing_plots(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path / "runs")
+    (tmp_path / "runs" / "ss_cold" / "trim_code.txt").write_text("eight\n")
+    status, out = run_main(tmp_path, monkeypatch)
+    assert status == 1
+    assert "not a trim code" in capsys.readouterr().err
+    assert list(out.iterdir()) == []
+    assert not (tmp_path / "runs" / "tt" / "figures.csv").exists()
 
 
 def test_missing_runs_fail_without_writing_plots(tmp_path, monkeypatch, capsys):

@@ -1,4 +1,4 @@
-majvref supply rejection against frequency, 1 Hz to 100 kHz
+majvref supply rejection against frequency, 1 Hz to 10 MHz
 * ------------------------------------------------------------------------------
 * rejection.sp   Supply rejection curve through a 10 ohm source
 * ------------------------------------------------------------------------------
@@ -51,7 +51,7 @@ print supply_diff_pct
 * ------------------------------------------------------------------------------
 * The curve is written only when the operating point is the running core, so
 * a run on the zero-current solution leaves no file behind.
-ac dec 20 1 100k
+ac dec 20 1 10meg
 let rejection_db = -vdb(vref)
 meas ac rejection_100_db find rejection_db at=100
 meas ac rejection_1k_db find rejection_db at=1k

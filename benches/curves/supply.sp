@@ -47,7 +47,29 @@ let line_mv_per_v = 1000*(vref_at[12] - vref_at[0])/(supplies[12] - supplies[0])
 print line_mv_per_v
 
 * ------------------------------------------------------------------------------
-* Curve
+* Ends of the range at codes 0 and 15
+* ------------------------------------------------------------------------------
+let vref_ends = vector(4)
+let index = 0
+foreach code 0 15
+  alterparam code = $code
+  foreach supply 1.62 1.98
+    alterparam vdd = $supply
+    reset
+    tran 2u 2m
+    meas tran vref_end avg v(vref) from=1.9m to=2m
+    let vref_ends[index] = vref_end
+    let index = index + 1
+    destroy all
+  end
+end
+
+let line_code0_mv_per_v = 1000*(vref_ends[1] - vref_ends[0])/0.36
+let line_code15_mv_per_v = 1000*(vref_ends[3] - vref_ends[2])/0.36
+print line_code0_mv_per_v line_code15_mv_per_v
+
+* ------------------------------------------------------------------------------
+* Curves
 * ------------------------------------------------------------------------------
 set wr_singlescale
 set wr_vecnames
@@ -57,5 +79,15 @@ let vdd_v = const.supplies
 let vref_v = const.vref_at
 setscale vdd_v
 wrdata supply.txt vref_v
+
+setplot new
+let vdd_v = vector(2)*0.36 + 1.62
+let vref_code0_v = const.vref_ends[0,1]
+let vref_code6_v = vector(2)
+let vref_code6_v[0] = const.vref_at[0]
+let vref_code6_v[1] = const.vref_at[12]
+let vref_code15_v = const.vref_ends[2,3]
+setscale vdd_v
+wrdata line.txt vref_code0_v vref_code6_v vref_code15_v
 .endc
 .end

@@ -1,0 +1,51 @@
+majvref line sensitivity from settled start-ups at 1.62 V and 1.98 V
+* ------------------------------------------------------------------------------
+* line.sp   VREF settled at both ends of the supply range
+* ------------------------------------------------------------------------------
+
+.include $ROOT/ip/majvref_core.spice
+.include $ROOT/ip/majvref.spice
+
+* Supply and power-on reset, ramped to vline
+.param vline = 1.62
+Vsupply supply 0 pwl(0 0 100u {vline})
+Rsupply supply vdd 10
+Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vline})
+Rreset  reset rst_n 1k
+
+* Idle test pins, trim code, device under test and loads
+Rclk  test_clk  0 1k
+Rdata test_data 0 1k
+.include $ROOT/benches/fixture.spice
+
+.save v(vref)
+
+.control
+* Each code starts afresh at each end of the range, and VREF is read from the
+* last 100 us of a 2 ms start-up, as the vref bench does. The trim pins stay at
+* the corner's supply, which holds them far beyond their thresholds.
+let vref_ends = vector(2)
+let line_mv_per_v = 0
+foreach code 0 $&default_code 15
+  alterparam code = $code
+  let index = 0
+  foreach supply 1.62 1.98
+    alterparam vline = $supply
+    reset
+    tran 2u 2m
+    meas tran vref_end avg v(vref) from=1.9m to=2m
+    let vref_ends[index] = vref_end
+    let index = index + 1
+    destroy all
+  end
+  let sensitivity = 1000*abs(vref_ends[1] - vref_ends[0])/(1.98 - 1.62)
+  let vref_low = vref_ends[0]
+  let vref_high = vref_ends[1]
+  echo "code $code: VREF $&vref_low V at 1.62 V, $&vref_high V at 1.98 V, $&sensitivity mV/V"
+  if sensitivity > line_mv_per_v
+    let line_mv_per_v = sensitivity
+  end
+end
+print line_mv_per_v
+.endc
+.end
