@@ -29,10 +29,11 @@ Rdata test_data 0 1k
 .control
 * Each code is started afresh, checked and swept, and every figure is the
 * worst over the lowest, default and highest codes. A code whose operating
-* point is not the running core withholds both figures.
+* point is not the running core withholds every figure.
 let settled = vector(2)
 let running = 1
 let psrr_100hz_worst = 1000
+let psrr_1khz_worst = 1000
 let psrr_wideband_worst = 1000
 foreach code 0 $&default_code 15
   alterparam code = $code
@@ -77,6 +78,9 @@ foreach code 0 $&default_code 15
   if at_100hz < psrr_100hz_worst
     let psrr_100hz_worst = at_100hz
   end
+  if at_1khz < psrr_1khz_worst
+    let psrr_1khz_worst = at_1khz
+  end
   if least < psrr_wideband_worst
     let psrr_wideband_worst = least
   end
@@ -85,8 +89,9 @@ end
 
 if running = 1
   let psrr_db = psrr_100hz_worst
+  let psrr_1khz_db = psrr_1khz_worst
   let psrr_wideband_db = psrr_wideband_worst
-  print psrr_db psrr_wideband_db
+  print psrr_db psrr_1khz_db psrr_wideband_db
 else
   echo "operating point is not the running core: no rejection figure"
 end

@@ -69,8 +69,8 @@ CMOS level from the always-on domain.
      - trim code, default 6 (0110b), held by the microcontroller
    * - rst_n
      - input
-     - power-on reset. Low forces test mode off, and its falling edge re-arms
-       the start-up timer
+     - power-on reset. Low forces test mode off, and while it is low a
+       stopped core's start-up timer is discharged, so the kick re-arms
    * - test_clk
      - input
      - key shift clock, rising edge, 1 MHz at most
@@ -388,11 +388,17 @@ caption says otherwise.
 
 At power-up the start-up timer is discharged, so the kick device MP6 drives
 current into the divider until MP5, one mirror unit of the running core, has
-charged the timer. A falling edge of rst_n discharges the timer through MN5
-and MN7 for as long as rst_late takes to fall, so a supply dip that the
-power-on reset sees arms the kick for the return. A reset held low does not
-hold the kick on. The start-up bench covers a 100 us ramp, rst_n held low
-until 2.1 ms and a dip to 0.6 V for 50 us, each at codes 6 and 0.
+charged the timer. The timer is discharged through MN5 and MN7 only while
+rst_n is low and the core has stopped. A current sense decides that: MPR
+copies the mirror into the node run against MNR, a quarter of MN1, so run is
+high while the mirror carries current. In a supply dip the mirror collapses
+while a holds its charge, run falls, and a reset that the power-on reset
+gives then arms the kick for the return. A reset pulse at a steady supply
+leaves a running core alone, and a reset held low does not hold the kick on,
+because MNT opens the copy while the timer is low. The start-up bench covers
+a 100 us ramp, rst_n held low until 2.1 ms and a dip to 0.6 V for 50 us, each
+at codes 6 and 0, and the reset bench pulses rst_n low for 1, 10 and 200 us
+at a steady supply at codes 0, 6 and 15.
 
 5.2 Trim
 --------
@@ -400,7 +406,7 @@ until 2.1 ms and a dip to 0.6 V for 50 us, each at codes 6 and 0.
 The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units,
 against 2 units in MP2, so K2 is 2 + code/4. VREF moves with the logarithm
 of MP4's current, which makes the steps larger at low codes. The code is read
-continuously, with no latch, and the tester allows 150 us for a code
+continuously, with no latch, and the tester allows 180 us for a code
 change to settle (section 6).
 
 5.3 Test mode
@@ -445,7 +451,7 @@ The tester takes these steps:
    the ramp. The trim register is cleared, so the core starts at code 0.
 2. Shift in the key from 120 us, while the core starts. The decoder does not
    need VREF.
-3. Hold code 0 until 0.9 ms, then step the codes 1 to 15 every 150 us.
+3. Hold code 0 until 0.9 ms, then step the codes 1 to 15 every 180 us.
 4. Average the pad over the last 20 us of each step. A step whose pad moves
    more than 0.1 mV across that window is refused, and so is a pad that
    never left high impedance.

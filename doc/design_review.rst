@@ -193,8 +193,10 @@ and at the crossings. Each repair below is kept as a run.
 The plan for the cascoded divider and the brown-out output was reviewed by
 working cases through it with single-device operating points, and by
 simulating the landed extracted core at the corners, at sf and fs and at the
-crossings. Findings 20 to 23 belong to the brown-out output and stay open
-until it exists.
+crossings. Findings 17, 18 and 20 to 24 are findings 1 to 7 of section 4 of
+the majvref plan review, in that order; finding 19 came from the extracted core
+of this work. Findings 20 to 24 belong to the brown-out output and stay
+open until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -224,9 +226,10 @@ until it exists.
        schematic before extraction.
      - Serious
      - nfet_03v3_nvt at 4/0.5 um, a binned size, with its gate on vss so
-       that MN2's drain sits near 0.37 V. Start-up was slowed by an
-       undershoot of the core current while x settled, which a 1 pF MIM
-       capacitor from a to x removes. Drawn, DRC clean and LVS matched.
+       that MN2's drain sits near 0.37 V. A 0.4 pF MIM capacitor from x
+       to a holds the core current's undershoot after the kick to about
+       0.5 % at ss_cold; 1 pF slowed start-up to 862 us (failures entry
+       27). Drawn, DRC clean and LVS matched.
      - startup and psrr benches on the extracted core, planted fault
        cascode_gate_on_drain
    * - 19
@@ -234,9 +237,12 @@ until it exists.
        10 MHz, because trim-leg drains and b followed vdd beside vref's
        tracks and straps.
      - Moderate
-     - Track and strap orders keep vref and every leg's drain beside quiet
-       nets or free places, and the filter grows to 1.6 pF, which start-up
-       allows because the core current, not VREF, sets the settling time.
+     - Track and strap orders keep vref, the divider's gates and every leg's
+       drain apart from the nets that follow vdd, with vss shields in the
+       mirror rows. A 1.6 pF filter reached 30.1 dB but broke the pad's
+       settling margin and the tester, so the filter stays at 0.2 pF and
+       psrr_wideband stays in signoff/pending with its best figure
+       (failures entries 30 and 32).
      - psrr bench (psrr_wideband) at codes 0, 6 and 15, every corner
    * - 20
      - The test buffer's diode load leaves the feedback device in triode

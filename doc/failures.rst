@@ -573,3 +573,232 @@ Cause
 Fix
    The in-place change is kept, because it saves a known 1 to 1.5 CPU-s a
    run and leaves the figures unchanged.
+
+25. Native cascode at a size the kit does not bin
+=================================================
+
+What failed
+   The cascode of entry 15, nfet_03v3_nvt at 5/0.9 um, is not a size that
+   the kit's models bin: that device's bins stop at L = 0.5, 0.6 and
+   0.8 um, so its figures came from a model outside its fit.
+
+Cause
+   The size was chosen for its gain without reading the bins.
+
+Fix
+   XMNC is 4/0.5 um, a binned size. On the schematic, before the layout,
+   the psrr bench gave 50.5, 58.1 and 56.8 dB at 100 Hz and 34.7, 37.0 and
+   37.1 dB for the least rejection from 10 Hz to 10 MHz at ss_cold, tt and
+   ff_hot. These were scratch runs of
+   ``signoff sim signoff/majvref.toml psrr --corner CORNER --schematic --samples 0``
+   that were not kept.
+
+26. Cascode gate on a lifted y above b
+======================================
+
+What failed
+   With XMNC's gate on a, as in entry 15, the native device's VGS of about
+   -0.4 to -0.6 V put its source y above its drain b at the binned size,
+   so it could not act as a cascode.
+
+Cause
+   A native device conducts at zero VGS, so its source sits 0.4 to 0.6 V
+   above its gate, and with the gate on a that is above b.
+
+Fix
+   The gate goes on vss. y then sits near 0.37 V, above MN2's saturation
+   voltage at every corner. A gate on x, tried for line sensitivity
+   (entry 31), did no better.
+
+27. Divider capacitor and the start-up margin at ss_cold
+=========================================================
+
+What failed
+   With b lightly loaded under the cascode, the core current undershot
+   after the kick at ss_cold in scratch runs of the startup bench on an
+   earlier start-up circuit (entry 15 gives about 15 % on the schematic).
+   XCAX, a MIM capacitor of about 1 pF from x to a, was added to damp the
+   divider: in those runs 0.7 to 1 pF removed the undershoot, and 0.3, 0.5
+   and 2 pF started more slowly. A 0.5 pF capacitor from b to vdd, tried
+   for wideband rejection (entry 30), stretched start-up at ss_cold to
+   1057 us and was dropped. On the extraction of the final track orders
+   (entry 32) with the 1 pF XCAX drawn, the startup bench gave 862 us at
+   ss_cold, against the 850 us that leaves 15 % margin on the start-up
+   row.
+
+Cause
+   The last percent of the core current sets the start-up time, and XCAX
+   both slows it and damps its undershoot. Scratch copies of the ss_cold
+   startup run with XCAX changed in the extracted netlist gave these worst
+   times over the ramp and dip cases at codes 6 and 0 (the held-reset case
+   stays near 730 us in every one):
+
+   =====================  ==========
+   XCAX                   Worst (us)
+   =====================  ==========
+   25 by 25 um, 1.3 pF    955
+   22 by 22 um, 1.0 pF    862
+   19 by 19 um, 0.75 pF   786
+   16 by 16 um, 0.53 pF   724
+   =====================  ==========
+
+   Larger timer capacitors (MN4 at 4/5 and 5/5 um) and a weaker or
+   stronger kick (MP6 at 0.42/6 and 0.42/3 um) moved the worst time by
+   under 15 us. The core redrawn without XCAX took 848 us at code 6: the
+   supply current fell 1.04 % below its final value at about 800 us and
+   crept back, just outside the bench's 1 % band, while code 0 took
+   581 us. With XCAX added back to that extraction at 10, 12, 14 and
+   16 um a side, the ramp and dip cases took at most 623, 644, 668 and
+   699 us, and the undershoot at code 0 was 0.62, 0.50, 0.38 and 0.26 %
+   (0.73 and 0.60 % at code 6 for 10 and 12 um).
+
+Fix
+   XCAX is 14 by 14 um, about 0.4 pF, which keeps the undershoot near
+   0.4 to 0.5 % and the start-up within 15 % margin.
+
+28. A short reset pulse kicked the running core
+===============================================
+
+What failed
+   A 10 us rst_n pulse at a steady supply moved VREF by 14.4 % at ss_cold
+   on the extracted core.
+
+Cause
+   Every rst_n edge discharged the timer through a pulse circuit (rst_late,
+   MP8, MN8A, MN8B and MN9), so the kick came on in a running core.
+
+Fix
+   The pulse circuit is gone. The timer is discharged through MN5 and MN7
+   only while rst_n is low and the core has stopped, which a sense of the
+   core current decides: MPR copies the mirror into run against MNR, a
+   quarter of MN1. The first cut of the sense had no MNT. The kick lifts
+   a, so with rst_n held low the copy of MN1 held run low during the kick,
+   the timer was discharged as fast as it charged and the kick never
+   ended. MNT opens the copy while the timer is low. The reset bench then
+   gave 0.076, 0.094 and 0.105 % at ss_cold, tt and ff_hot, and the held
+   reset and the 0.6 V dip of the startup bench still restart the core.
+
+29. Reset edge beside b in the drawn core
+=========================================
+
+What failed
+   With the reset bench of entry 28 on the first extraction, VREF moved by
+   0.64 % at ss_cold.
+
+Cause
+   The rst_b gate track ran beside the b gate track above the start-up
+   row, and each reset edge lifted b by about 5 mV.
+
+Fix
+   The trim lines, driven from outside, now lie between the reset tracks
+   and b. The same bench gave 0.10 % at ss_cold.
+
+30. Wideband rejection of the drawn core short of 30 dB
+=======================================================
+
+What failed
+   On the extracted core the least rejection from 10 Hz to 10 MHz was
+   22.9 dB at ss_cold with the first drawing of the cascode, against
+   34.7 dB on the schematic (entry 25). The project's psrr_wideband row
+   asks for at least 30 dB.
+
+Cause
+   Tracks of nets that follow vdd at high frequency (b, m0, timer and an
+   off trim leg's drain) ran beside vref and the divider's gates, and the
+   0.2 pF output filter is small against that coupling.
+
+What was tried
+   Each figure is the least rejection at ss_cold from scratch runs of the
+   psrr bench on the extracted core, which were not kept.
+
+   - Track orders that keep vref and the divider's gates away from those
+     nets: 22.9 dB rose to 24.6 dB.
+   - The filter at 28 by 28 um (1.6 pF) with vss shields: 29.4 dB.
+   - Orders of the mirror rows' tracks: 31.5 dB at code 6, but 29.5 dB at
+     code 15, where every on leg's drain is vref.
+   - Free places beside vref in the mirror rows, then the cascode at
+     W = 4 um: 30.1 dB. With the 1.6 pF filter the pad bench's settling
+     rose to 95.8 us against its 100 us limit in 20 mismatch samples at
+     ss_cold, and the tester refused dies, so the filter went back to
+     10 by 10 um (0.2 pF) and the row fell to 27.0 dB.
+   - A 0.5 pF capacitor from b to vdd: start-up at ss_cold took 1057 us.
+
+Fix
+   None meets the row without breaking the pad or start-up rows. The row
+   stays in signoff/pending with its best figure as drawn.
+
+31. Line sensitivity at ff_hot just above 2 mV/V
+================================================
+
+What failed
+   The line bench gave 1.31, 1.27 and 2.10 mV/V at ss_cold, tt and ff_hot
+   on the extracted core (1.92, 2.01 and 2.10 mV/V at codes 0, 6 and 15 at
+   ff_hot), against the project's line_sensitivity row of at most
+   2 mV/V.
+
+What was tried
+   Scratch runs of the line bench at ff_hot, not kept:
+
+   - the native cascode at W = 10 um: 2.02 mV/V, and at W = 20 um:
+     2.03 mV/V;
+   - its gate on x instead of vss: 2.096 mV/V;
+   - a 5 V native device, nfet_05v0_nvt at 10/0.9 um, gate on a:
+     2.096 mV/V;
+   - MP1 at 8/16 um: 4.27 mV/V, and at 3/6 um: 2.27 mV/V.
+
+Cause
+   Not isolated. The cascode's width and gate leave the figure within
+   0.1 mV/V, so MN2's output conductance no longer sets it. The path bench
+   was not rerun at ff_hot for the line figure.
+
+Fix
+   None. The row stays in signoff/pending with its best figure.
+
+32. Trim-leg drains beside the divider's gates broke the tester
+===============================================================
+
+What failed
+   With the track orders of entry 30, the tester refused all 20 mismatch
+   samples at ss_cold and 27 C, because at codes 1 and 2 the pad still
+   moved by 0.10 to 0.16 mV across its read window.
+
+Cause
+   The new orders put the trim legs' drains d0 to d3 beside a, x and y in
+   the spine, the start-up row and the mirror rows. A leg's drain moves by
+   about 1 V when the leg switches, and the extraction gave 21.9, 17.9,
+   15.0 and 8.8 fF from a to d2, d1, d3 and d0, 9.5 fF from y to d0 and
+   9.0 fF from x to d3. A scratch copy of the extraction without those
+   capacitors passed the tester.
+
+Fix
+   The divider's gates get their own places: a, y and x sit between stop
+   and vss in the spine, a's track below the start-up row lies at the end
+   of the bundle beside vss, and in the mirror rows vss shields
+   lie between a and every leg's drain. The extraction then gave at most
+   1.2 fF from a to any leg's drain and none from x or y. With the trim
+   lines beside the legs' drains in the spine and the start-up row, every
+   leg's drain also moved away from b and timer, which an on leg carries
+   into vref.
+
+33. Tester step too short for the cascoded core at ss_cold
+==========================================================
+
+What failed
+   After entry 32, the tester refused one die of 20 mismatch samples at
+   ss_cold and 27 C, ``signoff sim signoff/majvref.toml trim --corner
+   ss_cold --samples 20``: at code 8 the pad still moved by 0.104 mV across
+   its read window, against the tester's 0.1 mV.
+
+Cause
+   A code change that turns legs off lets their drains rise to vdd, which
+   pulls on b and the divider, and the tail grows with the number of legs
+   turned off. Across the 20 dies the drift was about -0.035 mV at every
+   odd code, where only leg 0 turns on, and +0.04, +0.08, +0.09 to +0.10
+   and +0.07 to +0.08 mV at codes 2, 4, 8 and 12. Re-running that die's
+   deck with longer steps gave 0.067 mV at 170 us and 0.045 mV at 190 us.
+
+Fix
+   The tester's step is 180 us, which adds 0.48 ms to each die's test. The
+   same 20 dies then passed, the worst at 0.060 mV. The core's own settling
+   after a code change is not a row of the specification, so no figure was
+   eased.

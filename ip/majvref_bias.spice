@@ -93,10 +93,13 @@ XMN3_38 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 p
 XMN3_39 x  x  vss vss sky130_fd_pr__nfet_01v8_lvt w=26.5 l=2 ad=7.685 as=7.685 pd=53.58 ps=53.58
 
 * Cascode on MN2's drain
-XMNC   b  vss y  vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A native device with its gate on vss: its VGS of -0.4 to -0.6 V holds y near
+* 0.37 V, above MN2's saturation voltage and clear of b at every corner. A gate
+* on a would put y above b.
+XMNC   b  vss y  vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a binned size; W 10 and 20 gave no better line and more load on y
 
 * Divider compensation
-XCAX   x  a  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCAX   x  a  sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ about 0.4 pF: holds the core current's undershoot after the kick to about 0.5 % at ss_cold; 1 pF slowed start-up to 862 us
 
 * Mirror, unit w=4 l=8
 * MP2 is two units, MP1 four, so K1 = 2.

@@ -16,7 +16,7 @@ set mp4_count    2
 set unit_w       4
 set unit_l       8
 set cap_side     10
-set comp_side    22
+set comp_side    14
 
 # Finger limits
 # MN fingers are kept short enough that no n-diffusion lies 15 um from a tap
@@ -42,14 +42,15 @@ set unit_kinds {
 
 # Track order in each row of the array, bottom to top, with empty places (-).
 # b, m0, timer and an off trim leg's drain follow vdd at high frequency, and
-# the tracks run the width of the array, so vref and every leg's drain keep
-# quiet neighbours or a free place and stay away from the b gate track above
-# the row. The free places are not vss shields, because a track over the row
-# also couples to b's gates and b must follow vdd.
+# the tracks run the width of the array. vref and a sit at the bottom, away
+# from the b gate track above the row, and vss shields keep every leg's drain
+# away from a, because a leg's drain moves by about 1 V when its leg switches
+# and a is the divider's slow gate node. The shields add about 10 fF to b
+# against its 128 fF to vdd.
 set mirror_tracks {
-    {- d3 a vref - vdd b m0}
-    {- d1 a d2 - timer vdd}
-    {d0 a vref - d3 - vdd b m0}
+    {vss vref a vss d3 vss m0 b vdd}
+    {a vss d2 d1 vss timer vdd}
+    {vref a vss d3 d0 vss m0 b vdd}
 }
 
 # Point symmetric about leg1, the one unit that can sit at the centre. MP5 is
@@ -82,12 +83,13 @@ set small_devices {
 }
 
 # Spine order, left to right
-# Nets that follow vdd at high frequency sit left, and every trim leg's drain
-# lies between quiet straps, because an off leg's drain follows vdd while an
-# on leg's drain is vref.
+# Nets that follow vdd at high frequency sit left. Every trim leg's drain lies
+# between trim lines, which are still while the core runs, because an off
+# leg's drain follows vdd while an on leg's drain is vref. The divider's gates
+# lie between stop and vss, away from every leg's drain.
 set spine_nets {
-    vdd b run sense m0 timer disarm rst_n rst_b trim0 trim1 trim2 trim3
-    y d3 a d2 x d1 stop d0 vss vref
+    vdd b run sense m0 timer disarm rst_n rst_b trim0 d0 trim1 d1 trim2 d2
+    trim3 d3 stop y a x vss vref
 }
 set ports {vdd vss rst_n trim3 trim2 trim1 trim0 vref}
 
@@ -356,8 +358,9 @@ on_track a $a_y [expr {$center_x + $plate_half - 0.3}]
 # timer, a and vref, because a reset edge 0.2 um beside the vref track put a
 # 9 mV step on vref at ss_cold. Above it the trim lines, driven from outside,
 # keep rst_b away from b, because a reset edge beside the b track lifted b by
-# 5 mV and moved VREF by 0.6 % at ss_cold.
-set sd_nets   {rst_b disarm vdd run sense timer x d3 stop d2 a d1 vss d0 y vref}
+# 5 mV and moved VREF by 0.6 % at ss_cold. Below the row the trim lines are
+# shields between the legs' drains, and a lies at the end beside vss.
+set sd_nets   {rst_b disarm vdd run sense timer trim0 d3 trim3 d2 trim2 d1 trim1 d0 stop vref vss a}
 set gate_nets {rst_n rst_b stop trim0 trim1 trim2 trim3 run timer a b}
 foreach {name type w l left right gate} $small_devices {
     foreach net [list $left $right] {

@@ -26,10 +26,13 @@ KEY_START = 120e-6
 # within 0.02 mV even at ss and 0 C; at 27 C it has by 0.5 ms.
 FIRST_STOP = 900e-6
 
-# About four time constants of VREF after a code change (38 us at ss and
-# 27 C). A 100 us step moved the readings by 0.1 mV, and at 0 C the tails
-# are longer still.
-STEP = 150e-6
+# Long enough for the slow tail after a code change at ss and 27 C. A code
+# that turns legs off lets their drains rise to vdd, which pulls on b and the
+# divider, and the tail grows with the number of legs: at code 8 one die of
+# 20 mismatch samples still moved by 0.104 mV across the read window after
+# 150 us, by 0.067 mV after 170 us and by 0.045 mV after 190 us. At 0 C the
+# tails are longer still.
+STEP = 180e-6
 
 # Gear's method, because trapezoidal steps of 10 us let vref ring from point
 # to point by about 0.25 mV, which biases a 20 us average. The key's

@@ -92,18 +92,18 @@ The top cell majvref has the ports below. Every digital input is a 1.8 V CMOS le
 | vss | supply | ground |
 | vref | output | reference voltage to on-chip loads, filtered |
 | trim3 to trim0 | input | trim code, default 6 (0110b), held by the microcontroller |
-| rst_n | input | power-on reset, low forces test mode off, its falling edge re-arms the start-up timer |
+| rst_n | input | power-on reset, low forces test mode off; while it is low a stopped core's start-up timer is discharged, which re-arms the kick |
 | test_clk | input | key shift clock, rising edge, 1 MHz maximum |
 | test_data | input | key serial data, most significant bit first |
 | pad | output | buffered VREF for the tester pad in test mode, high impedance otherwise |
 
 ## 3. Operation
 
-At power-up the start-up timer is discharged, so the kick device MP6 drives current into the divider until MP5, one mirror unit of the running core, has charged the timer. A falling edge of rst_n discharges the timer through MN5 and MN7 for as long as rst_late takes to fall, so a supply dip that the power-on reset sees arms the kick for the return. A reset held low does not hold the kick on.
+At power-up the start-up timer is discharged, so the kick device MP6 drives current into the divider until MP5, one mirror unit of the running core, has charged the timer. The timer is discharged through MN5 and MN7 only while rst_n is low and a current sense reports the core stopped (MPR copies the mirror into run against MNR, a quarter of MN1), so a supply dip that the power-on reset sees arms the kick for the return, while a reset pulse at a steady supply leaves a running core alone. A reset held low does not hold the kick on, because MNT opens the copy while the timer is low. MN2's drain sits under a native cascode, XMNC, with its gate on vss, which lifts the supply rejection, and a 0.4 pF MIM capacitor from x to a damps the divider after the kick.
 
 In normal mode the test path has no supply and the pad is high impedance. The decoder shifts test_data in on each rising test_clk, and test_en rises from a flip-flop on the edge that completes 8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer powers up on a replica of VREF, and vref is switched onto the buffer input only after a delay made from a current source and a MOS capacitor, so the buffer's input charge never comes from vref. The trim code adds binary-weighted legs of 0.5 to 4 mirror units to a base leg of 4 units, and VREF moves with the logarithm of the branch current (section 1.3).
 
-The core is drawn in layout/majvref_core.tcl, a Magic script built on the kit's device generators. MN2 and MN3 are interdigitated in two rows of forty 26.5 um fingers with end dummies, the mirror units form one array inside a ring of dummies with each trim leg placed about the centre, and MP4 sits in its own n-well on vref under the MIM filter. doc/majvref_core_layout.png, written from the GDS by layout/plot.py, shows the cell.
+The core is drawn in layout/majvref_core.tcl, a Magic script built on the kit's device generators. MN2 and MN3 are interdigitated in two rows of forty 26.5 um fingers with end dummies, the cascode XMNC sits at the end of the first row with the divider's MIM capacitor above that row, the mirror units form one array inside a ring of dummies with each trim leg placed about the centre, and MP4 sits in its own n-well on vref under the MIM filter. The tracks keep vref and the divider's gates away from the nets that follow vdd and from the trim legs' drains, which move by about 1 V when a leg switches (doc/failures.rst, entries 30 and 32). doc/majvref_core_layout.png, written from the GDS by layout/plot.py, shows the cell.
 
 ## 4. Use
 
