@@ -10,13 +10,14 @@ majvref: resistorless 0.6 V reference for the 1.8 V domain
 ==============
 
 majvref is a voltage reference for the always-on 1.8 V domain of a SKY130
-microcontroller. It holds no resistor, draws about 110 nA at 1.8 V and 27 C,
-and gives VREF near 0.598 V (extracted core, run S of section 3.1). A 4-bit
-code trims VREF in steps of 0.16 to 0.85 %, and a production test mode, unlocked by an 8-bit serial key, copies
+microcontroller. It holds no resistor, draws about 104 nA at 1.8 V and 27 C,
+and gives VREF near 0.593 V (extracted core, run S of section 3.1). A 4-bit
+code trims VREF in steps of 0.18 to 0.89 %, and a production test mode, unlocked by an 8-bit serial key, copies
 VREF to a tester pad through a buffer.
 
-A self-biased MOS voltage divider (MN1 over the matched pair MN2 and MN3)
-sets a bias current that carries the NMOS threshold. A K2 mirror with
+A self-biased MOS voltage divider (MN1 over the matched pair MN2 and MN3,
+with MN2's drain under a native cascode) sets a bias current that carries
+the NMOS threshold. A K2 mirror with
 binary-weighted trim legs copies that current into MP4, a diode-connected
 PMOS in its own n-well on vref, deep in weak inversion. VREF is then the
 threshold difference plus two PTAT log terms, and MP4's term cancels the fall
@@ -102,16 +103,17 @@ Each figure names its source and its run. The runs are:
    * - Run
      - Command
    * - S
-     - `signoff run signoff/majvref.toml` at commit f7a8abf (signoff 1.6c, 34 min on six
-       jobs), which ended in SIGNOFF PASS
+     - `signoff run signoff/majvref.toml` in the CI run (`bash .ci/run` on a clean clone) of
+       commit 8bfb5b8 (signoff 1.6c), which ended in SIGNOFF OPEN with only the project rows
+       of section 9.4 missed
    * - R
-     - `signoff sim signoff/majvref.toml idd --corner CORNER --samples 0` at commit b3dcbd3,
-       whose circuit and benches are those of run S (README section 1.2)
+     - `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0` at commit
+       8bfb5b8 (README section 1.2)
    * - C
      - `make curves` (benches/curves.toml, extracted core, no mismatch), commit 75e9797
    * - L
      - `signoff sim signoff/majvref.toml loop --corner CORNER --at cpad=...`
-       (extracted core, schematic buffer), commit 4c62fb0
+       (extracted core before the cascode, schematic buffer), commit 4c62fb0
    * - M
      - `make model-record` (Verilog-A model fitted at each corner), commit f7a8abf
 
@@ -122,7 +124,8 @@ drawn.
 3.2 Reference
 -------------
 
-The table below gives the reference figures.
+The table below gives the reference figures. Rows marked C come from the
+curve benches of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -137,100 +140,149 @@ The table below gives the reference figures.
      - Source, run
    * - VREF, untrimmed
      - code 6, each corner's own temperature
-     - 0.5947
-     - 0.5982
-     - 0.6155
+     - 0.5904
+     - 0.5932
+     - 0.6082
      - V
      - extracted, S
    * - VREF error against the nominal
-     - code 6, 0.598171 V nominal
+     - code 6, 0.593228 V nominal
      - 
      - 0.00
-     - 2.89
+     - 2.53
      - %
      - extracted, S
    * - VREF spread, untrimmed
      - code 6, 27 C, 20 samples, sigma
-     - 1.37
+     - 1.38
      - 1.42
      - 1.50
      - mV
      - extracted, S
    * - Trimmed VREF error
      - one-point trim at 27 C, 20 samples
-     - 0.01
+     - 0.00
      - 
-     - 0.33
+     - 0.38
      - %
      - extracted, S
    * - Trim step
      - codes 0 to 15, 27 C, 20 samples
-     - 0.16
+     - 0.18
      - 
-     - 0.85
+     - 0.89
      - %
      - extracted, S
    * - Trim range about code 6
-     - code 0 and code 15, 27 C
-     - -3.39
+     - code 0 and code 15, 27 C, 20 samples
+     - -3.41
      - 
-     - +3.15
+     - +3.18
      - %
      - extracted, S
    * - Temperature coefficient
      - box method, 0 to 70 C, code 6
      - 
-     - 94.6
-     - 173.3
+     - 95.2
+     - 164.5
      - ppm/C
      - extracted, S
-   * - Line sensitivity
-     - 1.62 to 1.98 V
+   * - Temperature coefficient by code
+     - box method, 0 to 70 C, codes 0, 6, 15 and the tester's code
+     - @TCMIN@
      - 
-     - 9.2
-     - 12.4
-     - mV/V
+     - @TCMAX@
+     - ppm/C
      - extracted, C
+   * - Line sensitivity
+     - VREF settled at 1.62 and 1.98 V, codes 0, 6 and 15
+     - 
+     - 1.27
+     - 2.10
+     - mV/V
+     - extracted, S
    * - Supply rejection
-     - 100 Hz, filter capacitor only
-     - 29.6
-     - 40.4
+     - 100 Hz, filter capacitor only, codes 0, 6 and 15
+     - 45.6
+     - 57.5
      - 
      - dB
      - extracted, S
    * - Supply rejection
-     - 1 kHz, filter capacitor only
-     - 14.4
-     - 31.0
+     - 1 kHz, filter capacitor only, codes 0, 6 and 15
+     - 30.8
+     - 47.0
      - 
      - dB
+     - extracted, S
+   * - Supply rejection, least
+     - 10 Hz to 10 MHz, codes 0, 6 and 15
+     - 28.2
+     - 28.6
+     - 
+     - dB
+     - extracted, S
+   * - Output noise
+     - 0.1 to 10 Hz, code 6
+     - 
+     - @N01TYP@
+     - @N01MAX@
+     - uV rms
+     - extracted, C
+   * - Output noise
+     - 10 Hz to 100 kHz, code 6
+     - 
+     - @NWTYP@
+     - @NWMAX@
+     - uV rms
+     - extracted, C
+   * - Output noise density
+     - 100 Hz, code 6
+     - 
+     - @D100TYP@
+     - @D100MAX@
+     - nV/rtHz
+     - extracted, C
+   * - Output noise density
+     - 1 kHz, code 6
+     - 
+     - @D1KTYP@
+     - @D1KMAX@
+     - nV/rtHz
      - extracted, C
    * - Start-up time
      - to 1 % of VREF and of the supply current, ramp, held reset and dip, codes 6 and 0
      - 
-     - 183
-     - 726
+     - 180
+     - 735
      - us
      - extracted, S
    * - Start-up time, VREF alone
      - 100 us ramp, code 6
      - 
-     - 126
-     - 361
+     - @SUTYP@
+     - @SUMAX@
      - us
      - extracted, C
+   * - VREF excursion through a reset pulse
+     - rst_n low for 1, 10 and 200 us at a steady supply, codes 0, 6 and 15
+     - 
+     - 0.13
+     - 0.15
+     - %
+     - extracted, S
    * - Model against transistors
      - VREF, 0 to 70 C, codes 4 and 11
      - 
+     - 0.62
      - 0.64
-     - 0.66
      - mV
      - model and extracted, S
 
 3.3 Supply current and output
 -----------------------------
 
-The supply current carries the NMOS threshold, so it spans about 350 times
+The supply current carries the NMOS threshold, so it spans about 340 times
 between ss_cold and ff_hot. Only the tt figure is a limit of the
 specification.
 
@@ -248,42 +300,48 @@ specification.
    * - Supply current, code 6
      - tt
      - 
-     - 109.8
+     - 103.6
      - 
      - nA
      - extracted, S
    * - Supply current, code 15
      - tt (limit 200 nA)
      - 
-     - 148.6
+     - 137.3
      - 
      - nA
      - extracted, S
    * - Supply current, codes 0 to 15
      - ss_cold
-     - 6.3
+     - 6.0
      - 
-     - 10.9
+     - 10.0
      - nA
      - extracted, R
    * - Supply current, codes 0 to 15
      - ff_hot
-     - 2158
+     - 2046
      - 
-     - 3777
+     - 3432
      - nA
      - extracted, R
    * - Output resistance
-     - ss_cold, 0 C, code 6
-     - 
-     - 7
-     - 
+     - 1 Hz, code 6
+     - @ROMIN@
+     - @ROTYP@
+     - @ROMAX@
      - Mohm
-     - model, M
+     - extracted, C
+   * - VREF shift for a 1 nA DC load
+     - code 6
+     - @LDMIN@
+     - @LDTYP@
+     - @LDMAX@
+     - mV
+     - extracted, C
 
 vref is MP4's source, with an output resistance of m VT divided by MP4's
-current, so it must drive gates only. A DC load of 140 pA at ss_cold already
-moves VREF by 1 mV (model, run M, code 6, 0 C).
+current, so it must drive gates only. @LOADTEXT@
 
 3.4 Test mode
 -------------
@@ -303,23 +361,23 @@ The test mode figures are taken with 100 pF and 1 Mohm on the pad.
      - Source, run
    * - Pad error against internal VREF
      - codes 6 and 0, 20 samples
-     - 0.004
+     - 0.001
      - 
-     - 1.19
+     - 1.52
      - mV
      - extracted, S
    * - Pad settling to 3 mV
      - after test_en rises, codes 6 and 0, 20 samples
-     - 13.9
+     - 10.7
      - 
-     - 57.2
+     - 71.1
      - us
      - extracted, S
    * - Buffer phase margin
      - 100 pF and 1 Mohm
      - 61.6
      - 65.2
-     - 70.9
+     - 71.1
      - deg
      - extracted core, schematic buffer, S
    * - Largest pad capacitance for 45 deg
@@ -328,12 +386,12 @@ The test mode figures are taken with 100 pF and 1 Mohm on the pad.
      - 
      - 270
      - pF
-     - extracted core, schematic buffer, L
+     - extracted core before the cascode, schematic buffer, L
    * - VREF shift from the test path
      - test mode off, 70 C
      - 
      - 0.0001
-     - 0.0001
+     - 0.0002
      - mV
      - extracted, S
 
@@ -395,7 +453,8 @@ high while the mirror carries current. In a supply dip the mirror collapses
 while a holds its charge, run falls, and a reset that the power-on reset
 gives then arms the kick for the return. A reset pulse at a steady supply
 leaves a running core alone, and a reset held low does not hold the kick on,
-because MNT opens the copy while the timer is low. The start-up bench covers
+because MNT opens the copy while the timer is low and MPK, of MP6's size,
+pulls run up for as long as the kick conducts. The start-up bench covers
 a 100 us ramp, rst_n held low until 2.1 ms and a dip to 0.6 V for 50 us, each
 at codes 6 and 0, and the reset bench pulses rst_n low for 1, 10 and 200 us
 at a steady supply at codes 0, 6 and 15.
@@ -456,7 +515,7 @@ The tester takes these steps:
    more than 0.1 mV across that window is refused, and so is a pad that
    never left high impedance.
 5. Choose the code whose pad reading is nearest the nominal VREF,
-   0.598171 V, and write it to the trim register.
+   0.593228 V, and write it to the trim register.
 
 7. Model
 ========
@@ -482,7 +541,7 @@ compared with.
 The fitted parameters are effective values over 0 to 70 C. n1 and n2 take up
 the temperature dependence of m and of the threshold slopes, which the
 equations hold constant, so they are far from mobility exponents. The table
-gives the fit at each corner.
+gives the fit at each corner in run S.
 
 .. list-table::
    :header-rows: 1
@@ -495,65 +554,67 @@ gives the fit at each corner.
      - ff_hot
    * - a
      - A/K^(2-n1)
-     - 2.64e-31
-     - 2.96e-33
-     - 3.51e-30
+     - 3.17e-28
+     - 1.27e-28
+     - 1.69e-28
    * - n1
      - 
-     - -8.05
-     - -8.65
-     - -7.73
+     - -6.99
+     - -7.07
+     - -7.14
    * - vthn0
      - V
-     - 0.2696
-     - 0.2554
-     - 0.2773
+     - 0.2941
+     - 0.2962
+     - 0.2867
    * - m
      - 
-     - 1.077
-     - 1.055
-     - 1.104
+     - 1.043
+     - 1.028
+     - 1.062
    * - lambda
      - 1/V
-     - 0.251
-     - 0.258
-     - 0.247
+     - 0.028
+     - 0.027
+     - 0.031
    * - isqp
      - A
-     - 7.08e-10
+     - 6.68e-10
      - 5.31e-10
-     - 8.91e-10
+     - 8.41e-10
    * - n2
      - 
-     - -1.30
-     - -0.90
-     - -2.10
+     - -1.20
+     - -0.70
+     - -1.90
    * - vthp0
      - V
-     - 1.2011
-     - 1.2250
-     - 1.1626
+     - 1.2037
+     - 1.2316
+     - 1.1687
    * - betap
      - V/K
-     - 1.498e-03
-     - 1.568e-03
-     - 1.384e-03
+     - 1.515e-03
+     - 1.591e-03
+     - 1.414e-03
    * - mp
      - 
-     - 1.348
-     - 1.326
-     - 1.375
+     - 1.342
+     - 1.324
+     - 1.367
    * - model_error_mv
      - mV
-     - 0.642
-     - 0.629
-     - 0.656
+     - 0.618
+     - 0.594
+     - 0.640
 
 b is ln(K1 S_MN2/S_MN1) = 4.887 from the drawn sizes, S_MP4 is 1258, K1 is
-2, and K2 is 2 + code/4. The fit takes about 85 s of one core at each corner.
-Its worst residuals are 0.32 % on the divider current and 1.12 mV on MP4's
-voltage (ff_hot, at the edge of the fitted current range), and each bias run
-agrees with the extracted core's current within 0.25 % (run M).
+2, and K2 is 2 + code/4. Its worst residuals are 0.16 % on the divider
+current (ss_cold) and 1.06 mV on MP4's voltage (ff_hot), and each bias run
+agrees with the extracted core's current within 0.26 % (run S). With the
+cascode, the fitted line coefficient lambda is 0.027 to 0.031 /V, against
+0.247 to 0.258 /V in the fit of the core without it (make model-record at
+commit f7a8abf).
 
 8. Unlock decoder
 =================
@@ -614,14 +675,17 @@ b3dcbd3, README section 1.4). A coarse trim of the output diode would be needed.
 9.2 Current at ff_hot
 ---------------------
 
-At ff_hot the core draws 2.2 to 3.8 uA over codes 0 to 15, against 110 nA at
-tt (extracted core, runs R and S). A supply budget for the always-on domain must take the ff_hot figure.
+At ff_hot the core draws 2.0 to 3.4 uA over codes 0 to 15, against 104 nA at
+tt at the default code (extracted core, runs R and S). A supply budget for the always-on domain must take the ff_hot figure.
 
 9.3 Pad load
 ------------
 
 The buffer keeps at least 45 degrees of phase margin up to about 270 pF of pad
-capacitance, set by ff_hot (run L).
+capacitance, set by ff_hot (run L). Run L was taken on the core before the
+cascode. The loop row of run S, on the cascoded core, gives 61.6, 65.2 and
+71.1 deg at 100 pF at ff_hot, tt and ss_cold, against 61.6, 65.2 and 70.9 deg
+in run L.
 
 The table below gives the phase margin in degrees against the pad
 capacitance, with 1 Mohm in parallel.
@@ -677,15 +741,15 @@ and best figure.
      - Aim
      - Best figure
      - Reason
-   * - psrr_100hz_stretch
-     - Rejection at 100 Hz of at least 40 dB (stretch)
-     - 29.6 dB at ss_cold, 40.4 dB at tt, 38.5 dB at ff_hot (run S)
-     - MN2's drain on node b sets it. Three attempts are recorded in doc/failures.rst, entries 15 to 17. A native cascode on MN2 reaches 55.2 dB at ss_cold on the schematic but keeps 12 % start-up margin there, and it is not drawn.
+   * - psrr_wideband
+     - Least rejection from 10 Hz to 10 MHz of at least 30 dB, codes 0, 6 and 15
+     - 28.2 dB at ss_cold, 28.6 dB at tt, 29.3 dB at ff_hot (run S)
+     - The least falls at 5 to 16 kHz, inside the divider loop's band. A 1.6 pF filter reached 30.1 dB but took the pad's settling to 95.8 us and made the tester refuse dies. Attempts in doc/failures.rst, entries 30 and 32.
+   * - line_sensitivity
+     - At most 2 mV/V from 1.62 to 1.98 V, codes 0, 6 and 15
+     - 1.32 mV/V at ss_cold, 1.27 mV/V at tt, 2.10 mV/V at ff_hot (run S)
+     - Three attempts on the cascode and on MP1 left ff_hot at 2.02 mV/V or above (doc/failures.rst, entry 31). The cause is not isolated.
    * - trim_skew_corners
      - Trim within 2 % at sf and fs
-     - +10.5 % at sf, -10.6 % at fs
+     - @SKEWBEST@
      - A current trim moves VREF only by m VT ln(K2), section 9.1. These corners are not locked corners.
-   * - ci_cpu_time
-     - Whole sign-off within 90 CPU-minutes
-     - 112 CPU-minutes in the CI run of commit aeafc62, after the key-edge cuts of doc/failures.rst entry 22 (180 in run S, before them)
-     - The pad and trim benches, 60 runs each, take most of it.

@@ -217,7 +217,8 @@ open until it exists.
        against a unit copied from MN1 holds run high in a running core. In a
        dip the mirror collapses while a holds its charge, so run falls and
        the timer is discharged. The copy is opened while the timer is low,
-       because the kick lifts a.
+       and a PMOS of the kick's size pulls run up while the kick conducts,
+       because the kick lifts a (failures entries 28 and 34).
      - reset bench (reset_disturbance, 1, 10 and 200 us pulses at codes 0,
        6 and 15), startup bench dip and held-reset cases, every corner
    * - 18

@@ -802,3 +802,29 @@ Fix
    same 20 dies then passed, the worst at 0.060 mV. The core's own settling
    after a code change is not a row of the specification, so no figure was
    eased.
+
+34. Held reset kept the kick on at ss, 1.98 V and 0 C
+=====================================================
+
+What failed
+   ``make crossings`` on commit 8bfb5b8 gave no start-up time for the
+   held-reset case at ss_cold_high_vdd (ss, 1.98 V, 0 C) at codes 6 and 0:
+   with rst_n held low, the timer stood at 0.58 V and the kick held the
+   supply current at 2.7 uA. The locked corners and the other crossings
+   started.
+
+Cause
+   MNT, gated by the timer, lets MNR's copy of MN1 back into run once the
+   timer passes MNT's threshold, but MP6 conducts until the timer is within
+   a PMOS threshold of vdd, so between the two the kick lifts a, the copy
+   pulls run low, stop rises and MN5 and MN7 discharge the timer against
+   MP5. At 1.98 V the gap between the two thresholds is widest.
+
+Fix
+   MPK, a PMOS of MP6's size with its gate on the timer, pulls run up for
+   as long as the kick conducts, and MNR copies only a quarter of the kick.
+   A scratch copy of the crossing's extracted netlist with MPK added then
+   took 653 to 762 us over every case, and copies at tt, ss_cold and ff_hot
+   took at most 185, 732 and 100 us. MPK is drawn in the start-up row, and
+   the startup bench on the extraction then gave 656 to 758 us at the
+   crossing and at most 733 us at ss_cold.

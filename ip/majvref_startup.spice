@@ -23,9 +23,15 @@ XMN6   rst_b rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 * MN1, so run is high whenever the mirror carries current. In a dip the mirror
 * collapses while a holds on the divider's gate charge, and run falls. MNT
 * opens the copy while the timer is low, because the kick lifts a and would
-* otherwise hold run low and the kick on.
+* otherwise hold run low and the kick on. MNT alone lets the copy back in once
+* the timer passes its threshold, while the kick still conducts until the
+* timer is within a PMOS threshold of vdd, and at ss, 1.98 V and 0 C a held
+* reset then balanced the timer near 0.58 V with the kick on. MPK, MP6's size
+* and gate, outpulls the quarter of the kick that MNR copies for as long as
+* the kick conducts.
 XMPR   run   b     vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four units' W/L, short to keep run light
 XMNT   run   timer sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ blocks the copy during the kick
+XMPK   run   timer vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ MP6's size: holds run high for as long as the kick conducts
 XMNR   sense a     vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MN1/4, one unit
 XMPI   stop  run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ stop inverter
 XMNI   stop  run   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ stop inverter

@@ -79,6 +79,7 @@ set small_devices {
     MP7   pfet_01v8        0.42  0.5  rst_b     vdd     rst_n
     MPI   pfet_01v8        0.42  0.5  stop      vdd     run
     MPR   pfet_01v8        4     2    run       vdd     b
+    MPK   pfet_01v8        0.42  4    run       vdd     timer
     MP6   pfet_01v8        0.42  4    a         vdd     timer
 }
 

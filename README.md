@@ -23,45 +23,54 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
 
 ### 1.1 Sign-off
 
-The table below is taken from spec/table.md of `signoff run signoff/majvref.toml`, with the margin to each limit added, in the run of commit f7a8abf (`signoff run signoff/majvref.toml -j 6`, signoff 1.6c, 2026-12-24), which ended in SIGNOFF PASS. The circuit is the one of the CI run of commit b3dcbd3, and every row that both runs judge has the same figure. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. The nominal VREF, 0.598171 V, was recorded once from the typical run of the vref bench on the extracted core at the default code (benches/nominal.spice names that run).
+The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit 8bfb5b8 (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the two project rows that it misses stand in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00007 %.
 
 | Row | Limit | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| Supply current, normal mode, test path off (codes 0, 6 and 15) | at most 200 | 148.57 | nA | tt, code 15 | 26 % | extracted core |
-| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 173.34 | ppm/C | ss_cold | 13 % | extracted core |
-| Supply rejection at 100 Hz, filter capacitor only | at least 25 | 29.611 | dB | ss_cold | 18 % | extracted core |
-| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 726.22 | us | ss_cold | 27 % | extracted core |
-| Internal VREF after a one-point trim at 27 C | at most 2 | 0.3257 | % | ff_hot sample 13 | 84 % | extracted core |
-| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.1885 | mV | ff_hot sample 14 | 60 % | extracted core |
-| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 57.214 | us | ss_cold sample 10 | 43 % | extracted core |
-| Model against transistors on VREF, 0 to 70 C, codes 4 and 11 | at most 2 | 0.656 | mV | ff_hot | 67 % | model against extracted core |
-| Untrimmed VREF against the nominal, tt | at most 1 | 0.00002 | % | tt | | extracted core |
-| Untrimmed VREF against the nominal, every corner | at most 5 | 2.8934 | % | ff_hot | 42 % | extracted core |
-| Test buffer loop phase margin into the pad load | at least 45 | 61.594 | deg | ff_hot | 37 % | extracted core, schematic buffer |
+| Supply current, normal mode, test path off (codes 0, 6 and 15) | at most 200 | 137.34 | nA | tt, code 15 | 31 % | extracted core |
+| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 164.48 | ppm/C | ss_cold | 18 % | extracted core |
+| Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 45.644 | dB | ss_cold | 83 % | extracted core |
+| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 734.87 | us | ss_cold | 27 % | extracted core |
+| Internal VREF after a one-point trim at 27 C | at most 2 | 0.3804 | % | ff_hot sample 13 | 81 % | extracted core |
+| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.5163 | mV | ss_cold sample 3 | 49 % | extracted core |
+| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 71.135 | us | ss_cold sample 12 | 29 % | extracted core |
+| Model against transistors on VREF, 0 to 70 C, codes 4 and 11 | at most 2 | 0.640 | mV | ff_hot | 68 % | model against extracted core |
+| Untrimmed VREF against the nominal, tt | at most 1 | 0.00007 | % | tt | | extracted core |
+| Untrimmed VREF against the nominal, every corner | at most 5 | 2.5257 | % | ff_hot | 49 % | extracted core |
+| Test buffer loop phase margin into the pad load | at least 45 | 61.592 | deg | ff_hot | 37 % | extracted core, schematic buffer |
 | Decoder testbench failures, RTL and gates | at most 0 | 0 | | | | Icarus |
 | Decoder worst setup slack, slow and fast, 5 % derate | at least 0 | 18.715 | ns | | | routed, OpenSTA |
 | Decoder worst hold slack, slow and fast, 5 % derate | at least 0 | 0.167 | ns | | | routed, OpenSTA |
 | Decoder routing and antenna violations | at most 0 | 0 | | | | stock OpenROAD flow |
-| Supply rejection at 100 Hz, stretch | at least 40 | 29.611 | dB | ss_cold | missed | extracted core |
-| VREF shift from the test path's leakage at 70 C, stretch | at most 0.5 | 0.0001 | mV | every corner | | extracted core |
+| Supply rejection at 100 Hz, stretch | at least 40 | 45.644 | dB | ss_cold | 14 % | extracted core |
+| VREF shift from the test path's leakage at 70 C, stretch | at most 0.5 | 0.0002 | mV | ss_cold | | extracted core |
 
-Every binding row is met. The stretch rejection row is missed and stands in signoff/pending with the other open items, and CI prints that list. The four planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide (model_error_mv rose to 6.5 to 7.4 mV over the three corners) and the inverted key bit (328 testbench failures). The CI run of commit b3dcbd3 of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match (58 devices and 8 ports after merging), 1837 fF of extracted wiring, a cell of 147 um x 120 um (17692 um2), core_vref_drift met at every corner (worst 173.3 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS. The same configuration ended in SIGNOFF PASS again at commit 820af12 with the same figures.
+The project's own rows, in signoff/majvref.toml, come from the same run:
+
+| Row | Aim | Worst | Unit | Where | Margin | Source |
+|---|---|---|---|---|---|---|
+| Supply rejection at 1 kHz (codes 0, 6 and 15) | at least 25 | 30.751 | dB | ss_cold | 23 % | extracted core |
+| Least supply rejection from 10 Hz to 10 MHz (codes 0, 6 and 15) | at least 30 | 28.155 | dB | ss_cold | missed | extracted core |
+| Line sensitivity, VREF settled at 1.62 and 1.98 V (codes 0, 6 and 15) | at most 2 | 2.098 | mV/V | ff_hot | missed | extracted core |
+| VREF excursion through 1, 10 and 200 us rst_n pulses at a steady supply (codes 0, 6 and 15) | at most 1 | 0.149 | % | ff_hot | 85 % | extracted core |
+
+The least wideband rejection was 28.155, 28.639 and 29.266 dB at ss_cold, tt and ff_hot, and the line sensitivity 1.318, 1.272 and 2.098 mV/V. Both are listed in signoff/pending with the attempts of doc/failures.rst, entries 30 to 32. The rejection at 100 Hz was 45.6, 57.5 and 56.1 dB, so the stretch row, missed by the core without its cascode (29.6 dB at ss_cold), is met at every corner. The five planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide, the inverted key bit and the cascode's gate on its drain, which took the rejection at 1 kHz to 14.6 dB at ss_cold. The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (153 devices and 8 ports), 2219 fF of extracted wiring, a cell of 18324 um2 (149 um x 123 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.5 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS.
 
 ### 1.2 Supply current at each corner
 
-The supply current was taken with `signoff sim signoff/majvref.toml idd --corner CORNER --samples 0` on the extracted core of commit b3dcbd3. Only the tt figure is a row of the specification.
+The tt figures are the supply_current row of the CI run of commit 8bfb5b8. The ss_cold and ff_hot figures were taken on the same commit's extracted core with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
 
 | Corner | Code 0 | Code 6 (default) | Code 15 | Unit |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 84.6 | 109.8 | 148.6 | nA |
-| ss_cold, 1.62 V, 0 C | 6.3 | 8.1 | 10.9 | nA |
-| ff_hot, 1.98 V, 70 C | 2158 | 2805 | 3777 | nA |
+| tt, 1.8 V, 27 C | 81.7 | 103.6 | 137.3 | nA |
+| ss_cold, 1.62 V, 0 C | 6.0 | 7.6 | 10.0 | nA |
+| ff_hot, 1.98 V, 70 C | 2046 | 2599 | 3432 | nA |
 
-The divider current carries the NMOS threshold, so the current spans about 350 times between ss_cold and ff_hot. ff_hot at the default code was 3.4 uA in the first circuit. MN1 was then made deeper in weak inversion and MP4 rebalanced, which evened the drift of ss_cold and ff_hot and cut ff_hot to 2.8 uA without cost to any locked row. A core with a third less current (MN1 12/2 um, MP4 2 x 215/0.5 um) was also tried, and drew 1.9 uA at ff_hot, but its supply current at ss_cold took up to 900 us to settle (doc/failures.rst, entry 12).
+The divider current carries the NMOS threshold, so the current spans about 340 times between ss_cold and ff_hot. ff_hot at the default code was 3.4 uA in the first circuit. MN1 was then made deeper in weak inversion and MP4 rebalanced, which evened the drift of ss_cold and ff_hot and cut ff_hot to 2.8 uA without cost to any locked row; the cascoded core draws 2.6 uA there. A core with a third less current (MN1 12/2 um, MP4 2 x 215/0.5 um) was also tried, and drew 1.9 uA at ff_hot, but its supply current at ss_cold took up to 900 us to settle (doc/failures.rst, entry 12).
 
 ### 1.3 Trim
 
-The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run, the steps run from 4.9 mV (0.85 %) at the lowest code to 2.0 mV (0.33 %) at the highest, and the range about code 6 is -3.3 % to +3.0 %. The codes chosen over the 20 samples were 5 to 7 at tt, 9 to 12 at ss_cold and 2 to 4 at ff_hot, each at least two codes inside either end.
+The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit 8bfb5b8, the steps run from 4.83 mV (0.85 %) at the lowest code to 1.90 mV (0.31 %) at the highest, and the range about code 6 is -3.31 % to +3.06 %. The codes chosen over the 20 samples were 5 to 7 at tt, 8 to 11 at ss_cold and 2 to 4 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
 
 ### 1.4 Crossings and skewed corners
 
@@ -80,7 +89,7 @@ The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossi
 
 ### 1.5 CI time
 
-The run of section 1.1 took 34 min of wall time on six jobs and 180 CPU-minutes, against the aim of 90 CPU-minutes that would let CI pass on 2 cores within 120 minutes. That run includes the model, the decoder's testbench and flow, and their two faults. Most of the time is the two mismatch benches, each over 60 runs. Three attempts at their CPU time are recorded in doc/failures.rst (entries 22 to 24). The key's 5 ns edges are now written as 10 segments in the pad bench and 20 in the tester instead of 50, because every segment corner restarts ngspice's step. Measured alone at ss_cold on the extracted core with two mismatch samples (`signoff sim signoff/majvref.toml pad --corner ss_cold --samples 2`, and the same for trim), this cut the pad bench from about 94 to 45 CPU-s a run and the trim bench from about 57 to 36 CPU-s, with every chosen code unchanged and the pad figures within 0.004 mV and 0.24 us. A looser Newton tolerance was tried and not kept, because it moved the tester's readings. The run of section 1.1 predates these cuts. The CI run of commit aeafc62, the first whole run with them (`bash .ci/run` on a clean clone, 8 cores), took 17.6 min of wall time and 112 CPU-minutes, and every row and fault passed again with the pad and trim figures within 0.04 mV and 0.04 us of section 1.1. It still misses the aim, so the overrun stays in signoff/pending as ci_cpu_time.
+The CI run of commit 8bfb5b8 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 7 min 35 s of wall time and 42.3 CPU-minutes (2466.9 s user and 68.9 s system), within the aim of 90 CPU-minutes. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The longer tester step and the psrr, line and reset benches at three codes each add to it. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
 
 ## 2. Ports
 
@@ -99,7 +108,7 @@ The top cell majvref has the ports below. Every digital input is a 1.8 V CMOS le
 
 ## 3. Operation
 
-At power-up the start-up timer is discharged, so the kick device MP6 drives current into the divider until MP5, one mirror unit of the running core, has charged the timer. The timer is discharged through MN5 and MN7 only while rst_n is low and a current sense reports the core stopped (MPR copies the mirror into run against MNR, a quarter of MN1), so a supply dip that the power-on reset sees arms the kick for the return, while a reset pulse at a steady supply leaves a running core alone. A reset held low does not hold the kick on, because MNT opens the copy while the timer is low. MN2's drain sits under a native cascode, XMNC, with its gate on vss, which lifts the supply rejection, and a 0.4 pF MIM capacitor from x to a damps the divider after the kick.
+At power-up the start-up timer is discharged, so the kick device MP6 drives current into the divider until MP5, one mirror unit of the running core, has charged the timer. The timer is discharged through MN5 and MN7 only while rst_n is low and a current sense reports the core stopped (MPR copies the mirror into run against MNR, a quarter of MN1), so a supply dip that the power-on reset sees arms the kick for the return, while a reset pulse at a steady supply leaves a running core alone. A reset held low does not hold the kick on, because MNT opens the copy while the timer is low and MPK, of MP6's size, pulls run up for as long as the kick conducts. MN2's drain sits under a native cascode, XMNC, with its gate on vss, which lifts the supply rejection, and a 0.4 pF MIM capacitor from x to a damps the divider after the kick.
 
 In normal mode the test path has no supply and the pad is high impedance. The decoder shifts test_data in on each rising test_clk, and test_en rises from a flip-flop on the edge that completes 8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer powers up on a replica of VREF, and vref is switched onto the buffer input only after a delay made from a current source and a MOS capacitor, so the buffer's input charge never comes from vref. The trim code adds binary-weighted legs of 0.5 to 4 mirror units to a base leg of 4 units, and VREF moves with the logarithm of the branch current (section 1.3).
 
