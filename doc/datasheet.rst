@@ -12,7 +12,7 @@ majvref: resistorless 0.6 V reference for the 1.8 V domain
 majvref is a voltage reference for the always-on 1.8 V domain of a SKY130
 microcontroller. It holds no resistor, draws about 104 nA at 1.8 V and 27 C,
 and gives VREF near 0.593 V (extracted core, run S of section 3.1). A 4-bit
-code trims VREF in steps of 0.18 to 0.89 %, and a production test mode, unlocked by an 8-bit serial key, copies
+code trims VREF in steps of 0.18 to 0.88 %, and a production test mode, unlocked by an 8-bit serial key, copies
 VREF to a tester pad through a buffer.
 
 A self-biased MOS voltage divider (MN1 over the matched pair MN2 and MN3,
@@ -104,18 +104,18 @@ Each figure names its source and its run. The runs are:
      - Command
    * - S
      - `signoff run signoff/majvref.toml` in the CI run (`bash .ci/run` on a clean clone) of
-       commit 8bfb5b8 (signoff 1.6c), which ended in SIGNOFF OPEN with only the project rows
+       commit e89b569 (signoff 1.6c), which ended in SIGNOFF OPEN with only the project rows
        of section 9.4 missed
    * - R
      - `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0` at commit
-       8bfb5b8 (README section 1.2)
+       e89b569 (README section 1.2)
    * - C
-     - `make curves` (benches/curves.toml, extracted core, no mismatch), commit 75e9797
+     - `make curves` (benches/curves.toml, extracted core, no mismatch), commit e89b569
    * - L
      - `signoff sim signoff/majvref.toml loop --corner CORNER --at cpad=...`
        (extracted core before the cascode, schematic buffer), commit 4c62fb0
    * - M
-     - `make model-record` (Verilog-A model fitted at each corner), commit f7a8abf
+     - `make model-record` (Verilog-A model fitted at each corner), commit e89b569
 
 Extracted means the core as extracted from its drawn layout, with the mux,
 buffer and decoder simulated from their schematics, since they are not
@@ -154,28 +154,28 @@ curve benches of section 4.
      - extracted, S
    * - VREF spread, untrimmed
      - code 6, 27 C, 20 samples, sigma
-     - 1.38
-     - 1.42
-     - 1.50
+     - 1.37
+     - 1.41
+     - 1.47
      - mV
      - extracted, S
    * - Trimmed VREF error
      - one-point trim at 27 C, 20 samples
      - 0.00
      - 
-     - 0.38
+     - 0.34
      - %
      - extracted, S
    * - Trim step
      - codes 0 to 15, 27 C, 20 samples
      - 0.18
      - 
-     - 0.89
+     - 0.88
      - %
      - extracted, S
    * - Trim range about code 6
      - code 0 and code 15, 27 C, 20 samples
-     - -3.41
+     - -3.40
      - 
      - +3.18
      - %
@@ -184,14 +184,14 @@ curve benches of section 4.
      - box method, 0 to 70 C, code 6
      - 
      - 95.2
-     - 164.5
+     - 164.4
      - ppm/C
      - extracted, S
    * - Temperature coefficient by code
      - box method, 0 to 70 C, codes 0, 6, 15 and the tester's code
-     - @TCMIN@
+     - 76.1
      - 
-     - @TCMAX@
+     - 307.6
      - ppm/C
      - extracted, C
    * - Line sensitivity
@@ -210,14 +210,14 @@ curve benches of section 4.
      - extracted, S
    * - Supply rejection
      - 1 kHz, filter capacitor only, codes 0, 6 and 15
-     - 30.8
+     - 30.7
      - 47.0
      - 
      - dB
      - extracted, S
    * - Supply rejection, least
      - 10 Hz to 10 MHz, codes 0, 6 and 15
-     - 28.2
+     - 28.1
      - 28.6
      - 
      - dB
@@ -225,49 +225,49 @@ curve benches of section 4.
    * - Output noise
      - 0.1 to 10 Hz, code 6
      - 
-     - @N01TYP@
-     - @N01MAX@
+     - 8.36
+     - 9.00
      - uV rms
      - extracted, C
    * - Output noise
      - 10 Hz to 100 kHz, code 6
      - 
-     - @NWTYP@
-     - @NWMAX@
+     - 55.5
+     - 66.6
      - uV rms
      - extracted, C
    * - Output noise density
      - 100 Hz, code 6
      - 
-     - @D100TYP@
-     - @D100MAX@
+     - 559
+     - 1298
      - nV/rtHz
      - extracted, C
    * - Output noise density
      - 1 kHz, code 6
      - 
-     - @D1KTYP@
-     - @D1KMAX@
+     - 442
+     - 849
      - nV/rtHz
      - extracted, C
    * - Start-up time
      - to 1 % of VREF and of the supply current, ramp, held reset and dip, codes 6 and 0
      - 
-     - 180
-     - 735
+     - 182
+     - 733
      - us
      - extracted, S
    * - Start-up time, VREF alone
      - 100 us ramp, code 6
      - 
-     - @SUTYP@
-     - @SUMAX@
+     - 131
+     - 436
      - us
      - extracted, C
    * - VREF excursion through a reset pulse
      - rst_n low for 1, 10 and 200 us at a steady supply, codes 0, 6 and 15
      - 
-     - 0.13
+     - 0.15
      - 0.15
      - %
      - extracted, S
@@ -327,21 +327,21 @@ specification.
      - extracted, R
    * - Output resistance
      - 1 Hz, code 6
-     - @ROMIN@
-     - @ROTYP@
-     - @ROMAX@
+     - 0.036
+     - 0.69
+     - 8.4
      - Mohm
      - extracted, C
-   * - VREF shift for a 1 nA DC load
+   * - VREF drop for a 1 nA DC load
      - code 6
-     - @LDMIN@
-     - @LDTYP@
-     - @LDMAX@
+     - 0.04
+     - 0.70
+     - 9.87
      - mV
      - extracted, C
 
 vref is MP4's source, with an output resistance of m VT divided by MP4's
-current, so it must drive gates only. @LOADTEXT@
+current, so it must drive gates only. A DC load of 1 nA pulls VREF down by 9.87 mV at ss_cold, 0.70 mV at tt and 0.04 mV at ff_hot (run C, code 6).
 
 3.4 Test mode
 -------------
@@ -361,16 +361,16 @@ The test mode figures are taken with 100 pF and 1 Mohm on the pad.
      - Source, run
    * - Pad error against internal VREF
      - codes 6 and 0, 20 samples
-     - 0.001
+     - 0.013
      - 
-     - 1.52
+     - 1.34
      - mV
      - extracted, S
    * - Pad settling to 3 mV
      - after test_en rises, codes 6 and 0, 20 samples
-     - 10.7
+     - 13.4
      - 
-     - 71.1
+     - 65.8
      - us
      - extracted, S
    * - Buffer phase margin
@@ -399,7 +399,9 @@ The test mode figures are taken with 100 pF and 1 Mohm on the pad.
 =================
 
 The curves below come from runs C and M, on the extracted core unless the
-caption says otherwise.
+caption says otherwise. build/curves/summary.txt, written by
+doc/plot_curves.py with the plots, holds every figure of run C and how it is
+read.
 
 .. figure:: vref_temperature.png
 
@@ -408,6 +410,9 @@ caption says otherwise.
 .. figure:: vref_supply.png
 
    VREF against supply at each corner's process and temperature (run C).
+   The line sensitivity at codes 0, 6 and 15 is 1.22, 1.24 and 1.27 mV/V at
+   tt, 1.32 mV/V at each code at ss_cold, and 1.92, 2.01 and 2.10 mV/V at
+   ff_hot.
 
 .. figure:: vref_code.png
 
@@ -416,7 +421,14 @@ caption says otherwise.
 
 .. figure:: psrr_frequency.png
 
-   Supply rejection against frequency, filter capacitor only (run C).
+   Supply rejection against frequency to 10 MHz, filter capacitor only, code
+   6 (run C).
+
+.. figure:: vref_noise.png
+
+   Output noise density of VREF at code 6 (run C). Integrated from 0.1 to
+   10 Hz it is 8.36, 8.32 and 9.00 uV rms, and from 10 Hz to 100 kHz 55.5,
+   66.6 and 37.2 uV rms at tt, ss_cold and ff_hot.
 
 .. figure:: startup.png
 
@@ -435,8 +447,42 @@ caption says otherwise.
 
 .. figure:: majvref_core_layout.png
 
-   The drawn core, 147 um x 120 um, from build/layout/majvref_core.gds by
+   The drawn core, 149 um x 123 um, from build/layout/majvref_core.gds by
    layout/plot.py.
+
+The trim moves the drift, so the box drift over 0 to 70 C is given at the
+lowest, default and highest codes and at the code that the production tester
+chose at 27 C at each corner (run C, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Code
+     - tt (ppm/C)
+     - ss_cold (ppm/C)
+     - ff_hot (ppm/C)
+   * - 0
+     - 208.7
+     - 307.6
+     - 121.8
+   * - 6
+     - 95.2
+     - 164.4
+     - 145.3
+   * - 15
+     - 149.2
+     - 76.1
+     - 273.5
+   * - Tester's code (6, 10 and 3)
+     - 95.2
+     - 115.5
+     - 85.6
+
+The specification bounds the drift at the default code only. At codes 0 and
+15 it passes 200 ppm/C at ss_cold and at ff_hot: the trim moves MP4's current,
+and with it the PTAT term that balances the threshold difference at the
+default code.
 
 5. Operation
 ============
@@ -667,10 +713,10 @@ decoder at every corner.
 The trim covers the locked corners with at least two codes to spare at each
 end. It cannot cover the skewed corners, because VREF follows ``|VTHP| - VTHN``,
 which sf and fs move in opposite directions, while the trim moves VREF only
-by m VT ln(K2). At sf the untrimmed VREF is 13.9 % above the nominal and code
-0 leaves +10.5 %. At fs it is 13.6 % below, and code 15 leaves -10.6 %
-(extracted core, `make crossings` and the tester at sf and fs, commit
-b3dcbd3, README section 1.4). A coarse trim of the output diode would be needed.
+by m VT ln(K2). At sf the untrimmed VREF is 14.2 % above the nominal and code
+0 leaves +10.7 %. At fs it is 13.8 % below, and code 15 leaves -10.8 %
+(extracted core, the commands of `make crossings` and the tester at sf and
+fs, commit e89b569, README section 1.4). A coarse trim of the output diode would be needed.
 
 9.2 Current at ff_hot
 ---------------------
@@ -743,13 +789,13 @@ and best figure.
      - Reason
    * - psrr_wideband
      - Least rejection from 10 Hz to 10 MHz of at least 30 dB, codes 0, 6 and 15
-     - 28.2 dB at ss_cold, 28.6 dB at tt, 29.3 dB at ff_hot (run S)
-     - The least falls at 5 to 16 kHz, inside the divider loop's band. A 1.6 pF filter reached 30.1 dB but took the pad's settling to 95.8 us and made the tester refuse dies. Attempts in doc/failures.rst, entries 30 and 32.
+     - 28.1 dB at ss_cold, 28.6 dB at tt, 29.2 dB at ff_hot (run S)
+     - The least falls at 16 kHz at ss_cold, 160 kHz at tt and 2.5 MHz at ff_hot, all at code 6. A 1.6 pF filter reached 30.1 dB but took the pad's settling to 95.8 us and made the tester refuse dies. Attempts in doc/failures.rst, entries 30 and 32.
    * - line_sensitivity
      - At most 2 mV/V from 1.62 to 1.98 V, codes 0, 6 and 15
      - 1.32 mV/V at ss_cold, 1.27 mV/V at tt, 2.10 mV/V at ff_hot (run S)
      - Three attempts on the cascode and on MP1 left ff_hot at 2.02 mV/V or above (doc/failures.rst, entry 31). The cause is not isolated.
    * - trim_skew_corners
      - Trim within 2 % at sf and fs
-     - @SKEWBEST@
+     - +10.7 % at sf, -10.8 % at fs (commit e89b569)
      - A current trim moves VREF only by m VT ln(K2), section 9.1. These corners are not locked corners.

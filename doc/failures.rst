@@ -724,8 +724,10 @@ What was tried
    - A 0.5 pF capacitor from b to vdd: start-up at ss_cold took 1057 us.
 
 Fix
-   None meets the row without breaking the pad or start-up rows. The row
-   stays in signoff/pending with its best figure as drawn.
+   None meets the row without breaking the pad or start-up rows. The track
+   orders of entry 32 then gave 28.1, 28.6 and 29.2 dB at ss_cold, tt and
+   ff_hot in the CI run of commit e89b569, each least at code 6, at 16 kHz,
+   160 kHz and 2.5 MHz. The row stays in signoff/pending with that figure.
 
 31. Line sensitivity at ff_hot just above 2 mV/V
 ================================================

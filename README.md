@@ -1,6 +1,6 @@
 # majvref
 
-majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 110 nA at 1.8 V and 27 C and gives VREF near 0.598 V, trimmed by a 4-bit code. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
+majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 104 nA at 1.8 V and 27 C and gives VREF near 0.593 V (CI run of commit e89b569, section 1), trimmed by a 4-bit code. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
 
 A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 and MN3) sets a bias current that carries the NMOS threshold. The current is mirrored by a binary-weighted K2 mirror into a diode-connected pfet_01v8, MP4, in its own n-well on vref. VREF is then the threshold difference plus two weighted PTAT log terms (Resistorless ultra-low-power voltage reference with exceptional PSRR, section Method, equation (11)). MP4 sits deep in weak inversion, where its PTAT term cancels the fall of the threshold difference over temperature. That balance puts VREF near 0.6 V in this kit.
 
@@ -23,17 +23,17 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
 
 ### 1.1 Sign-off
 
-The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit 8bfb5b8 (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the two project rows that it misses stand in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00007 %.
+The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit e89b569 (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the two project rows that it misses stand in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00007 %.
 
 | Row | Limit | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
 | Supply current, normal mode, test path off (codes 0, 6 and 15) | at most 200 | 137.34 | nA | tt, code 15 | 31 % | extracted core |
-| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 164.48 | ppm/C | ss_cold | 18 % | extracted core |
-| Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 45.644 | dB | ss_cold | 83 % | extracted core |
-| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 734.87 | us | ss_cold | 27 % | extracted core |
-| Internal VREF after a one-point trim at 27 C | at most 2 | 0.3804 | % | ff_hot sample 13 | 81 % | extracted core |
-| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.5163 | mV | ss_cold sample 3 | 49 % | extracted core |
-| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 71.135 | us | ss_cold sample 12 | 29 % | extracted core |
+| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 164.44 | ppm/C | ss_cold | 18 % | extracted core |
+| Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 45.639 | dB | ss_cold | 83 % | extracted core |
+| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 732.95 | us | ss_cold | 27 % | extracted core |
+| Internal VREF after a one-point trim at 27 C | at most 2 | 0.335 | % | tt sample 5 | 83 % | extracted core |
+| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.3359 | mV | ss_cold sample 9 | 55 % | extracted core |
+| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 65.834 | us | ss_cold sample 2 | 34 % | extracted core |
 | Model against transistors on VREF, 0 to 70 C, codes 4 and 11 | at most 2 | 0.640 | mV | ff_hot | 68 % | model against extracted core |
 | Untrimmed VREF against the nominal, tt | at most 1 | 0.00007 | % | tt | | extracted core |
 | Untrimmed VREF against the nominal, every corner | at most 5 | 2.5257 | % | ff_hot | 49 % | extracted core |
@@ -42,23 +42,23 @@ The table below is taken from spec/table.md of `signoff run signoff/majvref.toml
 | Decoder worst setup slack, slow and fast, 5 % derate | at least 0 | 18.715 | ns | | | routed, OpenSTA |
 | Decoder worst hold slack, slow and fast, 5 % derate | at least 0 | 0.167 | ns | | | routed, OpenSTA |
 | Decoder routing and antenna violations | at most 0 | 0 | | | | stock OpenROAD flow |
-| Supply rejection at 100 Hz, stretch | at least 40 | 45.644 | dB | ss_cold | 14 % | extracted core |
+| Supply rejection at 100 Hz, stretch | at least 40 | 45.639 | dB | ss_cold | 14 % | extracted core |
 | VREF shift from the test path's leakage at 70 C, stretch | at most 0.5 | 0.0002 | mV | ss_cold | | extracted core |
 
 The project's own rows, in signoff/majvref.toml, come from the same run:
 
 | Row | Aim | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| Supply rejection at 1 kHz (codes 0, 6 and 15) | at least 25 | 30.751 | dB | ss_cold | 23 % | extracted core |
-| Least supply rejection from 10 Hz to 10 MHz (codes 0, 6 and 15) | at least 30 | 28.155 | dB | ss_cold | missed | extracted core |
+| Supply rejection at 1 kHz (codes 0, 6 and 15) | at least 25 | 30.745 | dB | ss_cold | 23 % | extracted core |
+| Least supply rejection from 10 Hz to 10 MHz (codes 0, 6 and 15) | at least 30 | 28.108 | dB | ss_cold | missed | extracted core |
 | Line sensitivity, VREF settled at 1.62 and 1.98 V (codes 0, 6 and 15) | at most 2 | 2.098 | mV/V | ff_hot | missed | extracted core |
-| VREF excursion through 1, 10 and 200 us rst_n pulses at a steady supply (codes 0, 6 and 15) | at most 1 | 0.149 | % | ff_hot | 85 % | extracted core |
+| VREF excursion through 1, 10 and 200 us rst_n pulses at a steady supply (codes 0, 6 and 15) | at most 1 | 0.151 | % | tt | 85 % | extracted core |
 
-The least wideband rejection was 28.155, 28.639 and 29.266 dB at ss_cold, tt and ff_hot, and the line sensitivity 1.318, 1.272 and 2.098 mV/V. Both are listed in signoff/pending with the attempts of doc/failures.rst, entries 30 to 32. The rejection at 100 Hz was 45.6, 57.5 and 56.1 dB, so the stretch row, missed by the core without its cascode (29.6 dB at ss_cold), is met at every corner. The five planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide, the inverted key bit and the cascode's gate on its drain, which took the rejection at 1 kHz to 14.6 dB at ss_cold. The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (153 devices and 8 ports), 2219 fF of extracted wiring, a cell of 18324 um2 (149 um x 123 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.5 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS.
+The least wideband rejection was 28.108, 28.590 and 29.241 dB at ss_cold, tt and ff_hot, and the line sensitivity 1.320, 1.273 and 2.098 mV/V. Both are listed in signoff/pending with the attempts of doc/failures.rst, entries 30 to 32. The rejection at 100 Hz was 45.6, 57.5 and 56.1 dB, so the stretch row, missed by the core without its cascode (29.6 dB at ss_cold), is met at every corner. The five planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide, the inverted key bit and the cascode's gate on its drain, which took the rejection at 1 kHz to 14.6 dB at ss_cold. The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (154 devices and 8 ports), 2230 fF of extracted wiring, a cell of 18324 um2 (149 um x 123 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.5 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS.
 
 ### 1.2 Supply current at each corner
 
-The tt figures are the supply_current row of the CI run of commit 8bfb5b8. The ss_cold and ff_hot figures were taken on the same commit's extracted core with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
+The tt figures are the supply_current row of the CI run of commit e89b569. The ss_cold and ff_hot figures were taken on the same commit's extracted core with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
 
 | Corner | Code 0 | Code 6 (default) | Code 15 | Unit |
 |---|---|---|---|---|
@@ -70,26 +70,36 @@ The divider current carries the NMOS threshold, so the current spans about 340 t
 
 ### 1.3 Trim
 
-The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit 8bfb5b8, the steps run from 4.83 mV (0.85 %) at the lowest code to 1.90 mV (0.31 %) at the highest, and the range about code 6 is -3.31 % to +3.06 %. The codes chosen over the 20 samples were 5 to 7 at tt, 8 to 11 at ss_cold and 2 to 4 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
+The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit e89b569, the steps run from 4.82 mV (0.84 %) at the lowest code to 1.90 mV (0.31 %) at the highest, and the range about code 6 is -3.30 % to +3.05 %. The codes chosen over the 20 samples were 5 to 8 at tt, 8 to 12 at ss_cold and 2 to 4 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
 
 ### 1.4 Crossings and skewed corners
 
-Each block's shortest bench was run once at the crossings with `make crossings` (benches/crossings.toml, extracted core of commit b3dcbd3, no mismatch). No block stopped working, and every figure that a locked row judges stays within its limit there. Low passives at ss_cold give the ss_cold figures, because the core holds no resistor and its only capacitor is the MIM filter.
+Each block's shortest bench was run once at the crossings with the commands of `make crossings` (benches/crossings.toml, extracted core of commit e89b569, no mismatch), the six crossings side by side. No block stopped working, and every figure that a locked row judges stays within its limit there. Low passives at ss_cold give about the ss_cold figures, because the core holds no resistor and its only capacitors are MIM.
 
-| Crossing | VREF error | Supply current, codes 0 to 15 | Start-up | Rejection at 100 Hz | Phase margin | Pad error | Pad settling |
-|---|---|---|---|---|---|---|---|
-| ss, 1.98 V, 0 C | 0.02 % | 7.2 to 12.3 nA | 712 us | 30.9 dB | 69.8 deg | 0.25 mV | 43.0 us |
-| ff, 1.62 V, 70 C | 2.15 % | 1961 to 3432 nA | 106 us | 37.6 dB | 63.8 deg | 0.06 mV | 24.2 us |
-| ss, 1.62 V, 0 C, low passives | 0.58 % | 6.3 to 10.9 nA | 726 us | 29.6 dB | 67.2 deg | 0.26 mV | 50.4 us |
-| ff, 1.98 V, 70 C, high passives | 2.89 % | 2158 to 3777 nA | 103 us | 38.5 dB | 66.5 deg | 0.06 mV | 14.7 us |
-| sf, 1.8 V, 27 C | 13.9 % | 218 to 384 nA | 133 us | 39.9 dB | 64.3 deg | 0.11 mV | 23.6 us |
-| fs, 1.8 V, 27 C | 13.5 % | 34 to 59 nA | 299 us | 39.2 dB | 67.2 deg | 0.24 mV | 23.1 us |
+| Crossing | VREF error | Supply current, codes 0 to 15 | Start-up | Rejection at 100 Hz | Least rejection, 10 Hz to 10 MHz | Line | Reset pulse | Phase margin | Pad error | Pad settling |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, 0 C | 0.40 % | 6.4 to 10.5 nA | 758 us | 47.7 dB | 28.0 dB | 1.32 mV/V | 0.13 % | 70.0 deg | 0.16 mV | 52.7 us |
+| ff, 1.62 V, 70 C | 2.40 % | 2003 to 3367 nA | 101 us | 50.7 dB | 29.2 dB | 2.10 mV/V | 0.11 % | 63.8 deg | 0.06 mV | 24.5 us |
+| ss, 1.62 V, 0 C, low passives | 0.48 % | 6.0 to 10.0 nA | 733 us | 45.6 dB | 27.9 dB | 1.32 mV/V | 0.12 % | 67.4 deg | 0.13 mV | 57.3 us |
+| ff, 1.98 V, 70 C, high passives | 2.53 % | 2046 to 3432 nA | 101 us | 56.1 dB | 29.4 dB | 2.10 mV/V | 0.14 % | 66.5 deg | 0.06 mV | 15.0 us |
+| sf, 1.8 V, 27 C | 14.17 % | 216 to 364 nA | 155 us | 56.6 dB | 28.6 dB | 1.51 mV/V | 0.11 % | 64.3 deg | 0.11 mV | 23.5 us |
+| fs, 1.8 V, 27 C | 13.78 % | 32 to 53 nA | 288 us | 56.3 dB | 28.3 dB | 1.16 mV/V | 0.16 % | 67.4 deg | 0.26 mV | 23.6 us |
 
-The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossings.toml trim --corner sf`) the untrimmed VREF is 13.9 % above the nominal, the tester chose code 0 and the trimmed error is 10.5 %. At fs the untrimmed VREF is 13.6 % below, and the tester refused to choose, because at code 12 the pad still moved 0.108 mV across its read window against its 0.1 mV limit. Its readings from the same run reach -10.6 % at code 15. VREF follows |VTHP| - VTHN, which sf and fs move in opposite directions, while the current trim moves VREF only by n*VT*ln(K2). Covering 14 % by current would take K2 to change about elevenfold each way. A coarse trim would instead have to switch the output diode's threshold, for example between output devices of different threshold types or lengths. An sf die also draws 280 nA at the default code. The skewed corners are not locked corners, and the miss is listed in signoff/pending as trim_skew_corners.
+The first run of these crossings, on commit 8bfb5b8, found that a reset held low at ss, 1.98 V and 0 C kept the kick on (doc/failures.rst, entry 34); MPK mends it, and the table is from the run after it. The project rows that the locked corners miss are missed at the crossings too: wideband rejection at every crossing, and line sensitivity at ff.
+
+The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossings.toml trim --corner sf`) the untrimmed VREF is 14.2 % above the nominal, the tester chose code 0 and the trimmed error is 10.7 %. At fs the untrimmed VREF is 13.8 % below, the tester chose code 15 and the trimmed error is 10.8 %. VREF follows |VTHP| - VTHN, which sf and fs move in opposite directions, while the current trim moves VREF only by n*VT*ln(K2). Covering 14 % by current would take K2 to change about elevenfold each way. A coarse trim would instead have to switch the output diode's threshold, for example between output devices of different threshold types or lengths. An sf die also draws 275 nA at the default code. The skewed corners are not locked corners, and the miss is listed in signoff/pending as trim_skew_corners.
 
 ### 1.5 CI time
 
-The CI run of commit 8bfb5b8 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 7 min 35 s of wall time and 42.3 CPU-minutes (2466.9 s user and 68.9 s system), within the aim of 90 CPU-minutes. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The longer tester step and the psrr, line and reset benches at three codes each add to it. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
+The CI run of commit e89b569 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 7 min 47 s of wall time and 44.7 CPU-minutes (2613.4 s user and 66.8 s system), within the aim of 90 CPU-minutes. The run of commit 8bfb5b8, one device earlier, took 7 min 35 s and 42.3 CPU-minutes measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The longer tester step and the psrr, line and reset benches at three codes each add to it. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
+
+### 1.6 Curves
+
+The datasheet's curves come from `make curves` on the extracted core of commit e89b569, without mismatch (doc/datasheet.rst, section 4, where each figure of the run is listed). Supply rejection falls from 45.9, 57.7 and 56.5 dB at 100 Hz (ss_cold, tt, ff_hot, code 6) to a least of 28.1 to 29.2 dB between 16 kHz and 2.5 MHz. Output noise from 0.1 to 10 Hz is 8.3 to 9.0 uV rms, and from 10 Hz to 100 kHz 37 to 67 uV rms. The output resistance at 1 Hz is 0.69 Mohm at tt and 8.4 Mohm at ss_cold, where a 1 nA DC load pulls VREF down by 9.9 mV, so vref drives gates only.
+
+![Supply rejection against frequency](doc/psrr_frequency.png)
+
+![Output noise density of VREF](doc/vref_noise.png)
 
 ## 2. Ports
 
