@@ -227,6 +227,22 @@ proc ring {kind net x0 y0 x1 y1 {tie_y {}}} {
     on_track $net $tie_y $x1
 }
 
+# A MIM capacitor centred at x y. Its top plate reaches the track at top_y
+# through metal4 left of the bottom plate, and its bottom plate drops to the
+# track at bottom_y beside its own contact.
+proc mim_cap {name side x y top top_y bottom bottom_y} {
+    device $name cap_mim_m3_1 $x $y w $side l $side
+    set plate_half [expr {$side / 2.0}]
+    set link_x [expr {$x - $plate_half - 2.8}]
+    rect metal4 [expr {$link_x - 0.25}] [expr {$top_y - 0.2}] [expr {$x - $plate_half + 0.5}] [expr {$top_y + 0.2}]
+    square via3 $link_x $top_y 0.16
+    square metal3 $link_x $top_y 0.3
+    square via2 $link_x $top_y 0.14
+    on_track $top $top_y $link_x
+    square via2 [expr {$x + $plate_half - 0.3}] $bottom_y 0.14
+    on_track $bottom $bottom_y [expr {$x + $plate_half - 0.3}]
+}
+
 proc box_around {devices margin} {
     set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
     foreach {x y half_width half_height} $devices {
@@ -334,22 +350,10 @@ for {set r 0} {$r < 2} {incr r} {
 set cursor [expr {$y1 + $block_gap}]
 
 # Divider compensation over the second row
-# The bottom plate drops to the a track beneath it, and the top plate reaches
-# the x track left of the bottom plate.
+# The top plate joins the x track and the bottom plate the a track beneath it.
 set center_x [expr {$ring_margin + 1.5 + $comp_side / 2.0 + 20.0}]
 set center_y $y
-device CAX cap_mim_m3_1 $center_x $center_y w $comp_side l $comp_side
-set plate_half [expr {$comp_side / 2.0}]
-set link_x [expr {$center_x - $plate_half - 2.8}]
-set x_y [dict get $sd_tracks x]
-set a_y [dict get $sd_tracks a]
-rect metal4 [expr {$link_x - 0.25}] [expr {$x_y - 0.2}] [expr {$center_x - $plate_half + 0.5}] [expr {$x_y + 0.2}]
-square via3 $link_x $x_y 0.16
-square metal3 $link_x $x_y 0.3
-square via2 $link_x $x_y 0.14
-on_track x $x_y $link_x
-square via2 [expr {$center_x + $plate_half - 0.3}] $a_y 0.14
-on_track a $a_y [expr {$center_x + $plate_half - 0.3}]
+mim_cap CAX $comp_side $center_x $center_y x [dict get $sd_tracks x] a [dict get $sd_tracks a]
 
 # MP4 with its filter, and beside it the start-up row
 # The start-up devices are too short to take a via for every net, so their
@@ -388,20 +392,8 @@ rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 +
 ring p vss [expr {$x0 - 1.5}] [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] \
     [expr {$center_y + 1.5}]
 
-# The top plate reaches the vref track left of the bottom plate, and the bottom
-# plate drops to the vss track beside its own contact.
-device CF cap_mim_m3_1 $center_x $center_y w $cap_side l $cap_side
-set plate_half [expr {$cap_side / 2.0}]
-set link_x [expr {$center_x - $plate_half - 2.8}]
-set vref_y [dict get $sd_tracks vref]
-set vss_y  [dict get $sd_tracks vss]
-rect metal4 [expr {$link_x - 0.25}] [expr {$vref_y - 0.2}] [expr {$center_x - $plate_half + 0.5}] [expr {$vref_y + 0.2}]
-square via3 $link_x $vref_y 0.16
-square metal3 $link_x $vref_y 0.3
-square via2 $link_x $vref_y 0.14
-on_track vref $vref_y $link_x
-square via2 [expr {$center_x + $plate_half - 0.3}] $vss_y 0.14
-on_track vss $vss_y [expr {$center_x + $plate_half - 0.3}]
+# The filter joins the vref and vss tracks.
+mim_cap CF $cap_side $center_x $center_y vref [dict get $sd_tracks vref] vss [dict get $sd_tracks vss]
 set top_edge [expr {$center_y + $reach}]
 
 set x [expr {$x1 + 1.5 + 1.2 + $ring_margin + 1.5}]
