@@ -91,7 +91,7 @@ The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossi
 
 ### 1.5 CI time
 
-The CI run of commit e89b569 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 7 min 47 s of wall time and 44.7 CPU-minutes (2613.4 s user and 66.8 s system), within the aim of 90 CPU-minutes. The run of commit 8bfb5b8, one device earlier, took 7 min 35 s and 42.3 CPU-minutes measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The longer tester step and the psrr, line and reset benches at three codes each add to it. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
+The CI run of commit e89b569 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 7 min 47 s of wall time and 44.7 CPU-minutes (2613.4 s user and 66.8 s system), within the aim of 90 CPU-minutes. The run of commit 8bfb5b8, one device earlier, took 7 min 35 s and 42.3 CPU-minutes, and the run of commit 28c47c9, whose layout script draws both MIM capacitors with one procedure and extracts to the same netlist, took 7 min 42 s and 42.9 CPU-minutes with the same figures, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The longer tester step and the psrr, line and reset benches at three codes each add to it. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
 
 ### 1.6 Curves
 
