@@ -6,11 +6,10 @@ majvref line sensitivity from settled start-ups at 1.62 V and 1.98 V
 .include $ROOT/ip/majvref_core.spice
 .include $ROOT/ip/majvref.spice
 
-* Supply and power-on reset, ramped to vline
-.param vline = 1.62
-Vsupply supply 0 pwl(0 0 100u {vline})
+* Supply and power-on reset, ramped to vdd, which the trim pins follow
+Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vline})
+Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 Rreset  reset rst_n 1k
 
 * Idle test pins, trim code, device under test and loads
@@ -22,15 +21,15 @@ Rdata test_data 0 1k
 
 .control
 * Each code starts afresh at each end of the range, and VREF is read from the
-* last 100 us of a 2 ms start-up, as the vref bench does. The trim pins stay at
-* the corner's supply, which holds them far beyond their thresholds.
+* last 100 us of a 2 ms start-up, as the vref bench does. The trim pins are
+* driven from the same supply, as the microcontroller drives them.
 let vref_ends = vector(2)
 let line_mv_per_v = 0
 foreach code 0 $&default_code 15
   alterparam code = $code
   let index = 0
   foreach supply 1.62 1.98
-    alterparam vline = $supply
+    alterparam vdd = $supply
     reset
     tran 2u 2m
     meas tran vref_end avg v(vref) from=1.9m to=2m
