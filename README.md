@@ -51,10 +51,10 @@ The project's own rows, in signoff/majvref.toml, come from the same run:
 |---|---|---|---|---|---|---|
 | Supply rejection at 1 kHz (codes 0, 6 and 15) | at least 25 | 30.745 | dB | ss_cold | 23 % | extracted core |
 | Least supply rejection from 10 Hz to 10 MHz (codes 0, 6 and 15) | at least 30 | 28.108 | dB | ss_cold | missed | extracted core |
-| Line sensitivity, VREF settled at 1.62 and 1.98 V (codes 0, 6 and 15) | at most 2 | 2.098 | mV/V | ff_hot | missed | extracted core |
+| Line sensitivity, VREF settled at 1.62 and 1.98 V (codes 0, 6 and 15) | at most 2 | 2.099 | mV/V | ff_hot | missed | extracted core, CI run of commit 8f59cff |
 | VREF excursion through 1, 10 and 200 us rst_n pulses at a steady supply (codes 0, 6 and 15) | at most 1 | 0.151 | % | tt | 85 % | extracted core |
 
-The least wideband rejection was 28.108, 28.590 and 29.241 dB at ss_cold, tt and ff_hot, and the line sensitivity 1.320, 1.273 and 2.098 mV/V. Both are listed in signoff/pending with the attempts of doc/failures.rst, entries 30 to 32. The rejection at 100 Hz was 45.6, 57.5 and 56.1 dB, so the stretch row, missed by the core without its cascode (29.6 dB at ss_cold), is met at every corner. The five planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide, the inverted key bit and the cascode's gate on its drain, which took the rejection at 1 kHz to 14.6 dB at ss_cold. The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (154 devices and 8 ports), 2230 fF of extracted wiring, a cell of 18324 um2 (149 um x 123 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.5 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS.
+The least wideband rejection was 28.108, 28.590 and 29.241 dB at ss_cold, tt and ff_hot, and the line sensitivity 1.320, 1.273 and 2.099 mV/V in the CI run of commit 8f59cff, whose line bench drives the trim pins from the swept supply (2.098 mV/V at ff_hot in the run of e89b569, with the trim pins held at the corner's supply). Both are listed in signoff/pending with the attempts of doc/failures.rst, entries 30 to 32. The rejection at 100 Hz was 45.6, 57.5 and 56.1 dB, so the stretch row, missed by the core without its cascode (29.6 dB at ss_cold), is met at every corner. The five planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide, the inverted key bit and the cascode's gate on its drain, which took the rejection at 1 kHz to 14.6 dB at ss_cold. The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (154 devices and 8 ports), 2230 fF of extracted wiring, a cell of 18324 um2 (149 um x 123 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.5 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS.
 
 ### 1.2 Supply current at each corner
 
@@ -91,7 +91,7 @@ The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossi
 
 ### 1.5 CI time
 
-The CI run of commit e89b569 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 7 min 47 s of wall time and 44.7 CPU-minutes (2613.4 s user and 66.8 s system), within the aim of 90 CPU-minutes. The run of commit 8bfb5b8, one device earlier, took 7 min 35 s and 42.3 CPU-minutes, and the run of commit 28c47c9, whose layout script draws both MIM capacitors with one procedure and extracts to the same netlist, took 7 min 42 s and 42.9 CPU-minutes with the same figures, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The longer tester step and the psrr, line and reset benches at three codes each add to it. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
+The CI run of commit e89b569 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 7 min 47 s of wall time and 44.7 CPU-minutes (2613.4 s user and 66.8 s system), within the aim of 90 CPU-minutes. The run of commit 8bfb5b8, one device earlier, took 7 min 35 s and 42.3 CPU-minutes, and the run of commit 28c47c9, whose layout script draws both MIM capacitors with one procedure and extracts to the same netlist, took 7 min 42 s and 42.9 CPU-minutes with the same figures, and the run of commit 8f59cff took 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The longer tester step and the psrr, line and reset benches at three codes each add to it. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
 
 ### 1.6 Curves
 
