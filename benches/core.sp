@@ -9,11 +9,10 @@ majvref_core VREF drift of the core alone over 0 to 70 C
 * Supply and power-on reset
 Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 
 * Default trim code
-.include $ROOT/benches/trim_pins.spice
+.include $ROOT/benches/pins.spice
 
 XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 vref majvref_core
 

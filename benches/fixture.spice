@@ -2,7 +2,7 @@
 * fixture.spice   Trim pins, device under test and loads
 * ------------------------------------------------------------------------------
 
-.include trim_pins.spice
+.include pins.spice
 
 XDUT vdd 0 vref trim3 trim2 trim1 trim0 rst_n test_clk test_data pad majvref
 

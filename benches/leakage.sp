@@ -11,12 +11,11 @@ Vsupply     supply 0 pwl(0 0 100u {vdd})
 Rsupply     supply vdd 10
 Vsupply_ref supply_ref 0 pwl(0 0 100u {vdd})
 Rsupply_ref supply_ref vdd_ref 10
-Vreset      reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset      reset rst_n 1k
+Vreset      reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 Rreset_ref  reset rst_n_ref 1k
 
 * Whole IP, default trim code, test pins idle
-.include $ROOT/benches/trim_pins.spice
+.include $ROOT/benches/pins.spice
 Rclk   test_clk  0 1k
 Rdata  test_data 0 1k
 XDUT vdd 0 vref trim3 trim2 trim1 trim0 rst_n test_clk test_data pad majvref

@@ -9,13 +9,12 @@ majvref test buffer loop gain in test mode
 * Supply, reset released, test mode forced on the test path
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 10
-Vreset  reset 0 {vdd}
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 {vdd}
 Vtest   test 0 {vdd}
 Rtest   test test_en 1k
 
 * Default trim code
-.include $ROOT/benches/trim_pins.spice
+.include $ROOT/benches/pins.spice
 
 * Pad load, 100 pF unless a run sets cpad
 .param cpad = 100p

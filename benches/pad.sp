@@ -9,8 +9,7 @@ majvref pad against internal VREF after test-mode entry
 * Supply and power-on reset
 Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 
 * Key 8'hCA, rising clock edges at 1.000 to 1.007 ms
 .include $ROOT/benches/key.spice
@@ -28,18 +27,16 @@ Rreset  reset rst_n 1k
 .option trtol=1 klu
 .tran 0.1u 1.16m 0 10u
 
-.csparam trim_high = {vdd}
-
 .control
 * Entry at the default code, then at code 0, the weakest VREF branch
-* The trim sources are altered in place, because alterparam needs a reset,
+* The trim levels are altered in place, because alterparam needs a reset,
 * which parses the whole deck and the kit's models again.
 foreach code $&default_code 0
   if $code ne $&default_code
-    alter vtrim3 dc = trim_high*(floor($code/8) - 2*floor($code/16))
-    alter vtrim2 dc = trim_high*(floor($code/4) - 2*floor($code/8))
-    alter vtrim1 dc = trim_high*(floor($code/2) - 2*floor($code/4))
-    alter vtrim0 dc = trim_high*($code - 2*floor($code/2))
+    alter vtrim3 dc = logic_high*(floor($code/8) - 2*floor($code/16))
+    alter vtrim2 dc = logic_high*(floor($code/4) - 2*floor($code/8))
+    alter vtrim1 dc = logic_high*(floor($code/2) - 2*floor($code/4))
+    alter vtrim0 dc = logic_high*($code - 2*floor($code/2))
   end
   run
   echo "trim code $code"

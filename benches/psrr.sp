@@ -1,4 +1,4 @@
-majvref supply rejection at 100 Hz and from 10 Hz to 10 MHz, codes 0, 6 and 15
+majvref supply rejection at 100 Hz and from 10 Hz to 10 MHz, codes 0, 6 and 15, pins on the supply
 * ------------------------------------------------------------------------------
 * psrr.sp   Supply rejection through a 10 ohm source
 * ------------------------------------------------------------------------------
@@ -7,11 +7,11 @@ majvref supply rejection at 100 Hz and from 10 Hz to 10 MHz, codes 0, 6 and 15
 .include $ROOT/ip/majvref.spice
 
 * Supply and reset: dc values for the operating point and the ac sweep, ramps
-* for the start-up transient that checks that operating point
+* for the start-up transient that checks that operating point. The trim and
+* reset pins take their high level from vdd, so they carry its ripple.
 Vsupply supply 0 dc {vdd} ac 1 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 dc {vdd} pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 dc {vdd} pwl(0 0 100u 0 {100u+5n} {vdd})
 
 * Idle test pins, trim code, device under test and loads
 Rclk  test_clk  0 1k
@@ -35,6 +35,7 @@ let running = 1
 let psrr_100hz_worst = 1000
 let psrr_1khz_worst = 1000
 let psrr_wideband_worst = 1000
+let pins_path_worst = -1000
 foreach code 0 $&default_code 15
   alterparam code = $code
   reset
@@ -84,6 +85,24 @@ foreach code 0 $&default_code 15
   if least < psrr_wideband_worst
     let psrr_wideband_worst = least
   end
+
+* ------------------------------------------------------------------------------
+* Path through the pins alone
+* ------------------------------------------------------------------------------
+* The same ripple on the trim and reset pins' logic supply, with vdd quiet,
+* shows how much of the rejection those pins carry.
+  alter @vsupply[acmag] = 0
+  alter @vlogic[acmag] = 1
+  ac dec 10 10 10meg
+  let pins_gain_db = vdb(vref)
+  meas ac pins_peak max pins_gain_db from=10 to=10meg
+  let pins_peak_hz = maximum(real(frequency)*(pins_gain_db ge pins_peak - 1e-3))
+  echo "code $code: pins-only path peaks at $&pins_peak dB at $&pins_peak_hz Hz"
+  if pins_peak > pins_path_worst
+    let pins_path_worst = pins_peak
+  end
+  alter @vsupply[acmag] = 1
+  alter @vlogic[acmag] = 0
   destroy all
 end
 
@@ -91,7 +110,8 @@ if running = 1
   let psrr_db = psrr_100hz_worst
   let psrr_1khz_db = psrr_1khz_worst
   let psrr_wideband_db = psrr_wideband_worst
-  print psrr_db psrr_1khz_db psrr_wideband_db
+  let pins_path_db = pins_path_worst
+  print psrr_db psrr_1khz_db psrr_wideband_db pins_path_db
 else
   echo "operating point is not the running core: no rejection figure"
 end

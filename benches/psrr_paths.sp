@@ -11,8 +11,7 @@ majvref supply rejection paths at the operating point
 
 Vsupply supply 0 dc {vdd} ac 1
 Rsupply supply vdd 10
-Vreset  reset 0 {vdd}
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 {vdd}
 Rclk  test_clk  0 1k
 Rdata test_data 0 1k
 .include $ROOT/benches/fixture.spice

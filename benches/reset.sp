@@ -16,11 +16,10 @@ majvref VREF through reset pulses at a steady supply
 * at 2 ms and 200 us at 2.5 ms, with the supply steady throughout.
 Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd}
+Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd}
 + 1.5m {vdd} {1.5m+5n} 0 {1.5m+1u} 0 {1.5m+1u+5n} {vdd}
 + 2m {vdd} {2m+5n} 0 {2m+10u} 0 {2m+10u+5n} {vdd}
 + 2.5m {vdd} {2.5m+5n} 0 {2.5m+200u} 0 {2.5m+200u+5n} {vdd})
-Rreset  reset rst_n 1k
 
 * Idle test pins, trim code, device under test and loads
 Rclk  test_clk  0 1k

@@ -19,8 +19,7 @@ majvref start-up after a supply ramp, with reset held, and after a dip
 .param t_dip     = 2m
 Vsupply supply 0 pwl(0 0 100u {vdd} {t_dip} {vdd} {t_dip+1u} 0.6 {t_dip+51u} 0.6 {t_dip+52u} {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 pwl(0 0 {t_release} 0 {t_release+5n} {vdd} {t_dip} {vdd} {t_dip+5n} 0 {t_dip+62u} 0 {t_dip+62u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 pwl(0 0 {t_release} 0 {t_release+5n} {vdd} {t_dip} {vdd} {t_dip+5n} 0 {t_dip+62u} 0 {t_dip+62u+5n} {vdd})
 
 * Idle test pins, trim code, device under test and loads
 Rclk  test_clk  0 1k

@@ -830,3 +830,93 @@ Fix
    took at most 185, 732 and 100 us. MPK is drawn in the start-up row, and
    the startup bench on the extraction then gave 656 to 758 us at the
    crossing and at most 733 us at ss_cold.
+
+35. Trim pins on the supply cut the wideband rejection
+======================================================
+
+What failed
+   With the trim and reset pins driven from vdd after its 10 ohm source,
+   through 1 kohm, as the microcontroller drives them, the psrr bench on the
+   extracted core of commit 04a20a1 gave a least rejection from 10 Hz to
+   10 MHz of 20.62 dB at ss_cold (code 15, at 316 kHz), against 28.11 dB
+   with the pins on quiet sources. The path from the pins alone peaked at
+   -23.8 dB at 5 MHz.
+
+Cause
+   The trim tracks ran between the legs' drains as shields, with 12 to
+   13 fF from each track to each neighbouring drain, and at code 15 every
+   drain is vref. Scratch runs on copies of that extraction, with the
+   capacitors from the trim tracks removed, left 27.6 dB at code 15 through
+   the switches' own gates (w = 1 um), 28.8 dB with switches of
+   w = 0.42 um, and 29.2 dB with the narrow switches' gates behind a 7 kHz
+   RC filter, against 29.5 dB with quiet pins.
+
+Fix
+   The switches are 0.42 um wide and driven by majvref_trimdrive, whose
+   second inverters sit on a rail filtered by six long pfet_01v8 in series
+   and a 4.7 pF MOS capacitor. The pins stop at the drivers, at the top
+   edge of the cell. Three drawings followed, each judged by the psrr bench
+   on its extraction at codes 0, 6 and 15:
+
+   - vss shields between the legs' drains, in the spine, the start-up row
+     and the mirror rows: 27.54, 28.30 and 28.83 dB at ss_cold, tt and
+     ff_hot, each least at code 6. Scratch runs that removed one coupling
+     capacitor at a time at ss_cold and code 6 named b to vss (44 fF,
+     +1.7 dB), leg 0's drain to vss (52 fF, +1.2 dB) and leg 3's drain to
+     vss (82 fF, +0.7 dB). An off leg sits in triode with its channel on b,
+     so a still neighbour of its drain loads b, and b's own neighbours must
+     follow vdd.
+   - Each leg's drain between tracks of its own inverted pin, which is vss
+     while the leg is on and vdd while it is off, and b beside vdd in the
+     mirror rows: 32.70, 30.48 and 28.98 dB at ss_cold for codes 0, 6 and
+     15, 30.82 dB at tt and 31.97 dB at ff_hot. The last mirror row took b
+     beside leg 0's inverted pin (14.3 fF), which is vss at code 15. Its
+     fourteen tracks would need a row pitch that puts the middle row's
+     diffusion 15.8 um from a tap (LU.3), so that row keeps twelve tracks
+     with one vss shield between its two legs' drains.
+   - b beside m0 and vdd at the top of every mirror row: 30.32, 31.63 and
+     32.70 dB at ss_cold, tt and ff_hot (30.32 dB at code 15 at ss_cold).
+     psrr_wideband is met at every corner with the pins on the supply.
+
+36. Pin drivers as controlled sources slowed the pad bench
+==========================================================
+
+What failed
+   With the trim pins driven by voltage-controlled sources and rst_n by a
+   behavioural source, both taking their level from vdd, one pad run at tt
+   took over 7 minutes instead of 16 s, and 20 samples at ss_cold ran for
+   20 minutes without finishing.
+
+Cause
+   A scratch copy of the deck cut to 0.3 ms finished in about 1 s with
+   either kind of source alone, or without KLU, and did not finish in
+   100 s with both under KLU, or with behavioural sources on all five pins.
+   The cause inside ngspice was not isolated.
+
+Fix
+   Every pin is driven by two kit inverters of the logic's drive strength
+   (benches/logic_output.spice) on a copy of vdd, which also keeps the
+   logic's own current out of the supply current. The pad run at tt then
+   took 20 s.
+
+37. The rail filter is not visible to any row
+=============================================
+
+What failed
+   The first planted fault for the trim drivers powered their second
+   inverters from vdd instead of the filtered rail. On its extraction the
+   least rejection at ss_cold fell only from 30.32 to 30.15 dB, so
+   psrr_wideband still passed and no row caught it.
+
+Cause
+   With switches 0.42 um wide and the drains shielded, little of the
+   switch gates' ripple reaches vref, so the rail filter buys about 0.2 dB
+   at ss_cold.
+
+Fix
+   The filter stays, because its 0.2 dB is most of the 0.32 dB margin of
+   psrr_wideband at ss_cold. The planted fault is a different slip in the
+   trim drive, the second inverters taking the pins instead of the first
+   inverters' outputs, which inverts the code and puts every on leg's drain
+   beside its inverted pin at vdd: 16.5, 16.6 and 17.9 dB at ss_cold, tt and
+   ff_hot, and 1.24 % on vref_typical at tt.

@@ -28,7 +28,7 @@ WAVEFORMS = {
     "temperature": ("temperature", "temperature.txt", ["temp_c", "vref_v"], 16),
     "supply":      ("supply",      "supply.txt",      ["vdd_v", "vref_v"], 13),
     "line":        ("supply",      "line.txt",        ["vdd_v", "vref_code0_v", "vref_code6_v", "vref_code15_v"], 2),
-    "rejection":   ("rejection",   "rejection.txt",   ["frequency", "rejection_db"], 141),
+    "rejection":   ("rejection",   "rejection.txt",   ["frequency", "rejection_db", "rejection_quiet_db"], 141),
     "startup":     ("startup",     "startup.txt",     ["time", "vdd_v", "vref_v", "supply_a"], 100),
     "pad":         ("pad",         "pad.txt",         ["time", "test_en_v", "vref_v", "pad_v"], 100),
     "noise":       ("noise",       "noise.txt",       ["frequency", "density_v_rthz"], 121),
@@ -54,6 +54,7 @@ PAD_BAND          = 3e-3
 PAD_SETTLE_WINDOW = (1.0e-3, 1.16e-3)
 
 # Noise bands, spot frequencies and the other points of the quoted figures
+REJECTION_BAND     = (10, 1e7)
 NOISE_LOW_BAND     = (0.1, 10)
 NOISE_WIDE_BAND    = (10, 1e5)
 NOISE_SPOTS        = (100, 1e3)
@@ -203,6 +204,17 @@ def rejection_at(curve, frequency):
     return np.interp(np.log10(frequency), np.log10(frequencies), curve["rejection_db"])
 
 
+def least_rejection(curve, column):
+    """Least rejection of a column over the band, and its frequency."""
+    frequencies = curve["frequency"]
+    low, high = REJECTION_BAND
+    if frequencies[0] > low or frequencies[-1] < high * (1 - FREQUENCY_RTOL):
+        raise CurveError(f"rejection curve does not span {low:g} Hz to {high:g} Hz")
+    inside = (frequencies >= low) & (frequencies <= high * (1 + FREQUENCY_RTOL))
+    index = np.argmin(np.where(inside, curve[column], np.inf))
+    return curve[column][index], frequencies[index]
+
+
 def log_interpolate(scale, value, point, name):
     """Value at point, straight between samples on log-log axes."""
     if not scale[0] * (1 - FREQUENCY_RTOL) <= point <= scale[-1] * (1 + FREQUENCY_RTOL):
@@ -322,6 +334,8 @@ def measure(data):
                 "line_code6":    line_sensitivity_mv_per_v(data[corner, "supply"]),
                 "rejection_100": rejection_at(data[corner, "rejection"], 100),
                 "rejection_1k":  rejection_at(data[corner, "rejection"], 1e3),
+                "rejection_least": least_rejection(data[corner, "rejection"], "rejection_db")[0],
+                "rejection_least_quiet": least_rejection(data[corner, "rejection"], "rejection_quiet_db")[0],
                 "startup_us":    1e6 * settle,
                 "pad_settle_us": 1e6 * pad_settle,
                 "entry":         entry,
@@ -359,6 +373,8 @@ SUMMARY_ROWS = [
     ("Line sensitivity, code 15",   "mV/V",    "line_code15",   "{:.2f}"),
     ("Rejection at 100 Hz",         "dB",      "rejection_100", "{:.2f}"),
     ("Rejection at 1 kHz",          "dB",      "rejection_1k",  "{:.2f}"),
+    ("Least rejection, 10 Hz-10 MHz", "dB",    "rejection_least", "{:.2f}"),
+    ("Least rejection, quiet pins", "dB",      "rejection_least_quiet", "{:.2f}"),
     ("Start-up to 1 % of VREF",     "us",      "startup_us",    "{:.1f}"),
     ("Pad settling to 3 mV",        "us",      "pad_settle_us", "{:.1f}"),
     ("Noise, 0.1 Hz to 10 Hz",      "uV rms",  "noise_low_uv",  "{:.2f}"),
@@ -390,8 +406,10 @@ at the default trim code 6 where no code is named, without mismatch.
   taken as above from its own start-up at the corner's process and temperature
   (benches/curves/supply.sp).
 - Rejection: -20 log10 |vref / vdd| of the ac sweep through the 10 ohm
-  source, at 100 Hz and 1 kHz, after the operating point was checked within
-  2 % of the settled start-up (benches/curves/rejection.sp).
+  source, with the trim and reset pins driven from vdd, at 100 Hz and 1 kHz
+  and least from 10 Hz to 10 MHz, after the operating point was checked
+  within 2 % of the settled start-up. The quiet-pin curve subtracts a second
+  sweep with the ripple on the pins alone (benches/curves/rejection.sp).
 - Start-up: time from the start of the 100 us supply ramp to the last
   entry of VREF into 1 % of its mean over 1.9 to 2.0 ms, interpolated between
   samples (benches/curves/startup.sp). This is VREF alone, whereas the sign-off
@@ -493,9 +511,13 @@ def plot_rejection(data, source, path):
         label = f"{process}, {supply}, {temperature}"
         curve = data[corner, "rejection"]
         axis.semilogx(curve["frequency"], curve["rejection_db"], color=colour, linewidth=1.2, label=label)
+        axis.semilogx(curve["frequency"], curve["rejection_quiet_db"], color=colour, linewidth=0.8,
+                      linestyle="--")
+    axis.plot([], [], color="grey", linewidth=1.2, label="pins on the supply")
+    axis.plot([], [], color="grey", linewidth=0.8, linestyle="--", label="pins on a quiet source")
     axis.set_xlabel("Frequency (Hz)", fontsize=9)
     axis.set_ylabel("Supply rejection (dB)", fontsize=9)
-    axis.set_title("Supply rejection, 10 ohm source, filter capacitor only", fontsize=10)
+    axis.set_title("Supply rejection, 10 ohm source, filter capacitor only, code 6", fontsize=10)
     axis.set_xlim(1, 1e7)
     axis.legend(fontsize=8)
     finish(figure, [axis], source, path)

@@ -1,13 +1,15 @@
 * ------------------------------------------------------------------------------
-* majvref_core.spice   Reference core: start-up, bias and VREF
+* majvref_core.spice   Reference core: start-up, bias, VREF and trim drive
 * ------------------------------------------------------------------------------
 
 .include majvref_startup.spice
 .include majvref_bias.spice
 .include majvref_vrefgen.spice
+.include majvref_trimdrive.spice
 
 .subckt majvref_core vdd vss rst_n trim3 trim2 trim1 trim0 vref
-XSTART  vdd vss rst_n a b timer                majvref_startup
-XBIAS   vdd vss a b                            majvref_bias
-XVREF   vdd vss b trim3 trim2 trim1 trim0 vref majvref_vrefgen
+XSTART  vdd vss rst_n a b timer                                     majvref_startup
+XBIAS   vdd vss a b                                                 majvref_bias
+XDRIVE  vdd vss trim3 trim2 trim1 trim0 switch3 switch2 switch1 switch0 majvref_trimdrive
+XVREF   vdd vss b switch3 switch2 switch1 switch0 vref              majvref_vrefgen
 .ends majvref_core

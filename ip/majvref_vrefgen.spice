@@ -2,7 +2,7 @@
 * majvref_vrefgen.spice   K2 trim mirror, output diode and filter
 * ------------------------------------------------------------------------------
 
-.subckt majvref_vrefgen vdd vss b trim3 trim2 trim1 trim0 vref
+.subckt majvref_vrefgen vdd vss b switch3 switch2 switch1 switch0 vref
 
 * Base leg, four units
 XMP3_0  vref b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of the bias mirror
@@ -12,22 +12,21 @@ XMP3_3  vref b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 
 * Trim legs, binary weighted in half units
 * Leg 0 is two units in series, which halves the unit current with the unit's
-* own geometry. Each switch sits on the drain side and is driven by its trim
-* pin directly, so no inverter is needed. It runs in triode at vref and adds
-* no drop.
+* own geometry. Each switch sits on the drain side, runs in triode at vref and
+* adds no drop. Its gate comes from the trim drivers' quiet rail.
 XMT0_0  d0 b m0  vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ leg 0, half a unit
 XMT0_1  m0 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series half of leg 0
-XMS0    vref trim0 d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ l=0.5 for low off leakage
+XMS0    vref switch0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ narrow, so that little of the gate's swing reaches vref; l=0.5 for low off leakage
 XMT1_0  d1 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ leg 1, one unit
-XMS1    vref trim1 d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMS0
+XMS1    vref switch1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XMS0
 XMT2_0  d2 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ leg 2, two units
 XMT2_1  d2 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ leg 2, two units
-XMS2    vref trim2 d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMS0
+XMS2    vref switch2 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XMS0
 XMT3_0  d3 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ leg 3, four units
 XMT3_1  d3 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ leg 3, four units
 XMT3_2  d3 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ leg 3, four units
 XMT3_3  d3 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ leg 3, four units
-XMS3    vref trim3 d3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMS0
+XMS3    vref switch3 d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XMS0
 
 * Output diode in its own well on vref
 * A wide, short MP4 sits deep in weak inversion, where its PTAT term cancels

@@ -42,15 +42,20 @@ set unit_kinds {
 
 # Track order in each row of the array, bottom to top, with empty places (-).
 # b, m0, timer and an off trim leg's drain follow vdd at high frequency, and
-# the tracks run the width of the array. vref and a sit at the bottom, away
-# from the b gate track above the row, and vss shields keep every leg's drain
-# away from a, because a leg's drain moves by about 1 V when its leg switches
-# and a is the divider's slow gate node. The shields add about 10 fF to b
-# against its 128 fF to vdd.
+# the tracks run the width of the array. Each bundle ends in nets that follow
+# vdd, because the b gate tracks of its own row and of the row below lie
+# beside its ends, and b's wiring must follow vdd too, but not the timer's.
+# Each leg's drain lies between two tracks of its own inverted pin, which is
+# vss while the leg is on and the drain is vref, and vdd while the leg is off
+# and the drain follows vdd. A still neighbour of an off leg's drain loads b
+# through the leg's channel. The last row has room for one shield between its
+# two legs' drains, so that one is vss. vss shields keep a and vref from the
+# legs' drains, because a leg's drain moves by about 1 V when its leg switches
+# and a is the divider's slow gate node.
 set mirror_tracks {
-    {vss vref a vss d3 vss m0 b vdd}
-    {a vss d2 d1 vss timer vdd}
-    {vref a vss d3 d0 vss m0 b vdd}
+    {vdd m0 vss vref a vss trim3_b d3 trim3_b vdd vdd b}
+    {vdd timer vss a vss trim2_b d2 trim2_b trim1_b d1 trim1_b vdd}
+    {vdd vss vref a vss trim3_b d3 vss d0 trim0_b m0 b}
 }
 
 # Point symmetric about leg1, the one unit that can sit at the centre. MP5 is
@@ -63,40 +68,72 @@ set mirror_map {
 
 # Start-up, core sense and trim switches, with the timer devices nearest the
 # spine
-# name  type               w     l    left      right   gate
-set small_devices {
-    MN6   nfet_01v8        0.42  0.5  rst_b     vss     rst_n
-    MN7   nfet_01v8_lvt    0.42  1    disarm    vss     stop
-    MNI   nfet_01v8        0.42  0.5  stop      vss     run
-    MNR   nfet_01v8_lvt    4     2    sense     vss     a
-    MNT   nfet_01v8        1     0.5  run       sense   timer
-    MS0   nfet_01v8        1     0.5  vref      d0      trim0
-    MS1   nfet_01v8        1     0.5  vref      d1      trim1
-    MS2   nfet_01v8        1     0.5  vref      d2      trim2
-    MS3   nfet_01v8        1     0.5  vref      d3      trim3
-    MN4   nfet_01v8        4     4    vss       vss     timer
-    MN5   nfet_01v8_lvt    0.42  1    timer     disarm  rst_b
-    MP7   pfet_01v8        0.42  0.5  rst_b     vdd     rst_n
-    MPI   pfet_01v8        0.42  0.5  stop      vdd     run
-    MPR   pfet_01v8        4     2    run       vdd     b
-    MPK   pfet_01v8        0.42  4    run       vdd     timer
-    MP6   pfet_01v8        0.42  4    a         vdd     timer
+# name  type               w     l    fingers  wiring    left      right   gate
+set startup_devices {
+    MN6   nfet_01v8        0.42  0.5  1        parallel  rst_b     vss     rst_n
+    MN7   nfet_01v8_lvt    0.42  1    1        parallel  disarm    vss     stop
+    MNI   nfet_01v8        0.42  0.5  1        parallel  stop      vss     run
+    MNR   nfet_01v8_lvt    4     2    1        parallel  sense     vss     a
+    MNT   nfet_01v8        1     0.5  1        parallel  run       sense   timer
+    MS0   nfet_01v8        0.42  0.5  1        parallel  vref      d0      switch0
+    MS1   nfet_01v8        0.42  0.5  1        parallel  vref      d1      switch1
+    MS2   nfet_01v8        0.42  0.5  1        parallel  vref      d2      switch2
+    MS3   nfet_01v8        0.42  0.5  1        parallel  vref      d3      switch3
+    MN4   nfet_01v8        4     4    1        parallel  vss       vss     timer
+    MN5   nfet_01v8_lvt    0.42  1    1        parallel  timer     disarm  rst_b
+    MP7   pfet_01v8        0.42  0.5  1        parallel  rst_b     vdd     rst_n
+    MPI   pfet_01v8        0.42  0.5  1        parallel  stop      vdd     run
+    MPR   pfet_01v8        4     2    1        parallel  run       vdd     b
+    MPK   pfet_01v8        0.42  4    1        parallel  run       vdd     timer
+    MP6   pfet_01v8        0.42  4    1        parallel  a         vdd     timer
+}
+
+# Trim drivers at the top edge, where the pins come in. The rail filter's
+# fingers are one series chain, joined at its ends only.
+# name  type               w     l    fingers  wiring    left      right   gate
+set filter_devices {
+    MPF   pfet_01v8        0.42  16   6        series    vdd       rail    vss
+}
+set driver_devices {
+    MNF   nfet_01v8        10    10   6        parallel  vss       vss     rail
+    MNA0  nfet_01v8        0.42  0.5  1        parallel  trim0_b   vss     trim0
+    MNB0  nfet_01v8        0.42  0.5  1        parallel  switch0   vss     trim0_b
+    MNA1  nfet_01v8        0.42  0.5  1        parallel  trim1_b   vss     trim1
+    MNB1  nfet_01v8        0.42  0.5  1        parallel  switch1   vss     trim1_b
+    MNA2  nfet_01v8        0.42  0.5  1        parallel  trim2_b   vss     trim2
+    MNB2  nfet_01v8        0.42  0.5  1        parallel  switch2   vss     trim2_b
+    MNA3  nfet_01v8        0.42  0.5  1        parallel  trim3_b   vss     trim3
+    MNB3  nfet_01v8        0.42  0.5  1        parallel  switch3   vss     trim3_b
+    MPA0  pfet_01v8        0.42  0.5  1        parallel  trim0_b   vdd     trim0
+    MPB0  pfet_01v8        0.42  0.5  1        parallel  switch0   rail    trim0_b
+    MPA1  pfet_01v8        0.42  0.5  1        parallel  trim1_b   vdd     trim1
+    MPB1  pfet_01v8        0.42  0.5  1        parallel  switch1   rail    trim1_b
+    MPA2  pfet_01v8        0.42  0.5  1        parallel  trim2_b   vdd     trim2
+    MPB2  pfet_01v8        0.42  0.5  1        parallel  switch2   rail    trim2_b
+    MPA3  pfet_01v8        0.42  0.5  1        parallel  trim3_b   vdd     trim3
+    MPB3  pfet_01v8        0.42  0.5  1        parallel  switch3   rail    trim3_b
 }
 
 # Spine order, left to right
-# Nets that follow vdd at high frequency sit left. Every trim leg's drain lies
-# between trim lines, which are still while the core runs, because an off
-# leg's drain follows vdd while an on leg's drain is vref. The divider's gates
-# lie between stop and vss, away from every leg's drain.
+# Nets that follow vdd at high frequency sit left. Each leg's drain lies
+# between straps of its own inverted pin, as in the mirror array. A net named
+# more than once gets a shield strap at each earlier place, tied to every
+# track of its own that passes under it. The divider's gates lie between stop
+# and vss, away from every leg's drain.
 set spine_nets {
-    vdd b run sense m0 timer disarm rst_n rst_b trim0 d0 trim1 d1 trim2 d2
-    trim3 d3 stop y a x vss vref
+    vdd b run sense m0 timer disarm rst_n rst_b switch0 switch1 switch2 switch3
+    vss trim0_b d0 trim0_b trim1_b d1 trim1_b trim2_b d2 trim2_b trim3_b d3 trim3_b
+    vss stop y a x vss vref
 }
+
+# The pins and the drivers' rail are strapped at the cell's left edge, so
+# that no pin track reaches the spine.
+set edge_nets {trim0 trim1 trim2 trim3 rail}
 set ports {vdd vss rst_n trim3 trim2 trim1 trim0 vref}
 
 # Inner nets are labelled with their flattened schematic names, so the benches
 # still find them when a planted fault breaks the match.
-set probes {a a b b x xbias_x timer timer run xstart_run stop xstart_stop}
+set probes {a a b b x xbias_x timer timer run xstart_run stop xstart_stop rail xdrive_rail}
 
 # Rules in use
 set track_pitch  0.5
@@ -163,8 +200,9 @@ proc attach {net x y0 y1 track_y {along_x 0}} {
 
 # Columns alternate between the left and the right net, and are widened to the
 # via pads so that no notch is left beside a pad. A gate on the net of a
-# neighbouring column is tied to it in metal1, any other goes to its track.
-proc transistor {name type x y w l nf left right gate {bottom_contact 1}} {
+# neighbouring column is tied to it in metal1, any other goes to its track. In
+# a series chain only the end columns are wired, left and right.
+proc transistor {name type x y w l nf left right gate {bottom_contact 1} {series 0}} {
     global sd_tracks gate_tracks
     set pitch [expr {$l + 0.29}]
     set gate_offset [expr {[string match pfet* $type] ? 0.32 : 0.275}]
@@ -180,7 +218,12 @@ proc transistor {name type x y w l nf left right gate {bottom_contact 1}} {
     set top [expr {$y + $w / 2.0}]
 
     for {set j 0} {$j <= $nf} {incr j} {
-        set net [expr {$j % 2 ? $right : $left}]
+        if {$series} {
+            if {$j > 0 && $j < $nf} continue
+            set net [expr {$j ? $right : $left}]
+        } else {
+            set net [expr {$j % 2 ? $right : $left}]
+        }
         set column_x [expr {$x + ($j - $nf / 2.0) * $pitch}]
         rect metal1 [expr {$column_x - 0.13}] [expr {$y - $w / 2.0}] [expr {$column_x + 0.13}] $top
         attach $net $column_x [expr {$y - $w / 2.0}] $top [dict get $sd_tracks $net]
@@ -191,7 +234,11 @@ proc transistor {name type x y w l nf left right gate {bottom_contact 1}} {
         set left_net  [expr {$f % 2 ? $right : $left}]
         set right_net [expr {$f % 2 ? $left : $right}]
         set edge [expr {$l / 2.0 - 0.2}]
-        if {$gate eq $right_net} {
+        if {$series} {
+            set track_y [dict get $gate_tracks $gate]
+            attach $gate $finger_x [expr {$strip_y - 0.115}] [expr {$strip_y + 0.115}] \
+                $track_y [expr {abs($track_y - $strip_y) < 0.01}]
+        } elseif {$gate eq $right_net} {
             rect metal1 [expr {$finger_x + $edge}] [expr {$top - 0.3}] \
                 [expr {$finger_x + $pitch / 2.0}] [expr {$strip_y + 0.115}]
         } elseif {$gate eq $left_net} {
@@ -268,9 +315,10 @@ proc row_tracks {nets y} {
     return $result
 }
 
-# Tracks centred on a row, where a listed net that no device of the row uses
-# is a shield from x0 to its strap, and - is a free place. A bundle wider than
-# span closes up to a pitch of 0.45 um, which still keeps metal2 spacing.
+# Tracks centred on a row, where a listed net that no device of the row uses,
+# or a used net listed again, is a shield from x0 to its strap, and - is a
+# free place. A bundle wider than span closes up to a pitch of 0.45 um, which
+# still keeps metal2 spacing.
 proc shielded_tracks {nets y used x0 {span 1e9}} {
     global track_pitch
     set result [dict create]
@@ -281,7 +329,7 @@ proc shielded_tracks {nets y used x0 {span 1e9}} {
     foreach net $nets {
         set track_y [expr {$y + ($i - ($count - 1) / 2.0) * $pitch}]
         if {$net eq "-"} {
-        } elseif {$net in $used} {
+        } elseif {$net in $used && ![dict exists $result $net]} {
             dict set result $net $track_y
         } else {
             on_track $net $track_y $x0
@@ -289,6 +337,51 @@ proc shielded_tracks {nets y used x0 {span 1e9}} {
         incr i
     }
     return $result
+}
+
+# A row of small devices from x, NMOS first, with their source and drain
+# tracks centred at sd_y below and their gate tracks centred at gate_y above.
+# The PMOS share one n-well on vdd, and a vss ring holds the row. Returns the
+# ring's box.
+proc device_row {label devices x y sd_nets sd_y gate_nets gate_y} {
+    global sd_tracks gate_tracks ring_margin
+    set sd_used {}
+    set gate_used {}
+    foreach {name type w l fingers wiring left right gate} $devices {
+        foreach net [list $left $right] {
+            if {$net ni $sd_nets} {error "$label: net $net has no track"}
+        }
+        if {$gate ni $gate_nets} {error "$label: gate $gate has no track"}
+        lappend sd_used $left $right
+        lappend gate_used $gate
+    }
+    set sd_tracks [shielded_tracks $sd_nets $sd_y $sd_used $x]
+    set gate_tracks [shielded_tracks $gate_nets $gate_y $gate_used $x]
+
+    set pmos {}
+    set nmos {}
+    foreach {name type w l fingers wiring left right gate} $devices {
+        set half_width [expr {$fingers * ($l + 0.29) / 2.0 + 0.145}]
+        if {[string match pfet* $type]} {
+            # clear of the n-well
+            if {[llength $pmos] == 0} {set x [expr {$x + 3.0}]}
+            set x [expr {$x + $half_width}]
+            lappend pmos $x $y $half_width [expr {$w / 2.0 + 0.485}]
+        } else {
+            set x [expr {$x + $half_width}]
+            lappend nmos $x $y $half_width [expr {$w / 2.0 + 0.44}]
+        }
+        transistor $name $type $x $y $w $l $fingers $left $right $gate 0 [expr {$wiring eq "series"}]
+        set x [expr {$x + $half_width + 0.6}]
+    }
+    if {[llength $pmos]} {
+        lassign [box_around $pmos $ring_margin] x0 y0 x1 y1
+        ring n vdd $x0 $y0 $x1 $y1
+        rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+    }
+    lassign [box_around [concat $pmos $nmos] [expr {$ring_margin + 1.5}]] x0 y0 x1 y1
+    ring p vss $x0 $y0 $x1 $y1
+    return [list $x0 $y0 $x1 $y1]
 }
 
 # ------------------------------------------------------------------------------
@@ -361,18 +454,19 @@ mim_cap CAX $comp_side $center_x $center_y x [dict get $sd_tracks x] a [dict get
 # row between those, where it has no via.
 # Tracks in a fixed order. Below the row vdd shields the reset nets from
 # timer, a and vref, because a reset edge 0.2 um beside the vref track put a
-# 9 mV step on vref at ss_cold. Above it the trim lines, driven from outside,
-# keep rst_b away from b, because a reset edge beside the b track lifted b by
-# 5 mV and moved VREF by 0.6 % at ss_cold. Below the row the trim lines are
-# shields between the legs' drains, and a lies at the end beside vss.
-set sd_nets   {rst_b disarm vdd run sense timer trim0 d3 trim3 d2 trim2 d1 trim1 d0 stop vref vss a}
-set gate_nets {rst_n rst_b stop trim0 trim1 trim2 trim3 run timer a b}
-foreach {name type w l left right gate} $small_devices {
-    foreach net [list $left $right] {
-        if {$net ni $sd_nets} {error "start-up row: net $net has no track"}
-    }
-    if {$gate ni $gate_nets} {error "start-up row: gate $gate has no track"}
+# 9 mV step on vref at ss_cold. Below the row each leg's drain lies between
+# tracks of its own inverted pin, as in the mirror array, and a lies at the
+# end beside vss. Above it the reset nets lie nearest the row, behind a vss
+# shield, because a reset edge beside the b track lifted b by 5 mV and moved
+# VREF by 0.6 % at ss_cold. b lies between vdd shields, and vss shields keep
+# the timer from b and a from b, the timer and the switch gates, which step by
+# the rail when the code changes. A timer beside b or an inverted pin rises
+# with them during the supply ramp and weakens the kick.
+set sd_nets   {
+    rst_b disarm stop vdd run sense timer vss trim3_b d3 trim3_b trim2_b d2 trim2_b
+    trim1_b d1 trim1_b trim0_b d0 trim0_b vss vref vss a
 }
+set gate_nets {rst_n rst_b vss timer run vss vdd b vdd vss stop switch0 switch1 switch2 switch3 vss a}
 set lower_height [expr {[llength $sd_nets] * $track_pitch}]
 set fingers [expr {int(ceil(double($mp4_w) * $mp4_count / $mp4_finger_max))}]
 set finger_w [expr {round(double($mp4_w) * $mp4_count / $fingers * 100.0) / 100.0}]
@@ -396,44 +490,20 @@ ring p vss [expr {$x0 - 1.5}] [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {$y1 +
 mim_cap CF $cap_side $center_x $center_y vref [dict get $sd_tracks vref] vss [dict get $sd_tracks vss]
 set top_edge [expr {$center_y + $reach}]
 
-set x [expr {$x1 + 1.5 + 1.2 + $ring_margin + 1.5}]
-set used {}
-foreach {name type w l left right gate} $small_devices {
-    lappend used $left $right
-}
-set sd_tracks [shielded_tracks $sd_nets [expr {$center_y - $lower_height / 2.0 - 6.0}] $used $x]
-set gate_tracks [row_tracks $gate_nets \
-    [expr {$center_y + 5.0 + [llength $gate_nets] * $track_pitch / 2.0}]]
-set pmos {}
-set nmos {}
-foreach {name type w l left right gate} $small_devices {
-    set half_width [expr {$l / 2.0 + 0.29}]
-    if {[string match pfet* $type]} {
-        # clear of the n-well
-        if {[llength $pmos] == 0} {set x [expr {$x + 3.0}]}
-        set x [expr {$x + $half_width}]
-        lappend pmos $x $center_y $half_width [expr {$w / 2.0 + 0.485}]
-    } else {
-        set x [expr {$x + $half_width}]
-        lappend nmos $x $center_y $half_width [expr {$w / 2.0 + 0.44}]
-    }
-    transistor $name $type $x $center_y $w $l 1 $left $right $gate 0
-    set x [expr {$x + $half_width + 0.6}]
-}
-lassign [box_around $pmos $ring_margin] x0 y0 x1 y1
-ring n vdd $x0 $y0 $x1 $y1
-rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
-lassign [box_around [concat $pmos $nmos] [expr {$ring_margin + 1.5}]] x0 y0 x1 y1
-ring p vss $x0 $y0 $x1 $y1
+set gate_y [expr {$center_y + 5.0 + [llength $gate_nets] * $track_pitch / 2.0}]
+lassign [device_row "start-up row" $startup_devices [expr {$x1 + 1.5 + 1.2 + $ring_margin + 1.5}] \
+    $center_y $sd_nets [expr {$center_y - $lower_height / 2.0 - 6.0}] $gate_nets $gate_y] x0 y0 x1 y1
 set right_edge [expr {max($right_edge, $x1)}]
-set top_edge [expr {max($top_edge, [lindex [dict values $gate_tracks] end] + 1.0)}]
+set top_edge [expr {max($top_edge, [tcl::mathfunc::max {*}[dict values $gate_tracks]] + 1.0)}]
 set cursor [expr {$top_edge + $block_gap}]
 
 # Mirror array with a ring of dummies
 set columns [expr {[llength [lindex $mirror_map 0]] + 2}]
 set rows    [expr {[llength $mirror_map] + 2}]
 set pitch_x [expr {$unit_l + 1.0}]
-set pitch_y [expr {$unit_w + 1.6}]
+# The pitch gives twelve tracks a row and keeps the middle row's diffusion
+# within 15 um of the ring's taps (LU.3).
+set pitch_y [expr {$unit_w + 1.85}]
 set origin_x [expr {2 * $ring_margin + 1.5 + $unit_l / 2.0 + 0.29}]
 set origin_y [expr {$cursor + 2 * $ring_margin + 1.5 + $unit_w / 2.0 + 0.485}]
 for {set r 0} {$r < $rows} {incr r} {
@@ -454,16 +524,20 @@ for {set r 0} {$r < $rows} {incr r} {
     foreach net $used {
         if {$net ni $nets} {error "mirror array: net $net has no track in row $r"}
     }
-    # Both gate strips of a unit bound the bundle to 3.6 um.
+    # The units have no bottom gate contact, so a bundle runs from just above
+    # the b gate track of the row below to just below the row's own.
     set y [expr {$origin_y + $r * $pitch_y}]
-    set sd_tracks [shielded_tracks $nets $y $used [expr {$origin_x - $unit_l / 2.0}] 3.6]
-    set gate_tracks [dict create b [expr {$y + $unit_w / 2.0 + 0.32}]]
+    set gate_y [expr {$y + $unit_w / 2.0 + 0.32}]
+    set span [expr {$pitch_y - 0.9}]
+    set sd_tracks [shielded_tracks $nets [expr {$gate_y - 0.45 - $span / 2.0}] $used \
+        [expr {$origin_x - $unit_l / 2.0}] $span]
+    set gate_tracks [dict create b $gate_y]
     for {set c 0} {$c < $columns} {incr c} {
         set kind [lindex $kinds $c]
         foreach {name drain gate source} $unit_kinds {
             if {$name ne $kind} continue
             transistor U${r}_$c pfet_01v8 [expr {$origin_x + $c * $pitch_x}] $y \
-                $unit_w $unit_l 1 $drain $source $gate
+                $unit_w $unit_l 1 $drain $source $gate 0
         }
     }
 }
@@ -476,6 +550,29 @@ rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 +
 ring p vss [expr {$x0 - 1.5}] [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {$y1 + 1.5}]
 set right_edge [expr {max($right_edge, $x1 + 1.5)}]
 set top_edge [expr {$y1 + 1.5}]
+set cursor [expr {$top_edge + $block_gap}]
+
+# Trim drivers and their rail filter, at the top edge
+# Each row is placed right of the edge straps. Below the driver row the
+# switch gates lie between vss and the rail, away from vdd and the inverted
+# pins. The pins' own tracks lie above the row, at the cell's edge.
+set edge_x [expr {[llength $edge_nets] * $strap_pitch + 1.0}]
+set filter_sd   {vdd rail}
+set filter_gate {vss}
+set center_y [expr {$cursor + 6.0}]
+lassign [device_row "filter row" $filter_devices $edge_x $center_y \
+    $filter_sd [expr {$center_y - 4.0}] $filter_gate [expr {$center_y + 3.5}]] x0 y0 x1 y1
+set right_edge [expr {max($right_edge, $x1)}]
+set cursor [expr {$center_y + 3.5 + 1.0 + $block_gap}]
+
+set driver_sd   {vdd trim0_b trim1_b trim2_b trim3_b vss switch0 switch1 switch2 switch3 rail}
+set driver_gate {rail trim0_b trim1_b trim2_b trim3_b trim0 trim1 trim2 trim3}
+set center_y [expr {$cursor + [llength $driver_sd] * $track_pitch + 9.0}]
+lassign [device_row "driver row" $driver_devices $edge_x $center_y \
+    $driver_sd [expr {$center_y - [llength $driver_sd] * $track_pitch / 2.0 - 9.0}] \
+    $driver_gate [expr {$center_y + 8.0 + [llength $driver_gate] * $track_pitch / 2.0}]] x0 y0 x1 y1
+set right_edge [expr {max($right_edge, $x1)}]
+set top_edge [expr {[tcl::mathfunc::max {*}[dict values $gate_tracks]] + 1.0}]
 
 # ------------------------------------------------------------------------------
 # Tracks and spine
@@ -483,26 +580,47 @@ set top_edge [expr {$y1 + 1.5}]
 
 set spine_x [expr {$right_edge + 2.0}]
 set strap_x [dict create]
+set shields [dict create]
 set i 0
 foreach net $spine_nets {
+    if {[dict exists $strap_x $net]} {dict lappend shields $net [dict get $strap_x $net]}
     dict set strap_x $net [expr {$spine_x + $i * $strap_pitch}]
     incr i
 }
+set i 0
+foreach net $edge_nets {
+    dict set strap_x $net [expr {0.5 + $i * $strap_pitch}]
+    incr i
+}
 
+# A track runs from its places to its strap, and drops a via onto each of its
+# net's shield straps that it passes.
 set levels [dict create]
 dict for {key places} $tracks {
     lassign $key net y
     set x [dict get $strap_x $net]
-    rect metal2 [expr {min(0.0 + [tcl::mathfunc::min {*}$places], $x) - 0.25}] [expr {$y - $track_width / 2.0}] \
-        [expr {$x + 0.25}] [expr {$y + $track_width / 2.0}]
+    set x0 [expr {min([tcl::mathfunc::min {*}$places], $x)}]
+    set x1 [expr {max([tcl::mathfunc::max {*}$places], $x)}]
+    rect metal2 [expr {$x0 - 0.25}] [expr {$y - $track_width / 2.0}] \
+        [expr {$x1 + 0.25}] [expr {$y + $track_width / 2.0}]
     square via2 $x $y 0.14
     dict lappend levels $net $y
+    if {[dict exists $shields $net]} {
+        foreach shield_x [dict get $shields $net] {
+            if {$shield_x < $x0 || $shield_x > $x1} continue
+            square via2 $shield_x $y 0.14
+            dict lappend levels "$net $shield_x" $y
+        }
+    }
 }
 
-dict for {net heights} $levels {
-    set x [dict get $strap_x $net]
+dict for {key heights} $levels {
+    lassign $key net shield_x
+    set x [expr {$shield_x eq "" ? [dict get $strap_x $net] : $shield_x}]
     set y0 [expr {[tcl::mathfunc::min {*}$heights] - 0.3}]
     set y1 [expr {[tcl::mathfunc::max {*}$heights] + 0.3}]
+    rect metal3 [expr {$x - $strap_width / 2.0}] $y0 [expr {$x + $strap_width / 2.0}] $y1
+    if {$shield_x ne ""} continue
     if {$net in $ports} {set y1 [expr {max($y1, $top_edge)}]}
     rect metal3 [expr {$x - $strap_width / 2.0}] $y0 [expr {$x + $strap_width / 2.0}] $y1
     set name [expr {[dict exists $probes $net] ? [dict get $probes $net] : $net}]

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL = ROOT / "benches" / "nominal.spice"
-FIXTURE = ROOT / "benches" / "trim_pins.spice"
+FIXTURE = ROOT / "benches" / "pins.spice"
 OUT = Path("build/nominal")
 LOG = OUT / "spec" / "vref" / "tt" / "run.log"
 COMMAND = ["signoff", "sim", "signoff/majvref.toml", "vref", "--corner", "tt", "--out", str(OUT)]

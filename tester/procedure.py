@@ -82,12 +82,17 @@ def deck(header, netlist, steps, waveform):
         "",
         f"Vsupply supply 0 pwl(0 0 {RAMP} {{vdd}})",
         "Rsupply supply vdd 10",
-        f"Vreset reset 0 pwl(0 0 {RAMP} 0 {RAMP + EDGE} {{vdd}})",
+        f'.include "{ROOT}/benches/logic_output.spice"',
+        "Elogic logic 0 vdd 0 1",
+        f"Vreset reset_level 0 pwl(0 0 {RAMP} 0 {RAMP + EDGE} {{vdd}})",
+        "XRESET reset_level reset logic logic_output",
         "Rreset reset rst_n 1k",
         sources(KEY_START, segments=KEY_SEGMENTS).rstrip("\n"),
     ]
     for bit in range(4):
-        lines += [f"Vtrim{bit} trim_source{bit} 0 {_pwl(trims[bit])}", f"Rtrim{bit} trim_source{bit} trim{bit} 1k"]
+        lines += [f"Vtrim{bit} trim_level{bit} 0 {_pwl(trims[bit])}",
+                  f"XTRIM{bit} trim_level{bit} trim_source{bit} logic logic_output",
+                  f"Rtrim{bit} trim_source{bit} trim{bit} 1k"]
     lines += [
         "XDUT vdd 0 vref trim3 trim2 trim1 trim0 rst_n test_clk test_data pad majvref",
         "XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",

@@ -76,6 +76,25 @@ def test_rejection_is_read_at_the_asked_frequency():
         plot_curves.rejection_at(curve, 1e6)
 
 
+def test_least_rejection_finds_each_column_own_notch():
+    frequency = ngspice_decades(1, 1e7, 20)
+    notch = lambda centre, depth: 40 - depth * np.exp(-np.log10(frequency / centre) ** 2 / 0.02)
+    curve = {"frequency": frequency, "low_first": notch(1e3, 12), "high_first": notch(1e6, 8)}
+    least, at = plot_curves.least_rejection(curve, "low_first")
+    assert least == pytest.approx(28.0, abs=0.01) and at == pytest.approx(1e3, rel=0.01)
+    least, at = plot_curves.least_rejection(curve, "high_first")
+    assert least == pytest.approx(32.0, abs=0.01) and at == pytest.approx(1e6, rel=0.01)
+    # Below the band's 10 Hz a deeper notch is not counted.
+    curve["low_first"] = curve["low_first"] - 30 * (frequency < 5)
+    assert plot_curves.least_rejection(curve, "low_first")[0] == pytest.approx(28.0, abs=0.01)
+
+
+def test_least_rejection_needs_the_whole_band():
+    frequency = ngspice_decades(1, 1e6, 20)
+    with pytest.raises(CurveError, match="does not span"):
+        plot_curves.least_rejection({"frequency": frequency, "rejection_db": 40 + 0 * frequency}, "rejection_db")
+
+
 def ngspice_decades(start, stop, per_decade):
     """A log sweep as ngspice writes it, ending a hair short of its stop."""
     count = round(per_decade * math.log10(stop / start)) + 1
@@ -279,7 +298,7 @@ def write_runs(runs, trim_code=8):
         "supply":      [supply, 0.59 + 0.005 * (supply - 1.8)],
         "line":        [supply[[0, -1]], 0.58 + 0.010 * (supply[[0, -1]] - 1.8),
                         0.59 + 0.005 * (supply[[0, -1]] - 1.8), 0.61 - 0.020 * (supply[[0, -1]] - 1.8)],
-        "rejection":   [rejection, 60 - 10 * np.log10(rejection)],
+        "rejection":   [rejection, 60 - 10 * np.log10(rejection), 62 - 10 * np.log10(rejection)],
         "startup":     [time, np.full_like(time, 1.8), startup, np.full_like(time, 100e-9)],
         "pad":         [pad_time, test_en, np.full_like(pad_time, 0.6), pad],
         "noise":       [noise, 4e-6 / np.sqrt(noise)],

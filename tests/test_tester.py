@@ -69,7 +69,9 @@ def test_schedule_holds_the_first_code_until_the_core_has_started():
 def test_deck_powers_up_at_code_0(tmp_path):
     deck = procedure.deck("header.spice", "cells.spice", schedule(range(15, -1, -1)), tmp_path / "wave.txt")
     for bit in range(4):
-        assert f"Vtrim{bit} trim_source{bit} 0 pwl(0 0 " in deck
+        assert f"Vtrim{bit} trim_level{bit} 0 pwl(0 0 " in deck
+        assert f"XTRIM{bit} trim_level{bit} trim_source{bit} logic logic_output" in deck
+    assert "Elogic logic 0 vdd 0 1" in deck
 
 
 def test_settled_steps_pass_and_slow_ones_fail(tmp_path):

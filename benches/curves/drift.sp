@@ -9,8 +9,7 @@ majvref VREF drift over 0 to 70 C at codes 0, 6, 15 and the tester's code
 * Supply and power-on reset
 Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 
 * Idle test pins, trim code, device under test and loads
 Rclk  test_clk  0 1k

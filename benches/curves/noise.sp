@@ -11,8 +11,7 @@ majvref output noise density on vref, 0.1 Hz to 100 kHz
 * noise analysis aborts unless its input source has an ac value.
 Vsupply supply 0 dc {vdd} ac 1 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 dc {vdd} pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 dc {vdd} pwl(0 0 100u 0 {100u+5n} {vdd})
 
 * Idle test pins, trim code, device under test and loads
 Rclk  test_clk  0 1k

@@ -10,8 +10,7 @@ majvref output impedance near dc and VREF under a 1 nA load
 * for the start-up transients
 Vsupply supply 0 dc {vdd} ac 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 dc {vdd} pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 dc {vdd} pwl(0 0 100u 0 {100u+5n} {vdd})
 
 * Idle test pins, trim code, device under test and loads
 Rclk  test_clk  0 1k

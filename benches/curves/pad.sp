@@ -9,8 +9,7 @@ majvref pad and VREF around test-mode entry
 * Supply and power-on reset
 Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 
 * Key 8'hCA, rising clock edges at 1.000 to 1.007 ms
 .include $ROOT/benches/key.spice

@@ -1,4 +1,4 @@
-majvref supply rejection against frequency, 1 Hz to 10 MHz
+majvref supply rejection against frequency, 1 Hz to 10 MHz, pins on the supply and quiet
 * ------------------------------------------------------------------------------
 * rejection.sp   Supply rejection curve through a 10 ohm source
 * ------------------------------------------------------------------------------
@@ -10,8 +10,7 @@ majvref supply rejection against frequency, 1 Hz to 10 MHz
 * for the start-up transient that checks that operating point
 Vsupply supply 0 dc {vdd} ac 1 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 dc {vdd} pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 dc {vdd} pwl(0 0 100u 0 {100u+5n} {vdd})
 
 * Idle test pins, trim code, device under test and loads
 Rclk  test_clk  0 1k
@@ -47,20 +46,29 @@ print vref_op vref_settled vref_diff_pct
 print supply_diff_pct
 
 * ------------------------------------------------------------------------------
-* Rejection curve
+* Rejection curves
 * ------------------------------------------------------------------------------
-* The curve is written only when the operating point is the running core, so
-* a run on the zero-current solution leaves no file behind.
+* The trim and reset pins carry the supply's ripple in the first sweep. The
+* second puts the ripple on the pins alone, and the difference of the two is
+* the rejection with the pins on a quiet source. The curves are written only
+* when the operating point is the running core, so a run on the zero-current
+* solution leaves no file behind.
 ac dec 20 1 10meg
-let rejection_db = -vdb(vref)
+alter @vsupply[acmag] = 0
+alter @vlogic[acmag] = 1
+ac dec 20 1 10meg
+let rejection_db = -db(ac1.v(vref))
+let rejection_quiet_db = -db(ac1.v(vref) - v(vref))
 meas ac rejection_100_db find rejection_db at=100
 meas ac rejection_1k_db find rejection_db at=1k
+meas ac least_db min rejection_db from=10 to=10meg
+meas ac least_quiet_db min rejection_quiet_db from=10 to=10meg
 if op1.vref_diff_pct < 2 & op1.supply_diff_pct < 2
   set wr_singlescale
   set wr_vecnames
   option numdgt=15
-  wrdata rejection.txt rejection_db
-  print rejection_100_db rejection_1k_db
+  wrdata rejection.txt rejection_db rejection_quiet_db
+  print rejection_100_db rejection_1k_db least_db least_quiet_db
 else
   echo "operating point is not the running core: no rejection curve"
 end

@@ -10,8 +10,8 @@ majvref model fit, divider current of the bias block with its start-up
 * Supply and power-on reset
 Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
+.include $ROOT/benches/pins.spice
 
 * Bias block with its start-up, as in the core
 XSTART vdd 0 rst_n a b timer majvref_startup

@@ -10,20 +10,10 @@ majvref model comparison, the drawn core over temperature at three trim codes
 * Supply and power-on reset
 Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
-Vreset  reset 0 pwl(0 0 100u 0 {100u+5n} {vdd})
-Rreset  reset rst_n 1k
+Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 
-* Trim code, set by alterparam for each run
-.param code = 0
-.func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
-Vtrim3 trim3_source 0 {vdd*bit(code, 3)}
-Vtrim2 trim2_source 0 {vdd*bit(code, 2)}
-Vtrim1 trim1_source 0 {vdd*bit(code, 1)}
-Vtrim0 trim0_source 0 {vdd*bit(code, 0)}
-Rtrim3 trim3_source trim3 1k
-Rtrim2 trim2_source trim2 1k
-Rtrim1 trim1_source trim1 1k
-Rtrim0 trim0_source trim0 1k
+* Trim and reset pins, with the code set by alterparam for each run
+.include $ROOT/benches/pins.spice
 
 XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 vref majvref_core
 

@@ -15,10 +15,10 @@ Vsupply vdd 0 {vdd}
 * Trim code, set by alterparam for each run
 .param code = 0
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
-Vtrim3 trim3 0 {vdd*bit(code, 3)}
-Vtrim2 trim2 0 {vdd*bit(code, 2)}
-Vtrim1 trim1 0 {vdd*bit(code, 1)}
-Vtrim0 trim0 0 {vdd*bit(code, 0)}
+Etrim3 trim3 0 vdd 0 {bit(code, 3)}
+Etrim2 trim2 0 vdd 0 {bit(code, 2)}
+Etrim1 trim1 0 vdd 0 {bit(code, 1)}
+Etrim0 trim0 0 vdd 0 {bit(code, 0)}
 
 NMODEL vdd 0 trim3 trim2 trim1 trim0 vref majvref_fitted
 
