@@ -8,9 +8,12 @@
 * The microcontroller's always-on logic sits on vdd after its source
 * impedance, so a pin at 1 carries the supply's ripple. The copy of vdd keeps
 * the logic's own current out of the supply current, and logic_ac puts an ac
-* source on the pins alone.
+* source on the pins alone. The copy is a transconductance into 1 ohm,
+* because ngspice's noise analysis lost the core's flicker noise with a
+* voltage-controlled voltage source here.
 .param logic_ac = 0
-Elogic logic_supply 0 vdd 0 1
+Glogic 0 logic_supply vdd 0 1
+Rlogic logic_supply 0 1
 Vlogic logic logic_supply dc 0 ac {logic_ac}
 
 * Trim code, default 6 (0110b)

@@ -36,7 +36,11 @@ The block diagram shows the core, the test path and the decoder.
                  | start-up   |------>| bias: MN1, MN2/MN3,    |------>| VREF generator: K2 trim |----+---> vref
                  | MP6, timer |<------| K1 mirror MP1/MP2      |       | mirror, MP4, filter     |    |
                  +------------+   b   +------------------------+       +-----^-------------------+    |
-                                                                             | trim[3:0]              |
+                                                                             | switch[3:0]            |
+                                                                  +----------+-----------+            |
+                                                     trim[3:0] -->| trim drivers on a    |            |
+                                                                  | filtered rail        |            |
+                                                                  +----------------------+            |
       test_clk  +----------------+  test_en  +----------------------+ buf_in +-----------------+      |
       test_data | unlock decoder |---------->| mux: replica, delay, |------->| buffer, Miller, |----------> pad
       rst_n --->| key 8'hCA      |           | switch from vref     |<-------| power gate      |      |

@@ -281,7 +281,41 @@ ss and 1.62 V from 312 ppm/C at code 0 to 89 ppm/C at code 15). The drift at
 codes 0, 6 and 15 and at the code that the tester chooses is recorded in the
 datasheet from make curves.
 
-6. Other notes
+6. Review of the cascoded core
+==============================
+
+The landed cascoded core was run on its extracted layout with cases that the
+benches did not hold. Finding 25 is finding 1 of section 5 of the majvref plan
+review. Findings 2 and 3 of that section belong to the brown-out output and
+stay open until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - With the trim pins' high level taken from vdd after its 10 ohm source,
+       as the microcontroller drives them, the least rejection from 10 Hz to
+       10 MHz fell to 20.6 dB at ss_cold (code 15, 316 kHz), 21.0 dB at tt
+       and 22.4 dB at ff_hot, because the trim tracks ran between the legs'
+       drains with 12 to 13 fF to each.
+     - Serious
+     - Every bench drives trim3 to trim0 and rst_n through two kit inverters
+       on a copy of vdd and 1 kohm. The pins stop at drivers at the cell's
+       top edge, whose second inverters sit on a rail filtered by six long
+       pfet_01v8 and a 4.7 pF MOS capacitor, and the switches are 0.42 um
+       wide. Each leg's drain lies between tracks of its own inverted pin,
+       and b between tracks that follow vdd (failures entries 35 to 38).
+     - psrr bench with the pins on the supply and its pins-only path
+       (psrr_wideband, psrr_1khz, psrr_100hz_stretch) at codes 0, 6 and 15,
+       every corner; planted fault switch_gates_from_pins
+
+7. Other notes
 ==============
 
 The locked configuration of kind models runs no DRC, LVS or extraction. The

@@ -876,7 +876,8 @@ Fix
      with one vss shield between its two legs' drains.
    - b beside m0 and vdd at the top of every mirror row: 30.32, 31.63 and
      32.70 dB at ss_cold, tt and ff_hot (30.32 dB at code 15 at ss_cold).
-     psrr_wideband is met at every corner with the pins on the supply.
+     psrr_wideband is met at every corner with the pins on the supply. The
+     track orders of entry 38 then left 30.29, 31.70 and 32.56 dB.
 
 36. Pin drivers as controlled sources slowed the pad bench
 ==========================================================
@@ -920,3 +921,52 @@ Fix
    inverters' outputs, which inverts the code and puts every on leg's drain
    beside its inverted pin at vdd: 16.5, 16.6 and 17.9 dB at ss_cold, tt and
    ff_hot, and 1.24 % on vref_typical at tt.
+
+38. A timer beside b slowed the start-up past 1 ms
+=================================================
+
+What failed
+   With the drawing of entry 35, the startup bench gave 1199 us at ss_cold
+   (ramp and held-reset cases at codes 6 and 0) and the crossing with low
+   passives 1221 us, against 1000 us. The first run of that drawing, before
+   the reset nets were moved below b's bundle, had given 730 us.
+
+Cause
+   The timer track lay beside b in the start-up row's gate bundle and
+   beside the b gate track in the mirror array (14.2 fF), and beside leg 3's
+   inverted pin below the row (7.8 fF). All three rise with vdd during the
+   ramp, so the timer stood at 0.67 V at the end of the ramp instead of
+   0.42 V, the kick gave a third of its current and the core current settled
+   at 1.15 ms. A scratch copy of the extraction with 9.2 fF added from rst_n
+   to run, as the drawing before had it, started in 611 us, because run then
+   stayed low through the ramp and the timer was held discharged.
+
+Fix
+   The timer lies between vss shields below the start-up row and beside
+   vss above it, and at the bottom of the middle mirror row under a vdd
+   track, which leaves 1.1 fF from b to the timer. The startup bench then
+   gave 709 to 770 us at ss_cold, the dip case worst, and 684 to 770 us at
+   the crossing with low passives.
+
+39. Noise analysis lost the core's flicker noise
+================================================
+
+What failed
+   ``make curves`` on commit 7459ea4 gave 4.1 uV rms from 0.1 to 10 Hz at
+   ff_hot, against 9.0 uV rms on commit e89b569, and the core's own devices
+   no longer led the noise at low frequency. MN1 alone gave 11.6 uV/rtHz at
+   0.1 Hz before and 0.06 nV/rtHz after.
+
+Cause
+   The benches' copy of vdd for the pin drivers was a voltage-controlled
+   voltage source. Scratch copies of the noise deck restored the old
+   spectrum when the copy was a fixed source or a transconductance into
+   1 ohm, and kept the wrong one with a behavioural source. The ac and
+   transient results did not change between these forms, which the psrr and
+   pad benches confirmed on the extraction.
+
+Fix
+   The copy of vdd in benches/pins.spice and in the tester's deck is a
+   transconductance into 1 ohm. The noise bench at ff_hot then gave
+   372 nV/rtHz at 100 Hz, as on commit e89b569, and the psrr bench at ss_cold
+   and the pad bench at tt gave the same figures as before the change.

@@ -71,7 +71,7 @@ def test_deck_powers_up_at_code_0(tmp_path):
     for bit in range(4):
         assert f"Vtrim{bit} trim_level{bit} 0 pwl(0 0 " in deck
         assert f"XTRIM{bit} trim_level{bit} trim_source{bit} logic logic_output" in deck
-    assert "Elogic logic 0 vdd 0 1" in deck
+    assert "Glogic 0 logic vdd 0 1" in deck
 
 
 def test_settled_steps_pass_and_slow_ones_fail(tmp_path):

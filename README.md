@@ -11,7 +11,11 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
               | start-up   |------>| bias: MN1, MN2/MN3,    |------>| VREF generator: K2 trim |----+---> vref
               | MP6, timer |<------| K1 mirror MP1/MP2      |       | mirror, MP4, filter     |    |
               +------------+   b   +------------------------+       +-----^-------------------+    |
-                                                                          | trim[3:0]              |
+                                                                          | switch[3:0]            |
+                                                               +----------+-----------+            |
+                                                  trim[3:0] -->| trim drivers on a    |            |
+                                                               | filtered rail        |            |
+                                                               +----------------------+            |
    test_clk  +----------------+  test_en  +----------------------+ buf_in +-----------------+      |
    test_data | unlock decoder |---------->| mux: replica, delay, |------->| buffer, Miller, |----------> pad
    rst_n --->| key 8'hCA      |           | switch from vref     |<-------| power gate      |      |
@@ -23,75 +27,75 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
 
 ### 1.1 Sign-off
 
-The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit e89b569 (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the two project rows that it misses stand in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00007 %.
+The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit 7459ea4 (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the one project row that it misses stands in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. Every bench drives trim3 to trim0 and rst_n through two kit inverters on a copy of vdd after its 10 ohm source, and through 1 kohm, as the microcontroller's always-on logic drives them (benches/pins.spice). The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00006 %.
 
 | Row | Limit | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| Supply current, normal mode, test path off (codes 0, 6 and 15) | at most 200 | 137.34 | nA | tt, code 15 | 31 % | extracted core |
-| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 164.44 | ppm/C | ss_cold | 18 % | extracted core |
-| Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 45.639 | dB | ss_cold | 83 % | extracted core |
-| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 732.95 | us | ss_cold | 27 % | extracted core |
-| Internal VREF after a one-point trim at 27 C | at most 2 | 0.335 | % | tt sample 5 | 83 % | extracted core |
-| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.3359 | mV | ss_cold sample 9 | 55 % | extracted core |
-| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 65.834 | us | ss_cold sample 2 | 34 % | extracted core |
+| Supply current, normal mode, test path off (codes 0, 6 and 15) | at most 200 | 137.36 | nA | tt, code 15 | 31 % | extracted core |
+| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 164.45 | ppm/C | ss_cold | 18 % | extracted core |
+| Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 46.695 | dB | ss_cold | 87 % | extracted core |
+| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 770.07 | us | ss_cold | 23 % | extracted core |
+| Internal VREF after a one-point trim at 27 C | at most 2 | 0.310 | % | ff_hot sample 11 | 85 % | extracted core |
+| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.098 | mV | ss_cold sample 6 | 63 % | extracted core |
+| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 64.828 | us | ss_cold sample 10 | 35 % | extracted core |
 | Model against transistors on VREF, 0 to 70 C, codes 4 and 11 | at most 2 | 0.640 | mV | ff_hot | 68 % | model against extracted core |
-| Untrimmed VREF against the nominal, tt | at most 1 | 0.00007 | % | tt | | extracted core |
+| Untrimmed VREF against the nominal, tt | at most 1 | 0.00005 | % | tt | | extracted core |
 | Untrimmed VREF against the nominal, every corner | at most 5 | 2.5257 | % | ff_hot | 49 % | extracted core |
 | Test buffer loop phase margin into the pad load | at least 45 | 61.592 | deg | ff_hot | 37 % | extracted core, schematic buffer |
 | Decoder testbench failures, RTL and gates | at most 0 | 0 | | | | Icarus |
 | Decoder worst setup slack, slow and fast, 5 % derate | at least 0 | 18.715 | ns | | | routed, OpenSTA |
 | Decoder worst hold slack, slow and fast, 5 % derate | at least 0 | 0.167 | ns | | | routed, OpenSTA |
 | Decoder routing and antenna violations | at most 0 | 0 | | | | stock OpenROAD flow |
-| Supply rejection at 100 Hz, stretch | at least 40 | 45.639 | dB | ss_cold | 14 % | extracted core |
+| Supply rejection at 100 Hz, stretch | at least 40 | 46.695 | dB | ss_cold | 17 % | extracted core |
 | VREF shift from the test path's leakage at 70 C, stretch | at most 0.5 | 0.0002 | mV | ss_cold | | extracted core |
 
 The project's own rows, in signoff/majvref.toml, come from the same run:
 
 | Row | Aim | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| Supply rejection at 1 kHz (codes 0, 6 and 15) | at least 25 | 30.745 | dB | ss_cold | 23 % | extracted core |
-| Least supply rejection from 10 Hz to 10 MHz (codes 0, 6 and 15) | at least 30 | 28.108 | dB | ss_cold | missed | extracted core |
-| Line sensitivity, VREF settled at 1.62 and 1.98 V (codes 0, 6 and 15) | at most 2 | 2.099 | mV/V | ff_hot | missed | extracted core, CI run of commit 8f59cff |
-| VREF excursion through 1, 10 and 200 us rst_n pulses at a steady supply (codes 0, 6 and 15) | at most 1 | 0.151 | % | tt | 85 % | extracted core |
+| Supply rejection at 1 kHz (codes 0, 6 and 15) | at least 25 | 31.814 | dB | ss_cold | 27 % | extracted core |
+| Least supply rejection from 10 Hz to 10 MHz (codes 0, 6 and 15) | at least 30 | 30.290 | dB | ss_cold | 1 % | extracted core |
+| Line sensitivity, VREF settled at 1.62 and 1.98 V (codes 0, 6 and 15) | at most 2 | 2.100 | mV/V | ff_hot | missed | extracted core |
+| VREF excursion through 1, 10 and 200 us rst_n pulses at a steady supply (codes 0, 6 and 15) | at most 1 | 0.198 | % | tt | 80 % | extracted core |
 
-The least wideband rejection was 28.108, 28.590 and 29.241 dB at ss_cold, tt and ff_hot, and the line sensitivity 1.320, 1.273 and 2.099 mV/V in the CI run of commit 8f59cff, whose line bench drives the trim pins from the swept supply (2.098 mV/V at ff_hot in the run of e89b569, with the trim pins held at the corner's supply). Both are listed in signoff/pending with the attempts of doc/failures.rst, entries 30 to 32. The rejection at 100 Hz was 45.6, 57.5 and 56.1 dB, so the stretch row, missed by the core without its cascode (29.6 dB at ss_cold), is met at every corner. The five planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide, the inverted key bit and the cascode's gate on its drain, which took the rejection at 1 kHz to 14.6 dB at ss_cold. The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (154 devices and 8 ports), 2230 fF of extracted wiring, a cell of 18324 um2 (149 um x 123 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.5 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS.
+The least rejection from 10 Hz to 10 MHz, with the trim and reset pins on the supply, was 30.29, 31.70 and 32.56 dB at ss_cold, tt and ff_hot, so psrr_wideband is met at every corner and has left signoff/pending. The core of commit 04a20a1 gave 28.1, 28.6 and 29.2 dB with the pins on quiet sources and 20.6 dB at ss_cold with the pins on the supply, because the trim tracks ran between the legs' drains. The path from the pins alone now peaks at -67.8 dB (tt, code 15, at 10 MHz), against -23.8 dB before. The trim drivers and the track orders that did this are in section 3 and doc/failures.rst, entries 35 to 38. Line sensitivity stays at 1.32, 1.28 and 2.10 mV/V at ss_cold, tt and ff_hot, and stays listed in signoff/pending with the attempts of entry 31. The rejection at 100 Hz was 46.7, 57.6 and 56.1 dB, so the stretch row is met at every corner. The six planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide (7.30 mV of model error at ff_hot), the inverted key bit, the cascode's gate on its drain (14.68 dB at 1 kHz at ss_cold) and the trim drivers' second inverters taking the pins (16.45 dB least rejection at ss_cold). The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (182 devices and 8 ports), 3048 fF of extracted wiring, a cell of 27209 um2 (159.5 um x 170.6 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.45 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS. The trim drivers, their 4.7 pF rail filter and the longer track bundles took the cell from 18324 um2 to 27209 um2.
 
 ### 1.2 Supply current at each corner
 
-The tt figures are the supply_current row of the CI run of commit e89b569. The ss_cold and ff_hot figures were taken on the same commit's extracted core with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
+The tt figures are the supply_current row of the CI run of commit 7459ea4. The ss_cold and ff_hot figures were taken on the same commit's extracted core with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
 
 | Corner | Code 0 | Code 6 (default) | Code 15 | Unit |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 81.7 | 103.6 | 137.3 | nA |
-| ss_cold, 1.62 V, 0 C | 6.0 | 7.6 | 10.0 | nA |
+| tt, 1.8 V, 27 C | 81.7 | 103.6 | 137.4 | nA |
+| ss_cold, 1.62 V, 0 C | 6.1 | 7.6 | 10.0 | nA |
 | ff_hot, 1.98 V, 70 C | 2046 | 2599 | 3432 | nA |
 
-The divider current carries the NMOS threshold, so the current spans about 340 times between ss_cold and ff_hot. ff_hot at the default code was 3.4 uA in the first circuit. MN1 was then made deeper in weak inversion and MP4 rebalanced, which evened the drift of ss_cold and ff_hot and cut ff_hot to 2.8 uA without cost to any locked row; the cascoded core draws 2.6 uA there. A core with a third less current (MN1 12/2 um, MP4 2 x 215/0.5 um) was also tried, and drew 1.9 uA at ff_hot, but its supply current at ss_cold took up to 900 us to settle (doc/failures.rst, entry 12).
+The divider current carries the NMOS threshold, so the current spans about 340 times between ss_cold and ff_hot. The trim drivers draw only their leakage, which adds 0.02 nA at tt and code 15 against commit 04a20a1. ff_hot at the default code was 3.4 uA in the first circuit. MN1 was then made deeper in weak inversion and MP4 rebalanced, which evened the drift of ss_cold and ff_hot and cut ff_hot to 2.8 uA without cost to any locked row; the cascoded core draws 2.6 uA there. A core with a third less current (MN1 12/2 um, MP4 2 x 215/0.5 um) was also tried, and drew 1.9 uA at ff_hot, but its supply current at ss_cold took up to 900 us to settle (doc/failures.rst, entry 12).
 
 ### 1.3 Trim
 
-The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit e89b569, the steps run from 4.82 mV (0.84 %) at the lowest code to 1.90 mV (0.31 %) at the highest, and the range about code 6 is -3.30 % to +3.05 %. The codes chosen over the 20 samples were 5 to 8 at tt, 8 to 12 at ss_cold and 2 to 4 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
+The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit 7459ea4, the steps run from 4.88 mV (0.85 %) at the lowest code to 1.93 mV (0.32 %) at the highest, and the range about code 6 is -3.30 % to +3.06 %. The codes chosen over the 20 samples were 5 to 7 at tt, 8 to 11 at ss_cold and 2 to 4 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
 
 ### 1.4 Crossings and skewed corners
 
-Each block's shortest bench was run once at the crossings with the commands of `make crossings` (benches/crossings.toml, extracted core of commit e89b569, no mismatch), the six crossings side by side. No block stopped working, and every figure that a locked row judges stays within its limit there. Low passives at ss_cold give about the ss_cold figures, because the core holds no resistor and its only capacitors are MIM.
+Each block's shortest bench was run once at the crossings with the commands of `make crossings` (benches/crossings.toml, extracted core of commit 7459ea4, no mismatch), the six crossings side by side. No block stopped working, and every figure that a locked row judges stays within its limit there. Low passives at ss_cold give about the ss_cold figures, because the core holds no resistor and its only capacitors are MIM.
 
 | Crossing | VREF error | Supply current, codes 0 to 15 | Start-up | Rejection at 100 Hz | Least rejection, 10 Hz to 10 MHz | Line | Reset pulse | Phase margin | Pad error | Pad settling |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.98 V, 0 C | 0.40 % | 6.4 to 10.5 nA | 758 us | 47.7 dB | 28.0 dB | 1.32 mV/V | 0.13 % | 70.0 deg | 0.16 mV | 52.7 us |
-| ff, 1.62 V, 70 C | 2.40 % | 2003 to 3367 nA | 101 us | 50.7 dB | 29.2 dB | 2.10 mV/V | 0.11 % | 63.8 deg | 0.06 mV | 24.5 us |
-| ss, 1.62 V, 0 C, low passives | 0.48 % | 6.0 to 10.0 nA | 733 us | 45.6 dB | 27.9 dB | 1.32 mV/V | 0.12 % | 67.4 deg | 0.13 mV | 57.3 us |
-| ff, 1.98 V, 70 C, high passives | 2.53 % | 2046 to 3432 nA | 101 us | 56.1 dB | 29.4 dB | 2.10 mV/V | 0.14 % | 66.5 deg | 0.06 mV | 15.0 us |
-| sf, 1.8 V, 27 C | 14.17 % | 216 to 364 nA | 155 us | 56.6 dB | 28.6 dB | 1.51 mV/V | 0.11 % | 64.3 deg | 0.11 mV | 23.5 us |
-| fs, 1.8 V, 27 C | 13.78 % | 32 to 53 nA | 288 us | 56.3 dB | 28.3 dB | 1.16 mV/V | 0.16 % | 67.4 deg | 0.26 mV | 23.6 us |
+| ss, 1.98 V, 0 C | 0.40 % | 6.5 to 10.5 nA | 785 us | 49.1 dB | 30.4 dB | 1.32 mV/V | 0.17 % | 70.0 deg | 0.15 mV | 53.4 us |
+| ff, 1.62 V, 70 C | 2.40 % | 2003 to 3367 nA | 173 us | 50.7 dB | 31.0 dB | 2.10 mV/V | 0.13 % | 63.8 deg | 0.06 mV | 24.5 us |
+| ss, 1.62 V, 0 C, low passives | 0.48 % | 6.1 to 10.0 nA | 770 us | 46.7 dB | 30.3 dB | 1.32 mV/V | 0.16 % | 67.4 deg | 0.17 mV | 57.1 us |
+| ff, 1.98 V, 70 C, high passives | 2.53 % | 2046 to 3432 nA | 147 us | 56.1 dB | 32.7 dB | 2.10 mV/V | 0.17 % | 66.5 deg | 0.06 mV | 15.0 us |
+| sf, 1.8 V, 27 C | 14.17 % | 216 to 364 nA | 211 us | 56.6 dB | 31.7 dB | 1.51 mV/V | 0.15 % | 64.3 deg | 0.11 mV | 23.4 us |
+| fs, 1.8 V, 27 C | 13.78 % | 32 to 53 nA | 292 us | 56.8 dB | 31.4 dB | 1.16 mV/V | 0.21 % | 67.5 deg | 0.26 mV | 24.0 us |
 
-The first run of these crossings, on commit 8bfb5b8, found that a reset held low at ss, 1.98 V and 0 C kept the kick on (doc/failures.rst, entry 34); MPK mends it, and the table is from the run after it. The project rows that the locked corners miss are missed at the crossings too: wideband rejection at every crossing, and line sensitivity at ff.
+The first run of these crossings, on commit 8bfb5b8, found that a reset held low at ss, 1.98 V and 0 C kept the kick on (doc/failures.rst, entry 34); MPK mends it. A run on a drawing before commit 7459ea4 found the start-up at ss with low passives at 1221 us, because the timer's track lay beside b (entry 38); the table is from the run after the fix. Wideband rejection is met at every crossing, and line sensitivity is missed at ff, as at ff_hot.
 
 The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossings.toml trim --corner sf`) the untrimmed VREF is 14.2 % above the nominal, the tester chose code 0 and the trimmed error is 10.7 %. At fs the untrimmed VREF is 13.8 % below, the tester chose code 15 and the trimmed error is 10.8 %. VREF follows |VTHP| - VTHN, which sf and fs move in opposite directions, while the current trim moves VREF only by n*VT*ln(K2). Covering 14 % by current would take K2 to change about elevenfold each way. A coarse trim would instead have to switch the output diode's threshold, for example between output devices of different threshold types or lengths. An sf die also draws 275 nA at the default code. The skewed corners are not locked corners, and the miss is listed in signoff/pending as trim_skew_corners.
 
 ### 1.5 CI time
 
-The CI run of commit e89b569 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 7 min 47 s of wall time and 44.7 CPU-minutes (2613.4 s user and 66.8 s system), within the aim of 90 CPU-minutes. The run of commit 8bfb5b8, one device earlier, took 7 min 35 s and 42.3 CPU-minutes, and the run of commit 28c47c9, whose layout script draws both MIM capacitors with one procedure and extracts to the same netlist, took 7 min 42 s and 42.9 CPU-minutes with the same figures, and the run of commit 8f59cff took 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The longer tester step and the psrr, line and reset benches at three codes each add to it. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
+The CI run of commit 7459ea4 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 7 min 51 s of wall time and 43.6 CPU-minutes (2557.2 s user and 60.8 s system), within the aim of 90 CPU-minutes. The runs of commits e89b569, 28c47c9 and 8f59cff, before the trim drivers, took 7 min 47 s and 44.7 CPU-minutes, 7 min 42 s and 42.9 CPU-minutes and 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The pin drivers of the benches add devices to every run, and the new planted fault reruns the psrr bench at three corners. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
 
 ### 1.6 Curves
 
@@ -120,9 +124,11 @@ The top cell majvref has the ports below. Every digital input is a 1.8 V CMOS le
 
 At power-up the start-up timer is discharged, so the kick device MP6 drives current into the divider until MP5, one mirror unit of the running core, has charged the timer. The timer is discharged through MN5 and MN7 only while rst_n is low and a current sense reports the core stopped (MPR copies the mirror into run against MNR, a quarter of MN1), so a supply dip that the power-on reset sees arms the kick for the return, while a reset pulse at a steady supply leaves a running core alone. A reset held low does not hold the kick on, because MNT opens the copy while the timer is low and MPK, of MP6's size, pulls run up for as long as the kick conducts. MN2's drain sits under a native cascode, XMNC, with its gate on vss, which lifts the supply rejection, and a 0.4 pF MIM capacitor from x to a damps the divider after the kick.
 
-In normal mode the test path has no supply and the pad is high impedance. The decoder shifts test_data in on each rising test_clk, and test_en rises from a flip-flop on the edge that completes 8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer powers up on a replica of VREF, and vref is switched onto the buffer input only after a delay made from a current source and a MOS capacitor, so the buffer's input charge never comes from vref. The trim code adds binary-weighted legs of 0.5 to 4 mirror units to a base leg of 4 units, and VREF moves with the logarithm of the branch current (section 1.3).
+In normal mode the test path has no supply and the pad is high impedance. The decoder shifts test_data in on each rising test_clk, and test_en rises from a flip-flop on the edge that completes 8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer powers up on a replica of VREF, and vref is switched onto the buffer input only after a delay made from a current source and a MOS capacitor, so the buffer's input charge never comes from vref.
 
-The core is drawn in layout/majvref_core.tcl, a Magic script built on the kit's device generators. MN2 and MN3 are interdigitated in two rows of forty 26.5 um fingers with end dummies, the cascode XMNC sits at the end of the first row with the divider's MIM capacitor above that row, the mirror units form one array inside a ring of dummies with each trim leg placed about the centre, and MP4 sits in its own n-well on vref under the MIM filter. The tracks keep vref and the divider's gates away from the nets that follow vdd and from the trim legs' drains, which move by about 1 V when a leg switches (doc/failures.rst, entries 30 and 32). doc/majvref_core_layout.png, written from the GDS by layout/plot.py, shows the cell.
+The trim code adds binary-weighted legs of 0.5 to 4 mirror units to a base leg of 4 units, and VREF moves with the logarithm of the branch current (section 1.3). The microcontroller drives trim3 to trim0 from the same supply as majvref, so a pin at 1 carries the supply's ripple. The pins therefore stop at majvref_trimdrive, at the top edge of the cell. Each pin drives an inverter on vdd, whose output trimN_b drives a second inverter on a local rail, and that inverter drives the leg's NMOS switch (0.42/0.5 um). The rail is filtered by six pfet_01v8 of 0.42/16 um in series, fully on, and a 4.7 pF MOS capacitor, a corner near 7 kHz at ss_cold and 12 kHz at ff_hot. It carries only the drivers' leakage, so it sits within a millivolt of vdd and the drivers add nothing measurable to the supply current.
+
+The core is drawn in layout/majvref_core.tcl, a Magic script built on the kit's device generators. MN2 and MN3 are interdigitated in two rows of forty 26.5 um fingers with end dummies, the cascode XMNC sits at the end of the first row with the divider's MIM capacitor above that row, the mirror units form one array inside a ring of dummies with each trim leg placed about the centre, and MP4 sits in its own n-well on vref under the MIM filter. The trim drivers and their rail filter form two rows above the mirror array, with the pins strapped at the cell's left edge, so that no pin track reaches the mirror array, the start-up row or the spine. The tracks keep vref and the divider's gates away from the nets that follow vdd and from the trim legs' drains, which move by about 1 V when a leg switches (doc/failures.rst, entries 30 and 32). Each leg's drain runs between tracks of its own inverted pin, which is at vss while the leg is on and its drain is vref, and at vdd while the leg is off and its drain follows vdd. b runs beside nets that follow vdd, and the timer away from b (entries 35 and 38). doc/majvref_core_layout.png, written from the GDS by layout/plot.py, shows the cell.
 
 ## 4. Use
 
