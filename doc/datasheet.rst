@@ -12,8 +12,9 @@ majvref: resistorless 0.6 V reference for the 1.8 V domain
 majvref is a voltage reference for the always-on 1.8 V domain of a SKY130
 microcontroller. It holds no resistor, draws about 104 nA at 1.8 V and 27 C,
 and gives VREF near 0.593 V (extracted core, run S of section 3.1). A 4-bit
-code trims VREF in steps of 0.18 to 0.88 %, and a production test mode, unlocked by an 8-bit serial key, copies
-VREF to a tester pad through a buffer.
+code trims VREF in steps of 0.18 to 0.90 %, and a production test mode,
+unlocked by an 8-bit serial key, copies VREF to a tester pad through a
+buffer.
 
 A self-biased MOS voltage divider (MN1 over the matched pair MN2 and MN3,
 with MN2's drain under a native cascode) sets a bias current that carries
@@ -24,7 +25,9 @@ threshold difference plus two PTAT log terms, and MP4's term cancels the fall
 of the threshold difference over temperature (Resistorless ultra-low-power
 voltage reference with exceptional PSRR, section Method, equation (11)). A
 start-up kick, released by a timer that one mirror unit charges, takes the
-divider out of its zero-current state.
+divider out of its zero-current state. The trim pins stop at drivers on a
+filtered rail, so that a pin driven from the supply carries none of its
+ripple to vref.
 
 The block diagram shows the core, the test path and the decoder.
 
@@ -71,7 +74,8 @@ CMOS level from the always-on domain.
      - reference voltage, filtered, for gate loads only (section 3.3)
    * - trim3 to trim0
      - input
-     - trim code, default 6 (0110b), held by the microcontroller
+     - trim code, default 6 (0110b), held by the microcontroller's always-on
+       logic on vdd; each pin is the gate of one driver inverter
    * - rst_n
      - input
      - power-on reset. Low forces test mode off, and while it is low a
@@ -108,18 +112,19 @@ Each figure names its source and its run. The runs are:
      - Command
    * - S
      - `signoff run signoff/majvref.toml` in the CI run (`bash .ci/run` on a clean clone) of
-       commit e89b569 (signoff 1.6c), which ended in SIGNOFF OPEN with only the project rows
+       commit 460d0ce (signoff 1.6c), which ended in SIGNOFF OPEN with only the project row
        of section 9.4 missed
    * - R
      - `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0` at commit
-       e89b569 (README section 1.2)
+       460d0ce (README section 1.2)
    * - C
-     - `make curves` (benches/curves.toml, extracted core, no mismatch), commit e89b569
+     - `make curves` (benches/curves.toml, extracted core, no mismatch), commit 460d0ce
    * - L
      - `signoff sim signoff/majvref.toml loop --corner CORNER --at cpad=...`
        (extracted core before the cascode, schematic buffer), commit 4c62fb0
    * - M
-     - `make model-record` (Verilog-A model fitted at each corner), commit e89b569
+     - `make model-record` (Verilog-A model fitted at each corner), commit 7459ea4, whose
+       core and block runs are those of 460d0ce
 
 Extracted means the core as extracted from its drawn layout, with the mux,
 buffer and decoder simulated from their schematics, since they are not
@@ -158,30 +163,30 @@ curve benches of section 4.
      - extracted, S
    * - VREF spread, untrimmed
      - code 6, 27 C, 20 samples, sigma
-     - 1.37
-     - 1.41
-     - 1.47
+     - 1.48
+     - 1.52
+     - 1.60
      - mV
      - extracted, S
    * - Trimmed VREF error
      - one-point trim at 27 C, 20 samples
      - 0.00
      - 
-     - 0.34
+     - 0.31
      - %
      - extracted, S
    * - Trim step
      - codes 0 to 15, 27 C, 20 samples
      - 0.18
      - 
-     - 0.88
+     - 0.90
      - %
      - extracted, S
    * - Trim range about code 6
      - code 0 and code 15, 27 C, 20 samples
-     - -3.40
+     - -3.41
      - 
-     - +3.18
+     - +3.17
      - %
      - extracted, S
    * - Temperature coefficient
@@ -193,7 +198,7 @@ curve benches of section 4.
      - extracted, S
    * - Temperature coefficient by code
      - box method, 0 to 70 C, codes 0, 6, 15 and the tester's code
-     - 76.1
+     - 76.0
      - 
      - 307.6
      - ppm/C
@@ -201,28 +206,28 @@ curve benches of section 4.
    * - Line sensitivity
      - VREF settled at 1.62 and 1.98 V, codes 0, 6 and 15
      - 
-     - 1.27
+     - 1.28
      - 2.10
      - mV/V
      - extracted, S
    * - Supply rejection
      - 100 Hz, filter capacitor only, codes 0, 6 and 15
-     - 45.6
-     - 57.5
+     - 46.7
+     - 57.6
      - 
      - dB
      - extracted, S
    * - Supply rejection
      - 1 kHz, filter capacitor only, codes 0, 6 and 15
-     - 30.7
-     - 47.0
+     - 31.8
+     - 48.1
      - 
      - dB
      - extracted, S
    * - Supply rejection, least
-     - 10 Hz to 10 MHz, codes 0, 6 and 15
-     - 28.1
-     - 28.6
+     - 10 Hz to 10 MHz, codes 0, 6 and 15, trim and reset pins on the supply
+     - 30.3
+     - 31.7
      - 
      - dB
      - extracted, S
@@ -236,43 +241,43 @@ curve benches of section 4.
    * - Output noise
      - 10 Hz to 100 kHz, code 6
      - 
-     - 55.5
-     - 66.6
+     - 55.6
+     - 66.4
      - uV rms
      - extracted, C
    * - Output noise density
      - 100 Hz, code 6
      - 
      - 559
-     - 1298
+     - 1300
      - nV/rtHz
      - extracted, C
    * - Output noise density
      - 1 kHz, code 6
      - 
      - 442
-     - 849
+     - 858
      - nV/rtHz
      - extracted, C
    * - Start-up time
      - to 1 % of VREF and of the supply current, ramp, held reset and dip, codes 6 and 0
      - 
-     - 182
-     - 733
+     - 222
+     - 770
      - us
      - extracted, S
    * - Start-up time, VREF alone
      - 100 us ramp, code 6
      - 
-     - 131
-     - 436
+     - 138
+     - 437
      - us
      - extracted, C
    * - VREF excursion through a reset pulse
      - rst_n low for 1, 10 and 200 us at a steady supply, codes 0, 6 and 15
      - 
-     - 0.15
-     - 0.15
+     - 0.20
+     - 0.20
      - %
      - extracted, S
    * - Model against transistors
@@ -311,13 +316,13 @@ specification.
    * - Supply current, code 15
      - tt (limit 200 nA)
      - 
-     - 137.3
+     - 137.4
      - 
      - nA
      - extracted, S
    * - Supply current, codes 0 to 15
      - ss_cold
-     - 6.0
+     - 6.1
      - 
      - 10.0
      - nA
@@ -365,16 +370,16 @@ The test mode figures are taken with 100 pF and 1 Mohm on the pad.
      - Source, run
    * - Pad error against internal VREF
      - codes 6 and 0, 20 samples
-     - 0.013
+     - 0.025
      - 
-     - 1.34
+     - 1.10
      - mV
      - extracted, S
    * - Pad settling to 3 mV
      - after test_en rises, codes 6 and 0, 20 samples
-     - 13.4
+     - 13.0
      - 
-     - 65.8
+     - 64.8
      - us
      - extracted, S
    * - Buffer phase margin
@@ -414,7 +419,7 @@ read.
 .. figure:: vref_supply.png
 
    VREF against supply at each corner's process and temperature (run C).
-   The line sensitivity at codes 0, 6 and 15 is 1.22, 1.24 and 1.27 mV/V at
+   The line sensitivity at codes 0, 6 and 15 is 1.23, 1.26 and 1.28 mV/V at
    tt, 1.32 mV/V at each code at ss_cold, and 1.92, 2.01 and 2.10 mV/V at
    ff_hot.
 
@@ -426,13 +431,17 @@ read.
 .. figure:: psrr_frequency.png
 
    Supply rejection against frequency to 10 MHz, filter capacitor only, code
-   6 (run C).
+   6 (run C), with the trim and reset pins driven from the supply (solid) and
+   on a quiet source (dashed). The least is 31.0, 31.7 and 32.6 dB at
+   ss_cold, tt and ff_hot either way. Before the trim drivers, the least at
+   ss_cold over codes 0, 6 and 15 was 28.1 dB with quiet pins and 20.6 dB
+   with the pins on the supply (psrr bench on commit 04a20a1).
 
 .. figure:: vref_noise.png
 
    Output noise density of VREF at code 6 (run C). Integrated from 0.1 to
-   10 Hz it is 8.36, 8.32 and 9.00 uV rms, and from 10 Hz to 100 kHz 55.5,
-   66.6 and 37.2 uV rms at tt, ss_cold and ff_hot.
+   10 Hz it is 8.36, 8.36 and 9.00 uV rms, and from 10 Hz to 100 kHz 55.6,
+   66.4 and 37.3 uV rms at tt, ss_cold and ff_hot.
 
 .. figure:: startup.png
 
@@ -451,8 +460,9 @@ read.
 
 .. figure:: majvref_core_layout.png
 
-   The drawn core, 149 um x 123 um, from build/layout/majvref_core.gds by
-   layout/plot.py.
+   The drawn core, 159.5 um x 170.6 um, from build/layout/majvref_core.gds by
+   layout/plot.py. The trim drivers and their rail filter are the two rows at
+   the top.
 
 The trim moves the drift, so the box drift over 0 to 70 C is given at the
 lowest, default and highest codes and at the code that the production tester
@@ -476,12 +486,12 @@ chose at 27 C at each corner (run C, no mismatch).
      - 145.3
    * - 15
      - 149.2
-     - 76.1
+     - 76.0
      - 273.5
    * - Tester's code (6, 10 and 3)
      - 95.2
      - 115.5
-     - 85.6
+     - 85.5
 
 The specification bounds the drift at the default code only. At codes 0 and
 15 it passes 200 ppm/C at ss_cold and at ff_hot: the trim moves MP4's current,
@@ -517,6 +527,16 @@ against 2 units in MP2, so K2 is 2 + code/4. VREF moves with the logarithm
 of MP4's current, which makes the steps larger at low codes. The code is read
 continuously, with no latch, and the tester allows 180 us for a code
 change to settle (section 6).
+
+Each pin drives an inverter on vdd, whose output drives a second inverter
+on a local rail, and that inverter drives the leg's NMOS switch (0.42/0.5
+um). The rail is filtered by six pfet_01v8 of 0.42/16 um in series, fully
+on, and a 4.7 pF MOS capacitor, a corner near 7 kHz at ss_cold and 12 kHz at
+ff_hot. It carries only the drivers' leakage and stays within 0.05 mV of vdd
+at ss_cold and ff_hot. In the layout each leg's drain runs between tracks
+of its own first inverter's output, which is at vss while the leg is on and
+at vdd while it is off, so that an on leg's drain, which is vref, sees no
+ripple and an off leg's drain follows vdd as its channel does.
 
 5.3 Test mode
 -------------
@@ -654,14 +674,14 @@ gives the fit at each corner in run S.
      - 1.367
    * - model_error_mv
      - mV
-     - 0.618
-     - 0.594
+     - 0.619
+     - 0.593
      - 0.640
 
 b is ln(K1 S_MN2/S_MN1) = 4.887 from the drawn sizes, S_MP4 is 1258, K1 is
 2, and K2 is 2 + code/4. Its worst residuals are 0.16 % on the divider
 current (ss_cold) and 1.06 mV on MP4's voltage (ff_hot), and each bias run
-agrees with the extracted core's current within 0.26 % (run S). With the
+agrees with the extracted core's current within 0.48 % (run S). With the
 cascode, the fitted line coefficient lambda is 0.027 to 0.031 /V, against
 0.247 to 0.258 /V in the fit of the core without it (make model-record at
 commit f7a8abf).
@@ -720,7 +740,7 @@ which sf and fs move in opposite directions, while the trim moves VREF only
 by m VT ln(K2). At sf the untrimmed VREF is 14.2 % above the nominal and code
 0 leaves +10.7 %. At fs it is 13.8 % below, and code 15 leaves -10.8 %
 (extracted core, the commands of `make crossings` and the tester at sf and
-fs, commit e89b569, README section 1.4). A coarse trim of the output diode would be needed.
+fs, commit 7459ea4, README section 1.4). A coarse trim of the output diode would be needed.
 
 9.2 Current at ff_hot
 ---------------------
@@ -791,15 +811,11 @@ and best figure.
      - Aim
      - Best figure
      - Reason
-   * - psrr_wideband
-     - Least rejection from 10 Hz to 10 MHz of at least 30 dB, codes 0, 6 and 15
-     - 28.1 dB at ss_cold, 28.6 dB at tt, 29.2 dB at ff_hot (run S)
-     - The least falls at 16 kHz at ss_cold, 160 kHz at tt and 2.5 MHz at ff_hot, all at code 6. A 1.6 pF filter reached 30.1 dB but took the pad's settling to 95.8 us and made the tester refuse dies. Attempts in doc/failures.rst, entries 30 and 32.
    * - line_sensitivity
      - At most 2 mV/V from 1.62 to 1.98 V, codes 0, 6 and 15
-     - 1.32 mV/V at ss_cold, 1.27 mV/V at tt, 2.10 mV/V at ff_hot (run S)
+     - 1.32 mV/V at ss_cold, 1.28 mV/V at tt, 2.10 mV/V at ff_hot (run S)
      - Three attempts on the cascode and on MP1 left ff_hot at 2.02 mV/V or above (doc/failures.rst, entry 31). The cause is not isolated.
    * - trim_skew_corners
      - Trim within 2 % at sf and fs
-     - +10.7 % at sf, -10.8 % at fs (commit e89b569)
+     - +10.7 % at sf, -10.8 % at fs (commit 7459ea4)
      - A current trim moves VREF only by m VT ln(K2), section 9.1. These corners are not locked corners.

@@ -313,7 +313,8 @@ stay open until it exists.
        and b between tracks that follow vdd (failures entries 35 to 38).
      - psrr bench with the pins on the supply and its pins-only path
        (psrr_wideband, psrr_1khz, psrr_100hz_stretch) at codes 0, 6 and 15,
-       every corner; planted fault switch_gates_from_pins
+       every corner: 30.29, 31.70 and 32.56 dB at ss_cold, tt and ff_hot in
+       the CI run of commit 460d0ce; planted fault switch_gates_from_pins
 
 7. Other notes
 ==============

@@ -1,6 +1,6 @@
 # majvref
 
-majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 104 nA at 1.8 V and 27 C and gives VREF near 0.593 V (CI run of commit e89b569, section 1), trimmed by a 4-bit code. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
+majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 104 nA at 1.8 V and 27 C and gives VREF near 0.593 V (CI run of commit 460d0ce, section 1), trimmed by a 4-bit code. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
 
 A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 and MN3) sets a bias current that carries the NMOS threshold. The current is mirrored by a binary-weighted K2 mirror into a diode-connected pfet_01v8, MP4, in its own n-well on vref. VREF is then the threshold difference plus two weighted PTAT log terms (Resistorless ultra-low-power voltage reference with exceptional PSRR, section Method, equation (11)). MP4 sits deep in weak inversion, where its PTAT term cancels the fall of the threshold difference over temperature. That balance puts VREF near 0.6 V in this kit.
 
@@ -27,17 +27,17 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
 
 ### 1.1 Sign-off
 
-The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit 7459ea4 (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the one project row that it misses stands in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. Every bench drives trim3 to trim0 and rst_n through two kit inverters on a copy of vdd after its 10 ohm source, and through 1 kohm, as the microcontroller's always-on logic drives them (benches/pins.spice). The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00006 %.
+The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit 460d0ce (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the one project row that it misses stands in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. Every bench drives trim3 to trim0 and rst_n through two kit inverters on a copy of vdd after its 10 ohm source, and through 1 kohm, as the microcontroller's always-on logic drives them (benches/pins.spice). The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00006 %.
 
 | Row | Limit | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
 | Supply current, normal mode, test path off (codes 0, 6 and 15) | at most 200 | 137.36 | nA | tt, code 15 | 31 % | extracted core |
 | VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 164.45 | ppm/C | ss_cold | 18 % | extracted core |
 | Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 46.695 | dB | ss_cold | 87 % | extracted core |
-| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 770.07 | us | ss_cold | 23 % | extracted core |
+| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 770.06 | us | ss_cold | 23 % | extracted core |
 | Internal VREF after a one-point trim at 27 C | at most 2 | 0.310 | % | ff_hot sample 11 | 85 % | extracted core |
-| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.098 | mV | ss_cold sample 6 | 63 % | extracted core |
-| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 64.828 | us | ss_cold sample 10 | 35 % | extracted core |
+| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.097 | mV | ss_cold sample 6 | 63 % | extracted core |
+| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 64.829 | us | ss_cold sample 10 | 35 % | extracted core |
 | Model against transistors on VREF, 0 to 70 C, codes 4 and 11 | at most 2 | 0.640 | mV | ff_hot | 68 % | model against extracted core |
 | Untrimmed VREF against the nominal, tt | at most 1 | 0.00005 | % | tt | | extracted core |
 | Untrimmed VREF against the nominal, every corner | at most 5 | 2.5257 | % | ff_hot | 49 % | extracted core |
@@ -62,7 +62,7 @@ The least rejection from 10 Hz to 10 MHz, with the trim and reset pins on the su
 
 ### 1.2 Supply current at each corner
 
-The tt figures are the supply_current row of the CI run of commit 7459ea4. The ss_cold and ff_hot figures were taken on the same commit's extracted core with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
+The tt figures are the supply_current row of the CI run of commit 460d0ce. The ss_cold and ff_hot figures were taken on the same commit's extracted core with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
 
 | Corner | Code 0 | Code 6 (default) | Code 15 | Unit |
 |---|---|---|---|---|
@@ -74,11 +74,11 @@ The divider current carries the NMOS threshold, so the current spans about 340 t
 
 ### 1.3 Trim
 
-The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit 7459ea4, the steps run from 4.88 mV (0.85 %) at the lowest code to 1.93 mV (0.32 %) at the highest, and the range about code 6 is -3.30 % to +3.06 %. The codes chosen over the 20 samples were 5 to 7 at tt, 8 to 11 at ss_cold and 2 to 4 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
+The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit 460d0ce, the steps run from 4.88 mV (0.85 %) at the lowest code to 1.93 mV (0.32 %) at the highest, and the range about code 6 is -3.30 % to +3.06 %. The codes chosen over the 20 samples were 5 to 7 at tt, 8 to 11 at ss_cold and 2 to 4 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
 
 ### 1.4 Crossings and skewed corners
 
-Each block's shortest bench was run once at the crossings with the commands of `make crossings` (benches/crossings.toml, extracted core of commit 7459ea4, no mismatch), the six crossings side by side. No block stopped working, and every figure that a locked row judges stays within its limit there. Low passives at ss_cold give about the ss_cold figures, because the core holds no resistor and its only capacitors are MIM.
+Each block's shortest bench was run once at the crossings with the commands of `make crossings` (benches/crossings.toml, extracted core of commit 7459ea4, no mismatch), the six crossings side by side. Commit 460d0ce changed only the form of the benches' copy of vdd for the pin drivers, which moves no transient or ac figure (doc/failures.rst, entry 39). No block stopped working, and every figure that a locked row judges stays within its limit there. Low passives at ss_cold give about the ss_cold figures, because the core holds no resistor and its only capacitors are MIM.
 
 | Crossing | VREF error | Supply current, codes 0 to 15 | Start-up | Rejection at 100 Hz | Least rejection, 10 Hz to 10 MHz | Line | Reset pulse | Phase margin | Pad error | Pad settling |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -95,11 +95,11 @@ The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossi
 
 ### 1.5 CI time
 
-The CI run of commit 7459ea4 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 7 min 51 s of wall time and 43.6 CPU-minutes (2557.2 s user and 60.8 s system), within the aim of 90 CPU-minutes. The runs of commits e89b569, 28c47c9 and 8f59cff, before the trim drivers, took 7 min 47 s and 44.7 CPU-minutes, 7 min 42 s and 42.9 CPU-minutes and 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The pin drivers of the benches add devices to every run, and the new planted fault reruns the psrr bench at three corners. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
+The CI run of commit 460d0ce (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 8 min 40 s of wall time and 47.7 CPU-minutes (2794.6 s user and 69.7 s system), within the aim of 90 CPU-minutes. The run of commit 7459ea4, whose benches copied vdd for the pin drivers with a voltage-controlled source, took 7 min 51 s and 43.6 CPU-minutes, with worst figures within 0.001 mV of these on the pad error and 0.01 us on the start-up and the pad settling, and equal on every other row. The runs of commits e89b569, 28c47c9 and 8f59cff, before the trim drivers, took 7 min 47 s and 44.7 CPU-minutes, 7 min 42 s and 42.9 CPU-minutes and 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The pin drivers of the benches add devices to every run, and the new planted fault reruns the psrr bench at three corners. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
 
 ### 1.6 Curves
 
-The datasheet's curves come from `make curves` on the extracted core of commit e89b569, without mismatch (doc/datasheet.rst, section 4, where each figure of the run is listed). Supply rejection falls from 45.9, 57.7 and 56.5 dB at 100 Hz (ss_cold, tt, ff_hot, code 6) to a least of 28.1 to 29.2 dB between 16 kHz and 2.5 MHz. Output noise from 0.1 to 10 Hz is 8.3 to 9.0 uV rms, and from 10 Hz to 100 kHz 37 to 67 uV rms. The output resistance at 1 Hz is 0.69 Mohm at tt and 8.4 Mohm at ss_cold, where a 1 nA DC load pulls VREF down by 9.9 mV, so vref drives gates only.
+The datasheet's curves come from `make curves` on the extracted core of commit 460d0ce, without mismatch (doc/datasheet.rst, section 4, where each figure of the run is listed). Supply rejection at code 6, with the trim and reset pins driven from the supply, falls from 47.4, 57.9 and 56.5 dB at 100 Hz (ss_cold, tt, ff_hot) to a least of 31.0, 31.7 and 32.6 dB between 16 kHz and 2 MHz. With the pins on a quiet source the least is the same within 0.02 dB, so the pins no longer cost rejection. Output noise from 0.1 to 10 Hz is 8.4 to 9.0 uV rms, and from 10 Hz to 100 kHz 37 to 66 uV rms. The output resistance at 1 Hz is 0.69 Mohm at tt and 8.4 Mohm at ss_cold, where a 1 nA DC load pulls VREF down by 9.9 mV, so vref drives gates only.
 
 ![Supply rejection against frequency](doc/psrr_frequency.png)
 
