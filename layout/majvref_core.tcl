@@ -619,10 +619,9 @@ dict for {key heights} $levels {
     set x [expr {$shield_x eq "" ? [dict get $strap_x $net] : $shield_x}]
     set y0 [expr {[tcl::mathfunc::min {*}$heights] - 0.3}]
     set y1 [expr {[tcl::mathfunc::max {*}$heights] + 0.3}]
+    if {$shield_x eq "" && $net in $ports} {set y1 [expr {max($y1, $top_edge)}]}
     rect metal3 [expr {$x - $strap_width / 2.0}] $y0 [expr {$x + $strap_width / 2.0}] $y1
     if {$shield_x ne ""} continue
-    if {$net in $ports} {set y1 [expr {max($y1, $top_edge)}]}
-    rect metal3 [expr {$x - $strap_width / 2.0}] $y0 [expr {$x + $strap_width / 2.0}] $y1
     set name [expr {[dict exists $probes $net] ? [dict get $probes $net] : $net}]
     if {$net in $ports || [dict exists $probes $net]} {
         rect metal3 [expr {$x - $strap_width / 2.0}] [expr {$y1 - 0.4}] [expr {$x + $strap_width / 2.0}] $y1
