@@ -11,7 +11,7 @@ Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
 Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 
-* Default trim code
+* Default trim code and the reset pin, driven from the supply
 .include $ROOT/benches/pins.spice
 
 XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 vref majvref_core

@@ -13,7 +13,7 @@ Vreset  reset_level 0 {vdd}
 Vtest   test 0 {vdd}
 Rtest   test test_en 1k
 
-* Default trim code
+* Default trim code and the reset pin, driven from the supply
 .include $ROOT/benches/pins.spice
 
 * Pad load, 100 pF unless a run sets cpad

@@ -53,7 +53,8 @@ VREF_ENTRY_WINDOW = (1.0062e-3, 1.0069e-3)
 PAD_BAND          = 3e-3
 PAD_SETTLE_WINDOW = (1.0e-3, 1.16e-3)
 
-# Noise bands, spot frequencies and the other points of the quoted figures
+# Rejection and noise bands, spot frequencies and the other points of the
+# quoted figures
 REJECTION_BAND     = (10, 1e7)
 NOISE_LOW_BAND     = (0.1, 10)
 NOISE_WIDE_BAND    = (10, 1e5)
