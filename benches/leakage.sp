@@ -18,14 +18,18 @@ Rreset_ref  reset rst_n_ref 1k
 .include $ROOT/benches/pins.spice
 Rclk   test_clk  0 1k
 Rdata  test_data 0 1k
-XDUT vdd 0 vref trim3 trim2 trim1 trim0 rst_n test_clk test_data pad majvref
+XDUT vdd 0 vref vbor trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 rst_n test_clk test_data pad
++ majvref
 XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLOADB 0 vbor 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cpad  pad 0 100p
 Rpad  pad 0 1meg
 
 * Core alone, same code pins and load
-XREF vdd_ref 0 rst_n_ref trim3 trim2 trim1 trim0 vref_ref majvref_core
+XREF vdd_ref 0 rst_n_ref trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref_ref vbor_ref
++ majvref_core
 XLOAD_REF 0 vref_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLOADB_REF 0 vbor_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .save v(vref) v(vref_ref)
 .tran 2u 2m

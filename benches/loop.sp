@@ -20,10 +20,11 @@ Rtest   test test_en 1k
 .param cpad = 100p
 
 * The top level without its decoder, so that the loop can be opened
-XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 vref majvref_core
+XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref vbor majvref_core
 XMUX  vdd 0 test_en vref buf_in majvref_mux
 XBUF  vdd 0 test_en buf_in fb pad majvref_buffer
 XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLOADB 0 vbor 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cpad  pad 0 {cpad}
 Rpad  pad 0 1meg
 

@@ -37,6 +37,25 @@ Rtrim2 trim2_source trim2 1k
 Rtrim1 trim1_source trim1 1k
 Rtrim0 trim0_source trim0 1k
 
+* VBOR trim code, default 5 (0101b)
+* Stepped with alterparam bcode = N and reset, or in place with logic_high,
+* as the VREF code; the default is in the vector default_bcode.
+.param default_bcode = 5
+.param bcode = {default_bcode}
+.csparam default_bcode = {default_bcode}
+Vtrimb3 trimb3_level 0 {vdd*(floor(bcode/8) - 2*floor(bcode/16))}
+Vtrimb2 trimb2_level 0 {vdd*(floor(bcode/4) - 2*floor(bcode/8))}
+Vtrimb1 trimb1_level 0 {vdd*(floor(bcode/2) - 2*floor(bcode/4))}
+Vtrimb0 trimb0_level 0 {vdd*(bcode - 2*floor(bcode/2))}
+XTRIMB3 trimb3_level trimb3_source logic logic_output
+XTRIMB2 trimb2_level trimb2_source logic logic_output
+XTRIMB1 trimb1_level trimb1_source logic logic_output
+XTRIMB0 trimb0_level trimb0_source logic logic_output
+Rtrimb3 trimb3_source trimb3 1k
+Rtrimb2 trimb2_source trimb2 1k
+Rtrimb1 trimb1_source trimb1 1k
+Rtrimb0 trimb0_source trimb0 1k
+
 * Power-on reset, from the deck's reset_level waveform
 XRESET reset_level reset logic logic_output
 Rreset reset rst_n 1k

@@ -20,7 +20,7 @@ Rdata test_data 0 1k
 * Recorded nominal as a node, for the control script
 Vnominal nominal 0 {vref_nominal}
 
-.save v(vref) v(nominal)
+.save v(vref) v(nominal) v(vbor)
 .tran 2u 2m
 
 .control
@@ -30,5 +30,7 @@ meas tran nominal_v find v(nominal) at=2m
 let vref_error_pct = 100*abs(vref_v - nominal_v)/nominal_v
 print vref_v
 print vref_error_pct
+meas tran vbor_v avg v(vbor) from=1.9m to=2m
+print vbor_v
 .endc
 .end

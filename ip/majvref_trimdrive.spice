@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt majvref_trimdrive vdd vss trim3 trim2 trim1 trim0 switch3 switch2 switch1 switch0
++ trimb3 trimb2 trimb1 trimb0 bor_gate3 bor_gate2 bor_gate1 bor_gate0
 
 * Rail filter
 * The microcontroller drives the trim pins from vdd, so a pin at 1 carries the
@@ -41,5 +42,19 @@ XMPA0   trim0_b trim0   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as
 XMNA0   trim0_b trim0   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPB0   switch0 trim0_b rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNB0   switch0 trim0_b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* VBOR drivers
+* The VBOR switches are pfets, on with their gate at vss, so one inverter on
+* the rail takes each pin: a pin at 1 pulls the gate to vss through the nfet,
+* and a pin at 0 lifts it to the rail. The pfet's gate at the pin's high level
+* and its source on the rail keep it off.
+XMPC3   bor_gate3 trimb3 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNC3   bor_gate3 trimb3 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPC2   bor_gate2 trimb2 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNC2   bor_gate2 trimb2 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPC1   bor_gate1 trimb1 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNC1   bor_gate1 trimb1 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPC0   bor_gate0 trimb0 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNC0   bor_gate0 trimb0 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends majvref_trimdrive

@@ -1,0 +1,61 @@
+* ------------------------------------------------------------------------------
+* majvref_borgen.spice   Brown-out reference: trim mirror, two stacked diodes
+* ------------------------------------------------------------------------------
+* VBOR = VSG(MPB1) + VSG(MPB2), near twice VREF and near 1.2 V. Each diode is
+* of MP4's kind, so VBOR follows VREF's law with its own density.
+
+.subckt majvref_borgen vdd vss b bor_gate3 bor_gate2 bor_gate1 bor_gate0 vbor
+
+* Mirror
+* Narrow units at a quarter of the bias mirror unit's width and at its length.
+* In this kit a narrow pfet passes far more than its share of current (a
+* quarter of the width carries 0.77 of a unit at tt), so each narrow unit adds
+* only a quarter of a unit's gate area to b and its start-up time but most of
+* a unit's current. The base leg is one narrow unit and the two finest legs
+* are series stacks of narrow units, which keeps the branch near a quarter of
+* VREF's and the gate area on b at 2.5 units in all.
+XMB     vbor b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base leg, one narrow unit
+
+* Trim legs, binary weighted in quarter narrow units
+* With a base of one unit the range runs from 1 to 4.75 units, and code 5
+* (2.25 units) sits at its middle in ln, which is what VBOR follows.
+* Each switch is a pfet on the drain side, on with its gate at vss, because an
+* nfet with its source near 1.2 V barely conducts at 1.62 V.
+XMBT0_0 bd0  b bm02 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg 0, four narrow units in series
+XMBT0_1 bm02 b bm01 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBT0_2 bm01 b bm00 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBT0_3 bm00 b vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBT1_0 bd1  b bm10 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg 1, two narrow units in series
+XMBT1_1 bm10 b vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBT2   bd2  b vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg 2, one narrow unit
+XMBT3_0 bd3  b vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg 3, two narrow units
+XMBT3_1 bd3  b vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB0   vbor bor_gate0 bd0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ under 10 mV of drop at ff_hot; l=0.5 for low off leakage
+XMSB1   vbor bor_gate1 bd1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB2   vbor bor_gate2 bd2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB3   vbor bor_gate3 bd3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Output diodes, each in its own well on its source
+* MP4's finger, six of them against MP4's 34, so each runs near 1.4 times
+* MP4's current density. A narrow unit's share of a full unit's current falls
+* from 0.75 to 0.58 between 40 and 70 C at ff_hot, as the units leave weak
+* inversion, which bends VBOR down at the hot end; the higher density tilts it
+* back (113 ppm/C at ss_cold and ff_hot on the schematic, against 197 and 182
+* with eight fingers, at MP4's density).
+XMPB2_0 mid mid vbor vbor sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79  $ upper diode, well on vbor
+XMPB2_1 mid mid vbor vbor sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79
+XMPB2_2 mid mid vbor vbor sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79
+XMPB2_3 mid mid vbor vbor sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79
+XMPB2_4 mid mid vbor vbor sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79
+XMPB2_5 mid mid vbor vbor sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79
+XMPB1_0 vss vss mid mid sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79  $ lower diode, well on mid
+XMPB1_1 vss vss mid mid sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79
+XMPB1_2 vss vss mid mid sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79
+XMPB1_3 vss vss mid mid sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79
+XMPB1_4 vss vss mid mid sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79
+XMPB1_5 vss vss mid mid sky130_fd_pr__pfet_01v8 w=18.5 l=0.5 ad=2.683 as=2.683 pd=18.79 ps=18.79
+
+* Filter
+XCB     vbor vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF, the diodes' wells add their own
+
+.ends majvref_borgen
