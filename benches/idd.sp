@@ -14,7 +14,7 @@ Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
 Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 
-* Idle test pins, trim code, device under test and loads
+* Idle test pins, trim codes, device under test and loads
 Rclk  test_clk  0 1k
 Rdata test_data 0 1k
 .include $ROOT/benches/fixture.spice
@@ -22,15 +22,20 @@ Rdata test_data 0 1k
 .save v(vref) i(Vsupply)
 
 .control
-* The VREF branch grows with the code, so the lowest, default and highest
-* codes are each run and each is judged.
+* Each branch grows with its code, so both trims run together at their lowest,
+* default and highest codes, and each is judged.
 foreach code 0 $&default_code 15
+  let bor_code = $code
+  if $code = $&default_code
+    let bor_code = default_bcode
+  end
   alterparam code = $code
+  alterparam bcode = $&bor_code
   reset
   tran 2u 1.5m
   meas tran supply_avg avg i(Vsupply) from=1.3m to=1.5m
   let idd_na = -1e9*supply_avg
-  echo "code $code"
+  echo "VREF code $code, VBOR code $&bor_code"
   print idd_na
 end
 .endc

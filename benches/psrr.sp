@@ -1,4 +1,4 @@
-majvref supply rejection at 100 Hz and from 10 Hz to 10 MHz, codes 0, 6 and 15, pins on the supply
+majvref supply rejection of VREF and VBOR at 100 Hz and from 10 Hz to 10 MHz, lowest, default and highest codes, pins on the supply
 * ------------------------------------------------------------------------------
 * psrr.sp   Supply rejection through a 10 ohm source
 * ------------------------------------------------------------------------------
@@ -21,23 +21,31 @@ Rdata test_data 0 1k
 * The self-biased core also has a zero-current solution. The nodeset steers
 * the operating point towards the working one, and the start-up check below
 * decides whether it got there.
-.nodeset v(xdut.xcore.a)=0.3 v(xdut.xcore.b)={vdd-0.95} v(vref)=0.59
+.nodeset v(xdut.xcore.a)=0.3 v(xdut.xcore.b)={vdd-0.95} v(vref)=0.59 v(vbor)=1.2
 + v(xdut.xcore.timer)={vdd}
 
-.save v(vref) i(Vsupply)
+.save v(vref) v(vbor) i(Vsupply)
 
 .control
 * Each code is started afresh, checked and swept, and every figure is the
-* worst over the lowest, default and highest codes. A code whose operating
-* point is not the running core withholds every figure.
-let settled = vector(2)
+* worst over the lowest, default and highest codes, with the VBOR code taken
+* with the VREF code. A code whose operating point is not the running core
+* withholds every figure.
+let settled = vector(3)
 let running = 1
 let psrr_100hz_worst = 1000
 let psrr_1khz_worst = 1000
 let psrr_wideband_worst = 1000
 let pins_path_worst = -1000
+let vbor_100hz_worst = 1000
+let vbor_wideband_worst = 1000
 foreach code 0 $&default_code 15
+  let bor_code = $code
+  if $code = $&default_code
+    let bor_code = default_bcode
+  end
   alterparam code = $code
+  alterparam bcode = $&bor_code
   reset
 
 * ------------------------------------------------------------------------------
@@ -51,6 +59,8 @@ foreach code 0 $&default_code 15
   meas tran supply_settled avg i(Vsupply) from=1.9m to=2m
   let settled[0] = vref_settled
   let settled[1] = supply_settled
+  meas tran vbor_settled avg v(vbor) from=1.9m to=2m
+  let settled[2] = vbor_settled
 
 * ------------------------------------------------------------------------------
 * Operating point against the settled transient
@@ -61,8 +71,10 @@ foreach code 0 $&default_code 15
   let i_core_na = -1e9*i(Vsupply)
   let vref_op = v(vref)
   let vref_transient = settled[0]
+  let vbor_diff_pct = 100*abs(v(vbor) - settled[2])/abs(settled[2])
   echo "code $code: VREF $&vref_op V against $&vref_transient V, core $&i_core_na nA, differences $&vref_diff_pct % and $&supply_diff_pct %"
-  if vref_diff_pct > 2 | supply_diff_pct > 2
+  echo "code $code: VBOR code $&bor_code, VBOR differs from the transient by $&vbor_diff_pct %"
+  if vref_diff_pct > 2 | supply_diff_pct > 2 | vbor_diff_pct > 2
     let running = 0
   end
 
@@ -85,6 +97,17 @@ foreach code 0 $&default_code 15
   if least < psrr_wideband_worst
     let psrr_wideband_worst = least
   end
+  let vbor_rejection_db = -vdb(vbor)
+  meas ac vbor_100hz find vbor_rejection_db at=100
+  meas ac vbor_least min vbor_rejection_db from=10 to=10meg
+  let vbor_least_hz = maximum(real(frequency)*(vbor_rejection_db le vbor_least + 1e-3))
+  echo "code $code: VBOR $&vbor_100hz dB at 100 Hz, least $&vbor_least dB at $&vbor_least_hz Hz"
+  if vbor_100hz < vbor_100hz_worst
+    let vbor_100hz_worst = vbor_100hz
+  end
+  if vbor_least < vbor_wideband_worst
+    let vbor_wideband_worst = vbor_least
+  end
 
 * ------------------------------------------------------------------------------
 * Path through the pins alone
@@ -98,6 +121,9 @@ foreach code 0 $&default_code 15
   meas ac pins_peak max pins_gain_db from=10 to=10meg
   let pins_peak_hz = maximum(real(frequency)*(pins_gain_db ge pins_peak - 1e-3))
   echo "code $code: pins-only path peaks at $&pins_peak dB at $&pins_peak_hz Hz"
+  let vbor_pins_db = vdb(vbor)
+  meas ac vbor_pins_peak max vbor_pins_db from=10 to=10meg
+  echo "code $code: pins-only path to VBOR peaks at $&vbor_pins_peak dB"
   if pins_peak > pins_path_worst
     let pins_path_worst = pins_peak
   end
@@ -111,7 +137,10 @@ if running = 1
   let psrr_1khz_db = psrr_1khz_worst
   let psrr_wideband_db = psrr_wideband_worst
   let pins_path_db = pins_path_worst
+  let vbor_psrr_db = vbor_100hz_worst
+  let vbor_psrr_wideband_db = vbor_wideband_worst
   print psrr_db psrr_1khz_db psrr_wideband_db pins_path_db
+  print vbor_psrr_db vbor_psrr_wideband_db
 else
   echo "operating point is not the running core: no rejection figure"
 end

@@ -26,7 +26,7 @@ Rclk  test_clk  0 1k
 Rdata test_data 0 1k
 .include $ROOT/benches/fixture.spice
 
-.save v(vref) v(vdd) i(Vsupply) v(xdut.xcore.timer)
+.save v(vref) v(vbor) v(vdd) i(Vsupply) v(xdut.xcore.timer)
 
 .control
 * ------------------------------------------------------------------------------
@@ -50,9 +50,16 @@ compose origin     values 0    2.051m 0
 * and the supply current entering 1 % of its end value for good. The second
 * holds only once the kick and the timer charge have stopped. A kick that
 * never releases also leaves a steady supply current, so the timer must end
-* within 0.2 V of vdd or the case gives no value.
+* within 0.2 V of vdd or the case gives no value. VBOR's own time is the
+* instant it enters 1 % of its end value for good. Both trims run at their
+* default codes and then at code 0.
 foreach code $&default_code 0
+  let bor_code = 0
+  if $code = $&default_code
+    let bor_code = default_bcode
+  end
   alterparam code = $code
+  alterparam bcode = $&bor_code
   foreach run 1 2
     if $run = 1
       alterparam t_release = 100u
@@ -79,7 +86,10 @@ foreach code $&default_code 0
         meas tran timer_end avg v(xdut.xcore.timer) from=$&end_from_idd to=$&stop_idd
         meas tran vdd_end avg v(vdd) from=$&end_from_idd to=$&stop_idd
 
+        meas tran vbor_end avg v(vbor) from=$&end_from to=$&stop
         let vref_out = abs(v(vref) - vref_end) gt 0.01*abs(vref_end)
+        let vbor_out = abs(v(vbor) - vbor_end) gt 0.01*abs(vbor_end)
+        let t_vbor = maximum(time*vbor_out*(time ge start)*(time le stop))
         let supply_out = abs(i(Vsupply) - supply_end) gt 0.01*abs(supply_end)
         let t_vref = maximum(time*vref_out*(time ge start)*(time le stop))
         let t_supply = maximum(time*supply_out*(time ge start)*(time le stop_idd))
@@ -88,9 +98,11 @@ foreach code $&default_code 0
           let settle_us = 1e6*(t_supply - origin[index])
         end
         let idd_end_na = -1e9*supply_end
-        echo "code $code case $&index: VREF $&vref_end V, supply $&idd_end_na nA"
+        echo "code $code case $&index: VREF $&vref_end V, VBOR $&vbor_end V at code $&bor_code, supply $&idd_end_na nA"
         if vdd_end - timer_end < 0.2
+          let vbor_settle_us = 1e6*(t_vbor - origin[index])
           print settle_us
+          print vbor_settle_us
         else
           echo "kick not released: timer $&timer_end V against vdd $&vdd_end V, no start-up time"
         end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# record_nominal.py   Record the nominal VREF from the typical vref run
+# record_nominal.py   Record nominal VREF and VBOR from the typical run
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -11,50 +11,72 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NOMINAL = ROOT / "benches" / "nominal.spice"
 FIXTURE = ROOT / "benches" / "pins.spice"
 OUT = Path("build/nominal")
 LOG = OUT / "spec" / "vref" / "tt" / "run.log"
 COMMAND = ["signoff", "sim", "signoff/majvref.toml", "vref", "--corner", "tt", "--out", str(OUT)]
 
+# Output, file, printed figure, parameter, code parameter in the fixture
+NOMINALS = [
+    ("VREF", ROOT / "benches" / "nominal.spice",      "vref_v", "vref_nominal", "default_code"),
+    ("VBOR", ROOT / "benches" / "nominal_vbor.spice", "vbor_v", "vbor_nominal", "default_bcode"),
+]
+
+
+def recorded(path):
+    return path.exists() and "recorded on" in path.read_text()
+
 
 def main():
-    parser = argparse.ArgumentParser(description="Record the nominal VREF once, from the tt run of the vref bench at the default code.")
-    parser.add_argument("--again", action="store_true", help="overwrite a nominal that was already recorded")
+    parser = argparse.ArgumentParser(description="Record each nominal output once, from the tt run of the vref bench at the default codes.")
+    parser.add_argument("--again", action="store_true", help="overwrite nominals that were already recorded")
     arguments = parser.parse_args()
 
-    if NOMINAL.exists() and "recorded" in NOMINAL.read_text() and not arguments.again:
-        sys.exit(f"record_nominal: {NOMINAL.relative_to(ROOT)} is already recorded; the nominal is recorded once (--again overrides)")
+    wanted = [entry for entry in NOMINALS if arguments.again or not recorded(entry[1])]
+    if not wanted:
+        names = ", ".join(str(entry[1].relative_to(ROOT)) for entry in NOMINALS)
+        sys.exit(f"record_nominal: {names} are already recorded; each nominal is recorded once (--again overrides)")
 
-    # The bench reads the file it measures against, so a placeholder stands in
-    # for this run. The rows then miss and signoff exits non-zero, so only the
-    # printed vref_v decides.
-    previous = NOMINAL.read_text() if NOMINAL.exists() else None
-    NOMINAL.write_text("* placeholder while the nominal is recorded\n.param vref_nominal = 1\n")
+    codes = {}
+    fixture = FIXTURE.read_text()
+    for _, _, _, _, code_name in wanted:
+        found = re.findall(rf"^\.param\s+{code_name}\s*=\s*(\d+)\s*$", fixture, re.M)
+        if len(found) != 1:
+            sys.exit(f"record_nominal: {FIXTURE.relative_to(ROOT)} must hold exactly one '.param {code_name} = N' line")
+        codes[code_name] = found[0]
+
+    # The bench reads the files it measures against, so placeholders stand in
+    # for this run. Its rows then miss and signoff exits non-zero, so only the
+    # printed figures decide.
+    previous = {entry[1]: entry[1].read_text() if entry[1].exists() else None for entry in wanted}
+    for _, path, _, parameter, _ in wanted:
+        path.write_text(f"* placeholder while the nominal is recorded\n.param {parameter} = 1\n")
     done = subprocess.run(COMMAND, cwd=ROOT, capture_output=True, text=True)
     log = ROOT / LOG
-    found = re.findall(r"^vref_v\s*=\s*(\S+)\s*$", log.read_text(), re.M) if log.is_file() else []
-    if len(found) != 1:
-        if previous is not None:
-            NOMINAL.write_text(previous)
-        else:
-            NOMINAL.unlink()
-        sys.exit(f"record_nominal: the vref run failed or printed no single vref_v; see {LOG}\n{done.stdout}{done.stderr}")
-    value = float(found[0])
-    codes = re.findall(r"^\.param\s+default_code\s*=\s*(\d+)\s*$", FIXTURE.read_text(), re.M)
-    if len(codes) != 1:
-        sys.exit(f"record_nominal: {FIXTURE.relative_to(ROOT)} must hold exactly one '.param default_code = N' line")
+    text = log.read_text() if log.is_file() else ""
+    values = {}
+    for _, path, figure, _, _ in wanted:
+        found = re.findall(rf"^{figure}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            for restore, content in previous.items():
+                if content is None:
+                    restore.unlink()
+                else:
+                    restore.write_text(content)
+            sys.exit(f"record_nominal: the vref run failed or printed no single {figure}; see {LOG}\n{done.stdout}{done.stderr}")
+        values[path] = float(found[0])
 
     version = subprocess.run(["signoff", "--version"], capture_output=True, text=True).stdout.strip() or "signoff"
-    NOMINAL.write_text(
-        "* ------------------------------------------------------------------------------\n"
-        "* nominal.spice   Nominal VREF at the default trim code\n"
-        "* ------------------------------------------------------------------------------\n"
-        "* Generated by scripts/record_nominal.py and recorded once. Do not edit.\n"
-        f"* Run: {' '.join(COMMAND)} ({version}, extracted core, tt 1.8 V 27 C, code {codes[0]})\n"
-        f"* recorded on {datetime.date.today().isoformat()}\n"
-        f".param vref_nominal = {value:.6f}\n")
-    print(f"vref_nominal = {value:.6f} recorded in {NOMINAL.relative_to(ROOT)}")
+    for output, path, _, parameter, code_name in wanted:
+        path.write_text(
+            "* ------------------------------------------------------------------------------\n"
+            f"* {path.name}   Nominal {output} at its default trim code\n"
+            "* ------------------------------------------------------------------------------\n"
+            "* Generated by scripts/record_nominal.py and recorded once. Do not edit.\n"
+            f"* Run: {' '.join(COMMAND)} ({version}, extracted core, tt 1.8 V 27 C, code {codes[code_name]})\n"
+            f"* recorded on {datetime.date.today().isoformat()}\n"
+            f".param {parameter} = {values[path]:.6f}\n")
+        print(f"{parameter} = {values[path]:.6f} recorded in {path.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # A cleared trim register gives code 0 at power-up.
 POWER_UP_CODE = 0
 
+# VBOR's pins hold its default code while VREF is trimmed.
+VBOR_CODE = 5
+
 # ------------------------------------------------------------------------------
 # Timing, in seconds
 # ------------------------------------------------------------------------------
@@ -94,9 +97,16 @@ def deck(header, netlist, steps, waveform):
         lines += [f"Vtrim{bit} trim_level{bit} 0 {_pwl(trims[bit])}",
                   f"XTRIM{bit} trim_level{bit} trim_source{bit} logic logic_output",
                   f"Rtrim{bit} trim_source{bit} trim{bit} 1k"]
+    for bit in range(4):
+        level = "{vdd}" if (VBOR_CODE >> bit) & 1 else "0"
+        lines += [f"Vtrimb{bit} trimb_level{bit} 0 pwl(0 0 {RAMP} {level})",
+                  f"XTRIMB{bit} trimb_level{bit} trimb_source{bit} logic logic_output",
+                  f"Rtrimb{bit} trimb_source{bit} trimb{bit} 1k"]
     lines += [
-        "XDUT vdd 0 vref trim3 trim2 trim1 trim0 rst_n test_clk test_data pad majvref",
+        "XDUT vdd 0 vref vbor trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 rst_n test_clk test_data pad",
+        "+ majvref",
         "XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "XLOADB 0 vbor 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "Cpad pad 0 100p",
         "Rpad pad 0 1meg",
         ".save v(pad) v(vref)",

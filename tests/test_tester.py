@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 
 import pytest
 
@@ -72,6 +73,17 @@ def test_deck_powers_up_at_code_0(tmp_path):
         assert f"Vtrim{bit} trim_level{bit} 0 pwl(0 0 " in deck
         assert f"XTRIM{bit} trim_level{bit} trim_source{bit} logic logic_output" in deck
     assert "Glogic 0 logic vdd 0 1" in deck
+
+
+def test_deck_holds_vbor_at_its_default_code(tmp_path):
+    pins = (procedure.ROOT / "benches" / "pins.spice").read_text()
+    default = re.search(r"^\.param\s+default_bcode\s*=\s*(\d+)\s*$", pins, re.M)
+    assert default and int(default.group(1)) == procedure.VBOR_CODE
+    deck = procedure.deck("header.spice", "cells.spice", schedule(range(16)), tmp_path / "wave.txt")
+    for bit in range(4):
+        level = "{vdd}" if (procedure.VBOR_CODE >> bit) & 1 else "0"
+        assert f"Vtrimb{bit} trimb_level{bit} 0 pwl(0 0 {procedure.RAMP} {level})" in deck
+        assert f"XTRIMB{bit} trimb_level{bit} trimb_source{bit} logic logic_output" in deck
 
 
 def test_settled_steps_pass_and_slow_ones_fail(tmp_path):

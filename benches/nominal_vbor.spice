@@ -1,0 +1,2 @@
+* placeholder until the nominal is recorded
+.param vbor_nominal = 1
