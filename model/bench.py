@@ -36,6 +36,13 @@ TNOM = 300.15
 ISQP_GRID = numpy.logspace(-12, -6, 241)
 N2_GRID = numpy.linspace(-6, 6, 121)
 
+# VBOR mirror over MP2's two units, in narrow units of a quarter width
+S_BOR = 6 * 18.5 / 0.5
+SHARE_GEOMETRIC = 0.25
+LEG_GEOMETRIC = [0.25, 0.5, 1.0, 2.0]
+I_SHARE = 10e-9
+KNEE_GRID = numpy.logspace(-9, -5, 161)
+
 TEMPERATURES = [0, 10, 20, 30, 40, 50, 60, 70]
 LINE_TEMPERATURE = 30
 BASE_CODE = 0                  # base leg alone, for the current check
@@ -43,6 +50,15 @@ FIRST_CODE = 4
 SECOND_CODE = 11               # legs 0, 1 and 3, none of them leg 2
 CODES = [BASE_CODE, FIRST_CODE, SECOND_CODE]
 FACTORS = [1.2, 1.6, 2.2, 3.0, 4.1, 5.6, 7.6]   # K2 of code 0 to 15, with margin
+
+# VBOR codes, paired with CODES run by run: the default, and legs 1 to 3
+BOR_BASE_CODE = 0
+BOR_FIRST_CODE = 5
+BOR_SECOND_CODE = 14
+BOR_CODES = [BOR_BASE_CODE, BOR_FIRST_CODE, BOR_SECOND_CODE]
+# MP2 carries the divider current alone in the core, so the mirror is fitted
+# close to it
+MIRROR_FACTORS = [0.8, 1.0, 1.25]
 
 CURRENT_CHECK_PCT = 2.0
 
@@ -73,13 +89,16 @@ def write_deck(name, folder, values):
 
 
 def run_ngspice(deck, folder):
+    # Warnings go to their own file: written unbuffered into the same file,
+    # they split an echoed line wherever stdout's buffer happened to flush.
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    warnings = deck.with_suffix(".err")
+    with open(log, "w") as out, open(warnings, "w") as err:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
-    for line in text.splitlines():
+        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log} and {warnings}")
+    for line in text.splitlines() + warnings.read_text(errors="replace").splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "measure" in lowered and "failed" in lowered:
             raise BenchError(f"{deck.name}: {line.strip()} (see {log})")
@@ -186,6 +205,71 @@ def fit_diode(diode):
     }, float(numpy.max(numpy.abs(residual)) * 1e3)
 
 
+def fit_mirror(mirror):
+    """VBOR mirror: a narrow unit's share of a full unit, and the leg weights.
+
+    The share's excess over the geometric quarter is exponential in
+    temperature and a power of the unit current in weak inversion, and halves
+    at i_knee. The series legs' excess over their geometric weight halves at
+    i_stack. Both knees are taken from a grid, the rest by least squares.
+    """
+    kelvin = numpy.array([row["temperature"] + KELVIN for row in mirror])
+    unit = numpy.array([row["current"] / 2 for row in mirror])
+    base = numpy.array([row["base"] for row in mirror])
+    if numpy.any(base <= 0):
+        raise BenchError("mirror block: a base leg current is not positive")
+    share = base / unit
+    if numpy.any(share <= SHARE_GEOMETRIC):
+        raise BenchError("mirror block: a narrow unit carries no more than its geometric quarter")
+
+    best = None
+    basis = numpy.column_stack([numpy.ones_like(kelvin), kelvin - TNOM, numpy.log(unit / I_SHARE)])
+    for knee in KNEE_GRID:
+        rolloff = 1 + unit / knee
+        coefficients, *_ = numpy.linalg.lstsq(basis, numpy.log((share - SHARE_GEOMETRIC) * rolloff), rcond=None)
+        predicted = SHARE_GEOMETRIC + numpy.exp(basis @ coefficients) / rolloff
+        error = numpy.max(numpy.abs(numpy.log(predicted / share)))
+        if best is None or error < best[0]:
+            best = (error, knee, coefficients)
+    share_error, i_knee, (c0, c1, c2) = best
+    if i_knee in (KNEE_GRID[0], KNEE_GRID[-1]):
+        raise BenchError(f"mirror share fit rests on the edge of its grid (i_knee {i_knee:.3g} A)")
+
+    weights = {}
+    for leg in (2, 3):
+        weights[leg] = float(numpy.mean([row[f"leg{leg}"] / row["base"] for row in mirror]))
+    best = None
+    for knee in KNEE_GRID:
+        rolloff = 1 / (1 + unit / knee)
+        excess = []
+        error = 0
+        for leg in (0, 1):
+            weight = numpy.array([row[f"leg{leg}"] for row in mirror]) / base
+            geometric = LEG_GEOMETRIC[leg]
+            fitted = numpy.sum(rolloff * (weight - geometric)) / numpy.sum(rolloff ** 2)
+            excess.append(fitted)
+            error = max(error, numpy.max(numpy.abs((geometric + fitted * rolloff) / weight - 1)))
+        if best is None or error < best[0]:
+            best = (error, knee, excess)
+    leg_error, i_stack, excess = best
+    if i_stack in (KNEE_GRID[0], KNEE_GRID[-1]):
+        raise BenchError(f"mirror leg fit rests on the edge of its grid (i_stack {i_stack:.3g} A)")
+
+    return {
+        "s_bor": S_BOR,
+        "share": float(SHARE_GEOMETRIC + math.exp(c0)),
+        "share_tc": float(c1),
+        "share_exp": float(c2),
+        "i_share": I_SHARE,
+        "i_knee": float(i_knee),
+        "bor_leg0": float(LEG_GEOMETRIC[0] + excess[0]),
+        "bor_leg1": float(LEG_GEOMETRIC[1] + excess[1]),
+        "bor_leg2": weights[2],
+        "bor_leg3": weights[3],
+        "i_stack": float(i_stack),
+    }, float(share_error * 100), float(leg_error * 100)
+
+
 def model_card(parameters):
     lines = ["* Fitted by model/bench.py from the block runs of this folder",
              ".model majvref_fitted majvref_model"]
@@ -255,36 +339,57 @@ def bench(header, netlist, folder, vdd):
         raise BenchError(f"{deck.name}: {len(diode)} points, not {len(TEMPERATURES) * len(FACTORS)}")
     output, diode_error = fit_diode(diode)
 
-    parameters = {**divider, **output, "k1": K1, "k2_base": K2_BASE, "k2_lsb": K2_LSB}
+    # VBOR mirror against MP2
+    deck = write_deck("bor_block.sp", folder, {**common, "DIVIDER_CURRENTS": currents,
+                                               "FACTORS": " ".join(str(f) for f in MIRROR_FACTORS)})
+    text = run_ngspice(deck, folder)
+    mirror = rows(text, "mirror_run", ["temperature", "current", "base", "leg0", "leg1", "leg2", "leg3", "vbor"],
+                  deck.name)
+    if [row["temperature"] for row in mirror] != [t for t in TEMPERATURES for _ in MIRROR_FACTORS]:
+        raise BenchError(f"{deck.name}: {len(mirror)} points, not {len(MIRROR_FACTORS)} at each of {TEMPERATURES} C")
+    borgen, share_error, leg_error = fit_mirror(mirror)
+
+    parameters = {**divider, **output, "k1": K1, "k2_base": K2_BASE, "k2_lsb": K2_LSB, **borgen}
     (folder / "model_card.spice").write_text(model_card(parameters))
     (folder / "fit.json").write_text(json.dumps(parameters, indent=2) + "\n")
 
-    # Transistors and model, each at three codes
-    codes = " ".join(str(code) for code in CODES)
-    deck = write_deck("core_compare.sp", folder, {**common, "NETLIST": netlist, "CODES": codes})
+    # Transistors and model, each at three pairs of codes
+    codes = {"CODES": " ".join(str(code) for code in CODES),
+             "BOR_CODES": " ".join(str(code) for code in BOR_CODES)}
+    deck = write_deck("core_compare.sp", folder, {**common, **codes, "NETLIST": netlist})
     text = run_ngspice(deck, folder)
-    core = rows(text, "core_run", ["temperature", "code", "vref", "supply"], deck.name)
-    deck = write_deck("model_compare.sp", folder, {**common, "CODES": codes})
+    core = rows(text, "core_run", ["temperature", "code", "bor_code", "vref", "vbor", "vbor_before", "supply"],
+                deck.name)
+    deck = write_deck("model_compare.sp", folder, {**common, **codes})
     text = run_ngspice(deck, folder)
-    model = rows(text, "model_run", ["temperature", "code", "vref", "supply"], deck.name)
+    model = rows(text, "model_run", ["temperature", "code", "bor_code", "vref", "vbor", "supply"], deck.name)
 
     def table(found, name):
         keyed = {(row["temperature"], int(row["code"])): row for row in found}
         wanted = {(float(t), c) for t in TEMPERATURES for c in CODES}
         if len(found) != len(wanted) or set(keyed) != wanted:
             raise BenchError(f"{name}: runs do not cover {TEMPERATURES} C at codes {CODES}")
+        pairs = dict(zip(CODES, BOR_CODES))
+        for (temperature, code), row in keyed.items():
+            if int(row["bor_code"]) != pairs[code]:
+                raise BenchError(f"{name}: VREF code {code} ran with VBOR code {row['bor_code']:g}, "
+                                 f"not {pairs[code]}")
         return keyed
 
     core, model = table(core, "core_compare.sp"), table(model, "model_compare.sp")
 
     # A divider resting at zero current would be far from the core's current.
-    # The base leg alone is compared, so that a trim leg's error is left to
-    # the model's figure.
+    # The base legs alone are compared, so that a trim leg's error is left to
+    # the model's figures. The VBOR base leg is taken from the mirror block at
+    # the divider current.
     block = {row["temperature"]: row for row in bias}
+    at_divider = mirror[MIRROR_FACTORS.index(1.0)::len(MIRROR_FACTORS)]
+    bor_base = {int(row["temperature"]): row["base"] for row in at_divider}
     current_errors = []
     for temperature in TEMPERATURES:
         row = core[(float(temperature), BASE_CODE)]
-        predicted = -block[temperature]["supply"] + k2(BASE_CODE) * block[temperature]["i_mn2"]
+        predicted = (-block[temperature]["supply"] + k2(BASE_CODE) * block[temperature]["i_mn2"]
+                     + bor_base[temperature])
         current_errors.append(100 * abs(predicted / -row["supply"] - 1))
     current_check = max(current_errors)
     if current_check > CURRENT_CHECK_PCT:
@@ -300,6 +405,20 @@ def bench(header, netlist, folder, vdd):
             errors.append(abs(error))
         print(f"{temperature:8.0f} C  {code:4d}  {core[key]['vref']:.6f}  {model[key]['vref']:.6f}"
               f"  {error:+8.3f}  {-1e9 * core[key]['supply']:7.2f}  {-1e9 * model[key]['supply']:7.2f}")
+
+    print("temperature  code  core vbor   model vbor  error mV  settle mV")
+    bor_errors = []
+    settling = []
+    for key in sorted(core):
+        temperature, code = key
+        bor_code = int(core[key]["bor_code"])
+        error = 1e3 * (model[key]["vbor"] - core[key]["vbor"])
+        drift = 1e3 * (core[key]["vbor"] - core[key]["vbor_before"])
+        settling.append(abs(drift))
+        if bor_code != BOR_BASE_CODE:
+            bor_errors.append(abs(error))
+        print(f"{temperature:8.0f} C  {bor_code:4d}  {core[key]['vbor']:.6f}  {model[key]['vbor']:.6f}"
+              f"  {error:+8.3f}  {drift:+9.3f}")
     for name, value in parameters.items():
         print(f"parameter {name} = {value:.6g}")
     print("block runs on the schematic cells, transistors on the extracted core")
@@ -307,6 +426,10 @@ def bench(header, netlist, folder, vdd):
     print(f"diode_fit_error_mv = {diode_error:.4f}")
     print(f"block_current_error_pct = {current_check:.3f}")
     print(f"model_error_mv = {max(errors):.4f}")
+    print(f"mirror_share_fit_error_pct = {share_error:.4f}")
+    print(f"mirror_leg_fit_error_pct = {leg_error:.4f}")
+    print(f"vbor_settling_mv = {max(settling):.4f}")
+    print(f"vbor_model_error_mv = {max(bor_errors):.4f}")
     return 0
 
 

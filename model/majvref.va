@@ -8,10 +8,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module majvref_model(vdd, vss, trim3, trim2, trim1, trim0, vref);
-    inout  vdd, vss, vref;
-    input  trim3, trim2, trim1, trim0;
-    electrical vdd, vss, trim3, trim2, trim1, trim0, vref;
+module majvref_model(vdd, vss, trim3, trim2, trim1, trim0, trimb3, trimb2, trimb1, trimb0, vref, vbor);
+    inout  vdd, vss, vref, vbor;
+    input  trim3, trim2, trim1, trim0, trimb3, trimb2, trimb1, trimb0;
+    electrical vdd, vss, trim3, trim2, trim1, trim0, trimb3, trimb2, trimb1, trimb0, vref, vbor;
 
     // Divider current, eq. (9)
     // V_THN = V_THN0 - beta_N*T leaves exp(beta_N/(m k/q)) as a constant
@@ -42,7 +42,25 @@ module majvref_model(vdd, vss, trim3, trim2, trim1, trim0, vref);
     parameter real k2_base = 2.0 from (0:inf);       // base leg, four units
     parameter real k2_lsb  = 0.25 from (0:inf);      // leg 0, half a unit
 
+    // VBOR mirror of narrow units, each diode MP4's law at its own size
+    // A narrow unit passes far more than its quarter of a full unit's current
+    // in weak inversion, and falls back toward the quarter as the unit nears
+    // moderate inversion. The series legs behave alike against one narrow
+    // unit, so they share one knee.
+    parameter real s_bor      = 222 from (0:inf);          // each diode, 6 fingers of 18.5/0.5
+    parameter real share      = 0.75 from (0.25:inf);      // narrow over full unit, weak inversion, tnom and i_share
+    parameter real share_tc   = 0.0;                       // share excess against temperature, 1/K
+    parameter real share_exp  = 0.0;                       // share excess against unit current, power
+    parameter real i_share    = 10e-9 from (0:inf);        // unit current of share, A
+    parameter real i_knee     = 200e-9 from (0:inf);       // unit current where the excess halves, A
+    parameter real bor_leg0   = 0.35 from (0:inf);         // four in series, weak inversion, narrow units
+    parameter real bor_leg1   = 0.6 from (0:inf);          // two in series, weak inversion, narrow units
+    parameter real bor_leg2   = 1.0 from (0:inf);          // one, narrow units
+    parameter real bor_leg3   = 2.0 from (0:inf);          // two in parallel, narrow units
+    parameter real i_stack    = 10e-9 from (0:inf);        // unit current where the series legs' excess halves, A
+
     real vt, t, code, k2, i_mn2, i_mp4, i_sqp, i_f, sqrt_f, vthp, vsg, r_out;
+    real i_unit, share_now, stack, k_bor, i_bor, i_fb, sqrt_fb, vbor_target, r_bor;
 
     analog begin
         t  = $temperature;
@@ -71,7 +89,26 @@ module majvref_model(vdd, vss, trim3, trim2, trim1, trim0, vref);
         r_out = mp * vt * (1 + sqrt_f) / (2 * i_mp4);
         I(vref, vss) <+ (V(vref, vss) - vsg) / r_out;
 
-        // Supply current of the three branches
-        I(vdd, vss) <+ (1 + k1) * i_mn2 + i_mp4;
+        // VBOR mirror in narrow units
+        i_unit    = i_mn2 / 2;
+        share_now = 0.25 + (share - 0.25) * exp(share_tc * (t - tnom))
+                  * pow(i_unit / i_share, share_exp) / (1 + i_unit / i_knee);
+        stack = 1 / (1 + i_unit / i_stack);
+        k_bor = 1
+              + (V(trimb0, vss) > 0.5 * V(vdd, vss) ? 0.25 + (bor_leg0 - 0.25) * stack : 0)
+              + (V(trimb1, vss) > 0.5 * V(vdd, vss) ? 0.5 + (bor_leg1 - 0.5) * stack : 0)
+              + (V(trimb2, vss) > 0.5 * V(vdd, vss) ? bor_leg2 : 0)
+              + (V(trimb3, vss) > 0.5 * V(vdd, vss) ? bor_leg3 : 0);
+        i_bor = k_bor * share_now * i_unit;
+
+        // Two stacked diodes, each eq. (10) at I_bor
+        i_fb    = i_bor / (s_bor * i_sqp);
+        sqrt_fb = sqrt(1 + i_fb);
+        vbor_target = 2 * (vthp + mp * vt * (sqrt_fb - 2 + ln(sqrt_fb - 1)));
+        r_bor = 2 * mp * vt * (1 + sqrt_fb) / (2 * i_bor);
+        I(vbor, vss) <+ (V(vbor, vss) - vbor_target) / r_bor;
+
+        // Supply current of the four branches
+        I(vdd, vss) <+ (1 + k1) * i_mn2 + i_mp4 + i_bor;
     end
 endmodule

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# record.py   VREF against code and temperature from the model
+# record.py   VREF and VBOR against code and temperature from the model
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -19,7 +19,11 @@ TEMPERATURES = sorted(set(range(0, 71, 5)) | {27})
 
 
 def record(corner, fits, folder):
-    """Run the fitted model of one corner over every code and temperature."""
+    """Run the fitted model of one corner over every code and temperature.
+
+    Each run sets the VREF and VBOR codes alike, because the model's two
+    outputs share no trim leg.
+    """
     fitted = fits / corner / "spec" / "model" / corner
     needed = [fitted / name for name in ("header.spice", "model_card.spice", "majvref.osdi")]
     for path in needed:
@@ -35,14 +39,16 @@ def record(corner, fits, folder):
         "ROOT": ROOT,
         "TEMPERATURES": " ".join(str(t) for t in TEMPERATURES),
         "CODES": " ".join(str(c) for c in CODES),
+        "BOR_CODES": " ".join(str(c) for c in CODES),
     })
-    found = rows(run_ngspice(deck, run), "model_run", ["temperature", "code", "vref", "supply"], deck.name)
+    found = rows(run_ngspice(deck, run), "model_run", ["temperature", "code", "bor_code", "vref", "vbor", "supply"],
+                 deck.name)
     if len(found) != len(CODES) * len(TEMPERATURES):
         raise BenchError(f"{corner}: {len(found)} model points, not {len(CODES) * len(TEMPERATURES)}")
     return found
 
 
-def plot(table, commit, out):
+def plot(table, commit, out, output="vref", label="VREF"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -52,12 +58,12 @@ def plot(table, commit, out):
     colours = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
     for corner in CORNERS:
         for temperature, style in styles.items():
-            picked = sorted((r["code"], r["vref"]) for r in table if r["corner"] == corner
+            picked = sorted((r["code"], r[output]) for r in table if r["corner"] == corner
                             and r["temperature"] == temperature)
             axes.plot([p[0] for p in picked], [1e3 * p[1] for p in picked], style,
                       color=colours[corner], marker=".", label=f"{corner}, {temperature} C")
     axes.set_xlabel("Trim code")
-    axes.set_ylabel("VREF (mV)")
+    axes.set_ylabel(f"{label} (mV)")
     axes.set_xticks(CODES)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=3)
@@ -69,17 +75,18 @@ def plot(table, commit, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 model/record.py",
-                                     description="VREF against trim code and temperature from the fitted model at every corner.")
+                                     description="VREF and VBOR against trim code and temperature from the fitted model at every corner.")
     parser.add_argument("--fits", default=str(ROOT / "build" / "model"), help="folder of the make model runs")
     parser.add_argument("--out", default=str(ROOT / "build" / "model" / "record"), help="run folder")
-    parser.add_argument("--plot", default=str(ROOT / "doc" / "vref_code.png"), help="plot written from the record")
+    parser.add_argument("--plot", default=str(ROOT / "doc" / "vref_code.png"), help="VREF plot written from the record")
+    parser.add_argument("--bor-plot", default=str(ROOT / "doc" / "vbor_code.png"), help="VBOR plot written from the record")
     arguments = parser.parse_args(argv)
 
-    folder = Path(arguments.out)
+    folder = Path(arguments.out).resolve()
     table = []
     try:
         for corner in CORNERS:
-            for row in record(corner, Path(arguments.fits), folder):
+            for row in record(corner, Path(arguments.fits).resolve(), folder):
                 table.append({"corner": corner, **row})
     except BenchError as problem:
         print(f"model record: {problem}", file=sys.stderr)
@@ -87,20 +94,24 @@ def main(argv=None):
 
     with open(folder / "record.csv", "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["corner", "temperature_c", "code", "vref_v", "supply_na"])
+        writer.writerow(["corner", "temperature_c", "code", "vref_v", "vbor_v", "supply_na"])
         for row in table:
             writer.writerow([row["corner"], f"{row['temperature']:g}", int(row["code"]),
-                             f"{row['vref']:.6f}", f"{-1e9 * row['supply']:.3f}"])
+                             f"{row['vref']:.6f}", f"{row['vbor']:.6f}", f"{-1e9 * row['supply']:.3f}"])
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     plot(table, commit, arguments.plot)
+    plot(table, commit, arguments.bor_plot, "vbor", "VBOR")
 
-    print("corner    code   VREF at 0 C   27 C     70 C (mV)")
+    print("corner    code   VREF at 0 C   27 C     70 C   VBOR at 0 C   27 C     70 C (mV)")
     for corner in CORNERS:
         for code in CODES:
-            values = {r["temperature"]: r["vref"] for r in table if r["corner"] == corner and r["code"] == code}
-            print(f"{corner:8s}  {code:4d}  {1e3 * values[0]:9.2f}  {1e3 * values[27]:7.2f}  {1e3 * values[70]:7.2f}")
-    print(f"record in {folder / 'record.csv'}, plot in {arguments.plot}")
+            picked = [r for r in table if r["corner"] == corner and r["code"] == code]
+            vref = {r["temperature"]: r["vref"] for r in picked}
+            vbor = {r["temperature"]: r["vbor"] for r in picked}
+            print(f"{corner:8s}  {code:4d}  {1e3 * vref[0]:9.2f}  {1e3 * vref[27]:7.2f}  {1e3 * vref[70]:7.2f}"
+                  f"  {1e3 * vbor[0]:10.2f}  {1e3 * vbor[27]:7.2f}  {1e3 * vbor[70]:7.2f}")
+    print(f"record in {folder / 'record.csv'}, plots in {arguments.plot} and {arguments.bor_plot}")
     return 0
 
 
