@@ -970,3 +970,50 @@ Fix
    transconductance into 1 ohm. The noise bench at ff_hot then gave
    372 nV/rtHz at 100 Hz, as on commit e89b569, and the psrr bench at ss_cold
    and the pad bench at tt gave the same figures as before the change.
+
+40. Narrow mirror units do not scale with their width
+=====================================================
+
+What failed
+   The first majvref_borgen on the schematic gave VBOR at 1.272 V at tt
+   against 1.186 V for twice VREF. Its mirror followed the plan: a base of
+   four units and legs of a half to four units, each unit a quarter of the
+   bias mirror's width (w = 1, l = 8). The VBOR branch drew 39 nA at code 6
+   and would have drawn 64 nA at code 15, which puts the whole IP near
+   201 nA at tt against 200 nA.
+
+Cause
+   In this kit a narrow pfet passes far more than its width's share in weak
+   inversion. A sweep of single devices at the bias mirror's gate voltage
+   gave 0.77 of a full unit's current for w = 1 and 0.73 to 0.78 for any
+   width from 0.64 to 2 um (tt, 27 C). Current per gate area is then about
+   three times a full unit's, so four narrow units carry three units of
+   current.
+
+Fix
+   The base leg is one narrow unit, and the two finest legs are series
+   stacks of four and two narrow units (a quarter and a half). Ten narrow
+   units give 2.5 unit gate areas on b. The branch draws 13 nA at the
+   default code 5 and 27 nA at code 15, and the idd bench on the schematic
+   gave 164.7 nA at tt with both trims at code 15.
+
+41. VBOR bent down at the hot end
+=================================
+
+What failed
+   With diodes of eight fingers, at MP4's current density, the drift bench
+   on the schematic gave 196.7 ppm/C for VBOR at ss_cold and 182.4 ppm/C at
+   ff_hot, against 164.5 and 145.3 for VREF. VBOR fell by 15 mV from 40 to
+   70 C at ff_hot while VREF rose by 6 mV.
+
+Cause
+   A narrow unit's share of a full unit's current fell from 0.75 at 40 C to
+   0.58 at 70 C at ff_hot, as the units leave weak inversion and the narrow
+   device's edge conduction counts for less. The VBOR diodes' current density
+   falls with it, and each of the two diodes loses its PTAT share.
+
+Fix
+   Six fingers a diode, which raises the density by 1.4 and tilts VBOR back.
+   The drift bench on the schematic then gave 113.6 ppm/C at ss_cold and
+   113.0 ppm/C at ff_hot (seven fingers gave 158.3 and 144.4). VBOR sits at
+   1.20 to 1.23 V.

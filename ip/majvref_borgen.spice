@@ -16,9 +16,12 @@
 * VREF's and the gate area on b at 2.5 units in all.
 XMB     vbor b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base leg, one narrow unit
 
-* Trim legs, binary weighted in quarter narrow units
-* With a base of one unit the range runs from 1 to 4.75 units, and code 5
-* (2.25 units) sits at its middle in ln, which is what VBOR follows.
+* Trim legs
+* Meant as a quarter, a half, one and two narrow units. The series stacks
+* carry more than their share in weak inversion (0.36 to 0.40 and 0.62 to 0.66
+* of a unit in the model's block runs), so the steps at codes 4, 8 and 12 are
+* small, but every step still raises VBOR. The range runs from 1 to about
+* 5 units, and code 5 sits near its middle in ln, which VBOR follows.
 * Each switch is a pfet on the drain side, on with its gate at vss, because an
 * nfet with its source near 1.2 V barely conducts at 1.62 V.
 XMBT0_0 bd0  b bm02 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg 0, four narrow units in series
