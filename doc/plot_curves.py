@@ -25,10 +25,12 @@ CORNERS = [
 
 # Curve, bench, file, columns as wrdata names them, least number of rows
 WAVEFORMS = {
-    "temperature": ("temperature", "temperature.txt", ["temp_c", "vref_v"], 16),
-    "supply":      ("supply",      "supply.txt",      ["vdd_v", "vref_v"], 13),
+    "temperature": ("temperature", "temperature.txt", ["temp_c", "vref_v", "vbor_v"], 16),
+    "supply":      ("supply",      "supply.txt",      ["vdd_v", "vref_v", "vbor_v"], 18),
     "line":        ("supply",      "line.txt",        ["vdd_v", "vref_code0_v", "vref_code6_v", "vref_code15_v"], 2),
-    "rejection":   ("rejection",   "rejection.txt",   ["frequency", "rejection_db", "rejection_quiet_db"], 141),
+    "rejection":   ("rejection",   "rejection.txt",
+                    ["frequency", "rejection_db", "rejection_quiet_db", "vbor_rejection_db",
+                     "vbor_rejection_quiet_db"], 141),
     "startup":     ("startup",     "startup.txt",     ["time", "vdd_v", "vref_v", "supply_a"], 100),
     "pad":         ("pad",         "pad.txt",         ["time", "test_en_v", "vref_v", "pad_v"], 100),
     "noise":       ("noise",       "noise.txt",       ["frequency", "density_v_rthz"], 121),
@@ -61,8 +63,11 @@ NOISE_WIDE_BAND    = (10, 1e5)
 NOISE_SPOTS        = (100, 1e3)
 ROUT_FREQUENCY     = 1
 LOAD_CURRENT       = 1e-9
+TEMPERATURE_SPAN   = (0, 70)
 DRIFT_TEMPERATURES = [0, 10, 20, 30, 40, 50, 60, 70]
 LINE_SUPPLIES      = (1.62, 1.98)
+VBOR_SUPPLIES      = (1.40, 1.98)
+VBOR_SPOT_SUPPLIES = (1.50, 1.62)
 FIXED_CODES        = (0, 6, 15)
 
 # A sweep's last frequency falls short of its stop by rounding, as in
@@ -97,8 +102,10 @@ def read_waveform(path, columns, least_rows):
         raise CurveError(f"{path}: missing (the run failed or make curves was not run; see run.log beside it)")
     lines = path.read_text().splitlines()
     if not lines or lines[0].split() != columns:
-        found = lines[0].split() if lines else "nothing"
-        raise CurveError(f"{path}: header is {found}, expected {columns}")
+        found = lines[0].split() if lines else []
+        missing = [name for name in columns if name not in found]
+        lacking = f" (no column {', '.join(missing)})" if missing else ""
+        raise CurveError(f"{path}: header is {found or 'nothing'}, expected {columns}{lacking}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -189,20 +196,41 @@ def first_rise(time, value, threshold):
     return time[first] + share * (time[first + 1] - time[first])
 
 
-def vref_at_temperature(curve, temperature):
-    return value_at(curve["temp_c"], curve["vref_v"], temperature, f"temperature curve, {temperature} C")
+def at_temperature(curve, temperature, column="vref_v"):
+    return value_at(curve["temp_c"], curve[column], temperature, f"temperature curve, {temperature} C")
+
+
+def range_ends(curve, column):
+    return [value_at(curve["vdd_v"], curve[column], supply, f"supply curve, {supply:.2f} V")
+            for supply in LINE_SUPPLIES]
 
 
 def line_sensitivity_mv_per_v(curve):
-    supply, vref = curve["vdd_v"], curve["vref_v"]
-    return 1e3 * (vref[-1] - vref[0]) / (supply[-1] - supply[0])
+    """VREF's slope between the ends of the supply range, wherever the sweep starts."""
+    low, high = range_ends(curve, "vref_v")
+    return 1e3 * (high - low) / (LINE_SUPPLIES[1] - LINE_SUPPLIES[0])
 
 
-def rejection_at(curve, frequency):
+def in_range(curve):
+    """The supply curve from 1.62 V up, as VREF is quoted."""
+    inside = curve["vdd_v"] >= LINE_SUPPLIES[0] - 1e-9
+    return {name: values[inside] for name, values in curve.items()}
+
+
+def vbor_against_supply(curve):
+    """VBOR at the spot supplies, after checking that the sweep spans 1.40 to 1.98 V."""
+    supply = curve["vdd_v"]
+    low, high = VBOR_SUPPLIES
+    if not (math.isclose(supply[0], low, abs_tol=1e-9) and math.isclose(supply[-1], high, abs_tol=1e-9)):
+        raise CurveError(f"supply curve runs from {supply[0]:g} to {supply[-1]:g} V, expected {low:g} to {high:g} V")
+    return [value_at(supply, curve["vbor_v"], point, f"supply curve, {point:.2f} V") for point in VBOR_SPOT_SUPPLIES]
+
+
+def rejection_at(curve, frequency, column="rejection_db"):
     frequencies = curve["frequency"]
     if not frequencies[0] <= frequency <= frequencies[-1]:
         raise CurveError(f"rejection curve does not reach {frequency:g} Hz")
-    return np.interp(np.log10(frequency), np.log10(frequencies), curve["rejection_db"])
+    return np.interp(np.log10(frequency), np.log10(frequencies), curve[column])
 
 
 def least_rejection(curve, column):
@@ -262,13 +290,27 @@ def load_shift(curve):
     return vref[1] - vref[0]
 
 
-def box_drift_ppm(temperature, vref):
+def box_ppm(temperature, value):
     """Box drift, (max - min) / (mean x temperature span), in ppm/C."""
+    span = temperature[-1] - temperature[0]
+    return 1e6 * (np.max(value) - np.min(value)) / (np.mean(value) * span)
+
+
+def box_drift_ppm(temperature, vref):
     expected = DRIFT_TEMPERATURES
     if len(temperature) != len(expected) or not np.allclose(temperature, expected, rtol=0, atol=1e-9):
         raise CurveError(f"drift: temperatures are {list(temperature)}, expected {DRIFT_TEMPERATURES}")
-    span = temperature[-1] - temperature[0]
-    return 1e6 * (np.max(vref) - np.min(vref)) / (np.mean(vref) * span)
+    return box_ppm(temperature, vref)
+
+
+def vbor_drift_ppm(curve):
+    """VBOR's box drift over every point of the temperature curve."""
+    temperature = curve["temp_c"]
+    low, high = TEMPERATURE_SPAN
+    if temperature[0] != low or temperature[-1] != high:
+        raise CurveError(f"temperature curve runs from {temperature[0]:g} to {temperature[-1]:g} C, "
+                         f"expected {low} to {high} C")
+    return box_ppm(temperature, curve["vbor_v"])
 
 
 def drift_table(curve, trim_code):
@@ -285,7 +327,7 @@ def line_by_code(curve, supply_curve):
     """Line sensitivity at each fixed code, with code 6 checked against the supply sweep."""
     if not np.allclose(curve["vdd_v"], LINE_SUPPLIES, rtol=0, atol=1e-9):
         raise CurveError(f"line: supplies are {list(curve['vdd_v'])} V, expected {list(LINE_SUPPLIES)}")
-    sweep_ends = supply_curve["vref_v"][[0, -1]]
+    sweep_ends = range_ends(supply_curve, "vref_v")
     if not np.allclose(curve["vref_code6_v"], sweep_ends, rtol=0, atol=1e-9):
         raise CurveError("line: code 6 does not match the ends of the supply sweep")
     return {code: line_sensitivity_mv_per_v({"vdd_v": curve["vdd_v"], "vref_v": curve[f"vref_code{code}_v"]})
@@ -327,16 +369,23 @@ def measure(data):
             entry, vref_before, pad_settle = pad_entry(data[corner, "pad"])
             drift = drift_table(data[corner, "drift"], data[corner, "trim_code"])
             line = line_by_code(data[corner, "line"], data[corner, "supply"])
+            vbor_low, vbor_minimum = vbor_against_supply(data[corner, "supply"])
             noise = data[corner, "noise"]
             figures[corner] = {
-                "vref_0":        vref_at_temperature(data[corner, "temperature"], 0),
-                "vref_27":       vref_at_temperature(data[corner, "temperature"], 27),
-                "vref_70":       vref_at_temperature(data[corner, "temperature"], 70),
+                "vref_0":        at_temperature(data[corner, "temperature"], 0),
+                "vref_27":       at_temperature(data[corner, "temperature"], 27),
+                "vref_70":       at_temperature(data[corner, "temperature"], 70),
                 "line_code6":    line_sensitivity_mv_per_v(data[corner, "supply"]),
                 "rejection_100": rejection_at(data[corner, "rejection"], 100),
                 "rejection_1k":  rejection_at(data[corner, "rejection"], 1e3),
                 "rejection_least": least_rejection(data[corner, "rejection"], "rejection_db")[0],
                 "rejection_least_quiet": least_rejection(data[corner, "rejection"], "rejection_quiet_db")[0],
+                "vbor_27":       at_temperature(data[corner, "temperature"], 27, "vbor_v"),
+                "vbor_drift":    vbor_drift_ppm(data[corner, "temperature"]),
+                "vbor_1v50":     vbor_low,
+                "vbor_1v62":     vbor_minimum,
+                "vbor_rejection_100": rejection_at(data[corner, "rejection"], 100, "vbor_rejection_db"),
+                "vbor_rejection_least": least_rejection(data[corner, "rejection"], "vbor_rejection_db")[0],
                 "startup_us":    1e6 * settle,
                 "pad_settle_us": 1e6 * pad_settle,
                 "entry":         entry,
@@ -389,6 +438,12 @@ SUMMARY_ROWS = [
     ("Box drift, code 6",           "ppm/C",   "drift_code6",   "{:.2f}"),
     ("Box drift, code 15",          "ppm/C",   "drift_code15",  "{:.2f}"),
     ("Box drift, tester's code",    "ppm/C",   "drift_tester",  "{:.2f}"),
+    ("VBOR at 27 C",                "V",       "vbor_27",       "{:.5f}"),
+    ("VBOR box drift, 0 to 70 C",   "ppm/C",   "vbor_drift",    "{:.2f}"),
+    ("VBOR at 1.50 V supply",       "V",       "vbor_1v50",     "{:.5f}"),
+    ("VBOR at 1.62 V supply",       "V",       "vbor_1v62",     "{:.5f}"),
+    ("VBOR rejection at 100 Hz",    "dB",      "vbor_rejection_100", "{:.2f}"),
+    ("VBOR least rejection, 10 Hz-10 MHz", "dB", "vbor_rejection_least", "{:.2f}"),
 ]
 
 # Figures of the per-corner summary, which the datasheet quotes
@@ -399,7 +454,8 @@ CORNER_FIGURES = [row for key in CORNER_KEYS for row in SUMMARY_ROWS if row[2] =
 
 METHODS = """\
 Every figure is read from the waveform files of the same runs as the plots,
-at the default trim code 6 where no code is named, without mismatch.
+at the default trim codes (6 for VREF, 5 for VBOR) where no code is named,
+without mismatch.
 - VREF at 0, 27 and 70 C: mean VREF over 1.9 to 2.0 ms of a 2 ms start-up
   transient at that temperature, at the corner's process and supply
   (benches/curves/temperature.sp).
@@ -432,11 +488,17 @@ at the default trim code 6 where no code is named, without mismatch.
 - Box drift: (max - min) / (mean x 70 C) of VREF settled at 0, 10, ..., 70 C
   at the corner's process and supply, at codes 0, 6 and 15 and at the code
   that the production tester chose at 27 C at that corner
-  (benches/curves/drift.sp, tester from signoff/majvref.toml trim)."""
+  (benches/curves/drift.sp, tester from signoff/majvref.toml trim).
+- VBOR: settled as VREF in the same start-ups. Its box drift is
+  (max - min) / (mean x 70 C) over every point of the temperature curve, 0 to
+  70 C. The supply sweep runs down to 1.40 V, below the 1.62 V minimum, for
+  the brown-out comparator, and VBOR is read there at 1.50 and 1.62 V.
+  Rejection is -20 log10 |vbor / vdd| of the first sweep, with the
+  pins on the supply, and VBOR's operating point is checked as VREF's."""
 
 
 def summary(figures, source):
-    width = 30
+    width = 36
     lines = [f"majvref datasheet figures, {source}", ""]
     lines.append(f"{'Figure':<{width}}{'Unit':<9}" + "".join(f"{corner:>10}" for corner, *_ in CORNERS))
     for label, unit, key, layout in SUMMARY_ROWS:
@@ -478,15 +540,15 @@ def finish(figure, axes, source, path):
     plt.close(figure)
 
 
-def plot_temperature(data, source, path):
+def plot_temperature(data, source, path, column="vref_v", name="VREF", code=6):
     figure, (axis,) = new_figure()
     for corner, process, supply, _, colour in CORNERS:
         curve = data[corner, "temperature"]
-        axis.plot(curve["temp_c"], 1e3 * curve["vref_v"], "o-", color=colour, markersize=3, linewidth=1.2,
+        axis.plot(curve["temp_c"], 1e3 * curve[column], "o-", color=colour, markersize=3, linewidth=1.2,
                   label=f"{process}, {supply}")
     axis.set_xlabel("Temperature (C)", fontsize=9)
-    axis.set_ylabel("VREF (mV)", fontsize=9)
-    axis.set_title("VREF against temperature, code 6", fontsize=10)
+    axis.set_ylabel(f"{name} (mV)", fontsize=9)
+    axis.set_title(f"{name} against temperature, code {code}", fontsize=10)
     axis.set_xlim(0, 70)
     axis.legend(fontsize=8, title="Process, supply", title_fontsize=8)
     finish(figure, [axis], source, path)
@@ -495,13 +557,30 @@ def plot_temperature(data, source, path):
 def plot_supply(data, figures, source, path):
     figure, (axis,) = new_figure()
     for corner, process, _, temperature, colour in CORNERS:
-        curve = data[corner, "supply"]
+        curve = in_range(data[corner, "supply"])
         axis.plot(curve["vdd_v"], 1e3 * curve["vref_v"], "o-", color=colour, markersize=3, linewidth=1.2,
                   label=f"{process}, {temperature} ({figures[corner]['line_code6']:.1f} mV/V)")
     axis.set_xlabel("Supply (V)", fontsize=9)
     axis.set_ylabel("VREF (mV)", fontsize=9)
     axis.set_title("VREF against supply, code 6", fontsize=10)
-    axis.set_xlim(1.62, 1.98)
+    axis.set_xlim(*LINE_SUPPLIES)
+    axis.legend(fontsize=8, title="Process, temperature", title_fontsize=8)
+    finish(figure, [axis], source, path)
+
+
+def plot_vbor_supply(data, source, path):
+    figure, (axis,) = new_figure()
+    for corner, process, _, temperature, colour in CORNERS:
+        curve = data[corner, "supply"]
+        axis.plot(curve["vdd_v"], 1e3 * curve["vbor_v"], "o-", color=colour, markersize=3, linewidth=1.2,
+                  label=f"{process}, {temperature}")
+    axis.axvline(LINE_SUPPLIES[0], color="0.5", linewidth=0.8, linestyle=":")
+    axis.text(LINE_SUPPLIES[0] + 0.005, 0.04, "1.62 V supply minimum", transform=axis.get_xaxis_transform(),
+              fontsize=7, color="0.4")
+    axis.set_xlabel("Supply (V)", fontsize=9)
+    axis.set_ylabel("VBOR (mV)", fontsize=9)
+    axis.set_title("VBOR against supply, code 5", fontsize=10)
+    axis.set_xlim(*VBOR_SUPPLIES)
     axis.legend(fontsize=8, title="Process, temperature", title_fontsize=8)
     finish(figure, [axis], source, path)
 
@@ -514,13 +593,21 @@ def plot_rejection(data, source, path):
         axis.semilogx(curve["frequency"], curve["rejection_db"], color=colour, linewidth=1.2, label=label)
         axis.semilogx(curve["frequency"], curve["rejection_quiet_db"], color=colour, linewidth=0.8,
                       linestyle="--")
-    axis.plot([], [], color="grey", linewidth=1.2, label="pins on the supply")
-    axis.plot([], [], color="grey", linewidth=0.8, linestyle="--", label="pins on a quiet source")
+        axis.semilogx(curve["frequency"], curve["vbor_rejection_db"], color=colour, linewidth=1.2,
+                      linestyle=":")
+    axis.plot([], [], color="grey", linewidth=1.2, label="VREF, pins on the supply")
+    axis.plot([], [], color="grey", linewidth=0.8, linestyle="--", label="VREF, pins on a quiet source")
+    axis.plot([], [], color="grey", linewidth=1.2, linestyle=":", label="VBOR, pins on the supply")
     axis.set_xlabel("Frequency (Hz)", fontsize=9)
     axis.set_ylabel("Supply rejection (dB)", fontsize=9)
-    axis.set_title("Supply rejection, 10 ohm source, filter capacitor only, code 6", fontsize=10)
+    axis.set_title("Supply rejection, 10 ohm source, filter capacitors only,\nVREF code 6, VBOR code 5",
+                   fontsize=10)
     axis.set_xlim(1, 1e7)
-    axis.legend(fontsize=8)
+
+    # Room below the curves for the legend
+    low, high = axis.get_ylim()
+    axis.set_ylim(low - 0.3 * (high - low), high)
+    axis.legend(fontsize=7, loc="lower left", ncol=2)
     finish(figure, [axis], source, path)
 
 
@@ -626,7 +713,9 @@ def main():
         return 1
 
     plot_temperature(data, source, arguments.out / "vref_temperature.png")
+    plot_temperature(data, source, arguments.out / "vbor_temperature.png", "vbor_v", "VBOR", 5)
     plot_supply(data, figures, source, arguments.out / "vref_supply.png")
+    plot_vbor_supply(data, source, arguments.out / "vbor_supply.png")
     plot_rejection(data, source, arguments.out / "psrr_frequency.png")
     plot_startup(data, source, arguments.out / "startup.png")
     plot_pad(data, figures, source, arguments.out / "pad_entry.png")

@@ -67,11 +67,55 @@ def test_line_sensitivity_keeps_its_sign():
     assert plot_curves.line_sensitivity_mv_per_v(falling) == pytest.approx(-20.0)
 
 
+def brown_out_supplies():
+    return np.concatenate(([1.40, 1.45, 1.50, 1.55, 1.60], np.linspace(1.62, 1.98, 13)))
+
+
+def test_line_sensitivity_ignores_the_points_below_the_range():
+    supply = brown_out_supplies()
+    curve = {"vdd_v": supply, "vref_v": 0.59 + 0.005 * (supply - 1.8) - 0.05 * (supply < 1.61)}
+    assert plot_curves.line_sensitivity_mv_per_v(curve) == pytest.approx(5.0)
+    shown = plot_curves.in_range(curve)
+    assert shown["vdd_v"][0] == pytest.approx(1.62) and len(shown["vdd_v"]) == 13
+    assert shown["vref_v"] == pytest.approx(curve["vref_v"][5:])
+
+
+def test_line_sensitivity_needs_both_ends_of_the_range():
+    supply = np.linspace(1.62, 1.95, 12)
+    with pytest.raises(CurveError, match="no point at 1.98"):
+        plot_curves.line_sensitivity_mv_per_v({"vdd_v": supply, "vref_v": 0.59 + 0 * supply})
+
+
+def test_vbor_is_read_below_the_supply_range():
+    supply = brown_out_supplies()
+    curve = {"vdd_v": supply, "vbor_v": 1.21 + 0.004 * (supply - 1.8)}
+    low, minimum = plot_curves.vbor_against_supply(curve)
+    assert low == pytest.approx(1.21 - 0.004 * 0.30)
+    assert minimum == pytest.approx(1.21 - 0.004 * 0.18)
+
+
+@pytest.mark.parametrize("supply", [np.linspace(1.62, 1.98, 13), brown_out_supplies()[:-1]])
+def test_vbor_on_a_short_supply_sweep_fails(supply):
+    with pytest.raises(CurveError, match="expected 1.4 to 1.98 V"):
+        plot_curves.vbor_against_supply({"vdd_v": supply, "vbor_v": 1.2 + 0 * supply})
+
+
+def test_vbor_drift_spans_the_whole_temperature_curve():
+    temperature = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70], dtype=float)
+    vbor = 1.2 - 1e-6 * (temperature - 40) ** 2
+    expected = 1e6 * (1.2 - (1.2 - 1600e-6)) / (np.mean(vbor) * 70)
+    assert plot_curves.vbor_drift_ppm({"temp_c": temperature, "vbor_v": vbor}) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(CurveError, match="expected 0 to 70 C"):
+        plot_curves.vbor_drift_ppm({"temp_c": temperature[:-1], "vbor_v": vbor[:-1]})
+
+
 def test_rejection_is_read_at_the_asked_frequency():
     frequency = np.logspace(0, 5, 101)
-    curve = {"frequency": frequency, "rejection_db": 60 - 20 * np.log10(frequency)}
+    curve = {"frequency": frequency, "rejection_db": 60 - 20 * np.log10(frequency),
+             "vbor_rejection_db": 50 - 20 * np.log10(frequency)}
     assert plot_curves.rejection_at(curve, 100) == pytest.approx(20.0, abs=1e-9)
     assert plot_curves.rejection_at(curve, 1e3) == pytest.approx(0.0, abs=1e-9)
+    assert plot_curves.rejection_at(curve, 100, "vbor_rejection_db") == pytest.approx(10.0, abs=1e-9)
     with pytest.raises(CurveError, match="does not reach"):
         plot_curves.rejection_at(curve, 1e6)
 
@@ -215,8 +259,8 @@ def test_drift_at_another_code_than_the_tester_chose_fails():
 
 
 def test_line_sensitivity_by_code_keeps_codes_apart():
-    supply = np.linspace(1.62, 1.98, 13)
-    sweep = {"vdd_v": supply, "vref_v": 0.59 + 0.005 * (supply - 1.8)}
+    supply = brown_out_supplies()
+    sweep = {"vdd_v": supply, "vref_v": 0.59 + 0.005 * (supply - 1.8) - 0.05 * (supply < 1.61)}
     ends = np.array([1.62, 1.98])
     curve = {"vdd_v": ends, "vref_code0_v": 0.58 + 0.010 * (ends - 1.8),
              "vref_code6_v": 0.59 + 0.005 * (ends - 1.8), "vref_code15_v": 0.61 - 0.020 * (ends - 1.8)}
@@ -262,6 +306,14 @@ def test_missing_waveform_fails(tmp_path):
         plot_curves.read_waveform(tmp_path / "supply.txt", ["vdd_v", "vref_v"], 13)
 
 
+def test_missing_column_is_named(tmp_path):
+    path = tmp_path / "supply.txt"
+    supply = brown_out_supplies()
+    write(path, ["vdd_v", "vref_v"], zip(supply, 0.59 + 0 * supply))
+    with pytest.raises(CurveError, match="no column vbor_v"):
+        plot_curves.read_waveform(path, ["vdd_v", "vref_v", "vbor_v"], 18)
+
+
 @pytest.mark.parametrize("damage, message", [
     (lambda lines: lines[:5], "rows"),
     (lambda lines: [lines[0].replace("vref_v", "vref")] + lines[1:], "header"),
@@ -288,17 +340,19 @@ def write_runs(runs, trim_code=8):
     test_en = np.where(pad_time >= 1.007e-3, 1.8, 0.0)
     pad = np.where(pad_time > 1.007e-3, 0.6 * (1 - np.exp(-(pad_time - 1.007e-3) / 8e-6)), 0.0)
     temperature = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70], dtype=float)
-    supply = np.linspace(1.62, 1.98, 13)
+    supply = brown_out_supplies()
+    ends = np.array(plot_curves.LINE_SUPPLIES)
     rejection = ngspice_decades(1, 1e7, 20)
     noise = ngspice_decades(0.1, 1e5, 20)
     impedance = ngspice_decades(0.1, 10, 10)
     drift = drift_curve(trim_code)
     tables = {
-        "temperature": [temperature, 0.6 + 1e-5 * (temperature - 27)],
-        "supply":      [supply, 0.59 + 0.005 * (supply - 1.8)],
-        "line":        [supply[[0, -1]], 0.58 + 0.010 * (supply[[0, -1]] - 1.8),
-                        0.59 + 0.005 * (supply[[0, -1]] - 1.8), 0.61 - 0.020 * (supply[[0, -1]] - 1.8)],
-        "rejection":   [rejection, 60 - 10 * np.log10(rejection), 62 - 10 * np.log10(rejection)],
+        "temperature": [temperature, 0.6 + 1e-5 * (temperature - 27), 1.2 + 1e-4 * (temperature - 27)],
+        "supply":      [supply, 0.59 + 0.005 * (supply - 1.8) - 0.05 * (supply < 1.61),
+                        1.21 + 0.004 * (supply - 1.8)],
+        "line":        [ends, 0.58 + 0.010 * (ends - 1.8), 0.59 + 0.005 * (ends - 1.8), 0.61 - 0.020 * (ends - 1.8)],
+        "rejection":   [rejection, 60 - 10 * np.log10(rejection), 62 - 10 * np.log10(rejection),
+                        50 - 10 * np.log10(rejection), 51 - 10 * np.log10(rejection)],
         "startup":     [time, np.full_like(time, 1.8), startup, np.full_like(time, 100e-9)],
         "pad":         [pad_time, test_en, np.full_like(pad_time, 0.6), pad],
         "noise":       [noise, 4e-6 / np.sqrt(noise)],
@@ -329,8 +383,8 @@ def test_complete_runs_give_every_plot_and_corner_summary(tmp_path, monkeypatch,
     status, out = run_main(tmp_path, monkeypatch)
     assert status == 0
     assert sorted(path.name for path in out.iterdir()) == [
-        "pad_entry.png", "psrr_frequency.png", "startup.png", "vref_noise.png", "vref_supply.png",
-        "vref_temperature.png"]
+        "pad_entry.png", "psrr_frequency.png", "startup.png", "vbor_supply.png", "vbor_temperature.png",
+        "vref_noise.png", "vref_supply.png", "vref_temperature.png"]
     assert "Box drift, tester's code" in capsys.readouterr().out
     rows = (tmp_path / "runs" / "ff_hot" / "figures.csv").read_text().splitlines()
     figures = {row.split(",")[0]: row.split(",")[2] for row in rows[2:]}
@@ -339,6 +393,7 @@ def test_complete_runs_give_every_plot_and_corner_summary(tmp_path, monkeypatch,
     assert float(figures["rout_mohm"]) == pytest.approx(0.7)
     assert float(figures["load_shift_mv"]) == pytest.approx(-0.7)
     assert float(figures["line_code15"]) == pytest.approx(-20.0)
+    assert float(figures["line_code6"]) == pytest.approx(5.0)
     assert figures["trim_code"] == "8"
     assert float(figures["drift_tester"]) == pytest.approx(2.0)
 
@@ -362,3 +417,80 @@ def test_missing_runs_fail_without_writing_plots(tmp_path, monkeypatch, capsys):
     assert "missing" in capsys.readouterr().err
     assert list(out.iterdir()) == []
     assert not (tmp_path / "summary.txt").exists()
+
+
+def summary_row(text, label):
+    """The three corners' values of one row of the printed summary."""
+    rows = [line for line in text.splitlines() if line.startswith(label + "  ")]
+    assert len(rows) == 1, label
+    return [float(value) for value in rows[0].split()[-3:]]
+
+
+def test_summary_gives_vbor_figures(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path / "runs")
+    status, _ = run_main(tmp_path, monkeypatch)
+    assert status == 0
+    text = capsys.readouterr().out
+    temperature = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70], dtype=float)
+    drift = 1e6 * 70e-4 / (np.mean(1.2 + 1e-4 * (temperature - 27)) * 70)
+    assert summary_row(text, "VBOR at 27 C") == pytest.approx([1.2] * 3)
+    assert summary_row(text, "VBOR box drift, 0 to 70 C") == pytest.approx([drift] * 3, abs=0.01)
+    assert summary_row(text, "VBOR at 1.50 V supply") == pytest.approx([1.21 - 0.004 * 0.30] * 3, abs=1e-5)
+    assert summary_row(text, "VBOR at 1.62 V supply") == pytest.approx([1.21 - 0.004 * 0.18] * 3, abs=1e-5)
+    assert summary_row(text, "VBOR rejection at 100 Hz") == pytest.approx([30.0] * 3, abs=0.01)
+    assert summary_row(text, "VBOR least rejection, 10 Hz-10 MHz") == pytest.approx([-20.0] * 3, abs=0.01)
+    assert summary_row(text, "Line sensitivity, code 6") == pytest.approx([5.0] * 3, abs=0.01)
+
+
+@pytest.mark.parametrize("bench, name, column", [
+    ("temperature", "temperature.txt", "vbor_v"),
+    ("supply", "supply.txt", "vbor_v"),
+    ("rejection", "rejection.txt", "vbor_rejection_db"),
+])
+def test_missing_vbor_column_fails_without_writing_plots(tmp_path, monkeypatch, capsys, bench, name, column):
+    write_runs(tmp_path / "runs")
+    path = tmp_path / "runs" / "ff_hot" / bench / "spec" / bench / "ff_hot" / name
+    table = [line.split() for line in path.read_text().splitlines()]
+    drop = table[0].index(column)
+    path.write_text("\n".join(" " + "  ".join(row[:drop] + row[drop + 1:]) for row in table) + "\n")
+    status, out = run_main(tmp_path, monkeypatch)
+    assert status == 1
+    error = capsys.readouterr().err
+    assert str(path) in error and f"no column {column}" in error
+    assert list(out.iterdir()) == []
+    assert not (tmp_path / "summary.txt").exists()
+
+
+def drawn_axes(tmp_path, monkeypatch):
+    """Each figure's axis, kept open as it is saved."""
+    axes = {}
+    save = plot_curves.finish
+
+    def keep(figure, figure_axes, source, path):
+        axes[Path(path).name] = figure_axes[0]
+        save(figure, figure_axes, source, path)
+
+    write_runs(tmp_path / "runs")
+    monkeypatch.setattr(plot_curves, "finish", keep)
+    status, _ = run_main(tmp_path, monkeypatch)
+    assert status == 0
+    return axes
+
+
+def test_vref_supply_plot_keeps_to_the_range_and_vbor_plot_does_not(tmp_path, monkeypatch):
+    axes = drawn_axes(tmp_path, monkeypatch)
+    vref = axes["vref_supply.png"]
+    assert vref.get_xlim() == pytest.approx((1.62, 1.98))
+    assert all(min(line.get_xdata()) == pytest.approx(1.62) for line in vref.get_lines())
+    vbor = axes["vbor_supply.png"]
+    supplies = [line.get_xdata() for line in vbor.get_lines()]
+    assert vbor.get_xlim() == pytest.approx((1.40, 1.98))
+    assert sum(len(data) == 18 and min(data) == pytest.approx(1.40) for data in supplies) == 3
+    assert any(np.allclose(data, 1.62) for data in supplies if len(data) == 2)
+
+
+def test_rejection_plot_names_vbor_in_its_legend(tmp_path, monkeypatch):
+    axes = drawn_axes(tmp_path, monkeypatch)
+    labels = [text.get_text() for text in axes["psrr_frequency.png"].get_legend().get_texts()]
+    assert {"VREF, pins on the supply", "VREF, pins on a quiet source", "VBOR, pins on the supply"} <= set(labels)
+    assert axes["vbor_temperature.png"].get_ylabel() == "VBOR (mV)"
