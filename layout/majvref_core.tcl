@@ -15,8 +15,11 @@ set mp4_l        0.5
 set mp4_count    2
 set unit_w       4
 set unit_l       8
+set narrow_w     1
 set cap_side     10
 set comp_side    14
+set bor_fingers  6
+set bor_cap_side 7
 
 # Finger limits
 # MN fingers are kept short enough that no n-diffusion lies 15 um from a tap
@@ -25,19 +28,31 @@ set mn_finger_max  27
 # MP4's limit gives 34 fingers of 18.5 um, the fingers that the schematic lists.
 set mp4_finger_max 19
 
-# Mirror units
-# kind     drain  gate  source
+# Mirror units, at the unit's length and either its width or the narrow width
+# of VBOR's units. A row holds units of one width, and its end columns and the
+# ring row beside it are dummies of that width.
+# kind     drain  gate  source  width
 set unit_kinds {
-    mp1    a      b     vdd
-    mp2    b      b     vdd
-    mp3    vref   b     vdd
-    leg0a  d0     b     m0
-    leg0b  m0     b     vdd
-    leg1   d1     b     vdd
-    leg2   d2     b     vdd
-    leg3   d3     b     vdd
-    mp5    timer  b     vdd
-    dummy  vdd    vdd   vdd
+    mp1    a      b     vdd     4
+    mp2    b      b     vdd     4
+    mp3    vref   b     vdd     4
+    leg0a  d0     b     m0      4
+    leg0b  m0     b     vdd     4
+    leg1   d1     b     vdd     4
+    leg2   d2     b     vdd     4
+    leg3   d3     b     vdd     4
+    mp5    timer  b     vdd     4
+    dummy  vdd    vdd   vdd     4
+    bor    vbor   b     vdd     1
+    bleg0a bd0    b     bm02    1
+    bleg0b bm02   b     bm01    1
+    bleg0c bm01   b     bm00    1
+    bleg0d bm00   b     vdd     1
+    bleg1a bd1    b     bm10    1
+    bleg1b bm10   b     vdd     1
+    bleg2  bd2    b     vdd     1
+    bleg3  bd3    b     vdd     1
+    ndummy vdd    vdd   vdd     1
 }
 
 # Track order in each row of the array, bottom to top, with empty places (-).
@@ -52,22 +67,35 @@ set unit_kinds {
 # two legs' drains, so that one is vss. vss shields keep a and vref from the
 # legs' drains, because a leg's drain moves by about 1 V when its leg switches
 # and a is the divider's slow gate node.
+# The two narrow rows above hold VBOR's mirror. Each VBOR leg's drain lies
+# between two tracks of its own switch gate, which is vss while the leg is on
+# and the rail while it is off, and vbor lies between vss shields. The series
+# nodes bm00 to bm10 follow vdd and end the bundles beside the b gate tracks.
+# The lower narrow row's second track is vdd, over the n-tap strip that keeps
+# the middle rows within 15 um of a tap (LU.3).
 set mirror_tracks {
     {vdd m0 vss vref a vss trim3_b d3 trim3_b vdd vdd b}
     {vdd timer vss a vss trim2_b d2 trim2_b trim1_b d1 trim1_b vdd}
     {vdd vss vref a vss trim3_b d3 vss d0 trim0_b m0 b}
+    {vdd vdd bor_gate2 bd2 bor_gate2 bor_gate3 bd3 bor_gate3 vss vbor vss vdd}
+    {vdd bm00 bm01 bor_gate0 bd0 bor_gate0 bor_gate1 bd1 bor_gate1 bm10 bm02 vdd}
 }
 
 # Point symmetric about leg1, the one unit that can sit at the centre. MP5 is
-# at the end nearest the spine, to keep the timer net short.
+# at the end nearest the spine, to keep the timer net short. VBOR's base unit
+# sits at the centre of the lower narrow row with leg 3 either side of it, and
+# legs 0 and 1 share their centroid with it in the upper narrow row.
 set mirror_map {
-    {mp1   mp3   leg3  leg0b leg3  mp3   mp2}
-    {dummy mp1   leg2  leg1  leg2  mp1   mp5}
-    {mp2   mp3   leg3  leg0a leg3  mp3   mp1}
+    {mp1    mp3    leg3   leg0b  leg3   mp3    mp2}
+    {dummy  mp1    leg2   leg1   leg2   mp1    mp5}
+    {mp2    mp3    leg3   leg0a  leg3   mp3    mp1}
+    {ndummy bleg3  bleg2  bor    ndummy bleg3  ndummy}
+    {bleg0d bleg1b bleg0c ndummy bleg0b bleg1a bleg0a}
 }
 
-# Start-up, core sense and trim switches, with the timer devices nearest the
-# spine
+# Start-up, core sense and trim switches, VBOR's switches first in the row's
+# n-well, and the timer devices nearest the spine. A vss shield stub keeps
+# bd3's stub from MP7's rst_b stub, which runs down past every lower track.
 # name  type               w     l    fingers  wiring    left      right   gate
 set startup_devices {
     MN6   nfet_01v8        0.42  0.5  1        parallel  rst_b     vss     rst_n
@@ -81,6 +109,11 @@ set startup_devices {
     MS3   nfet_01v8        0.42  0.5  1        parallel  vref      d3      switch3
     MN4   nfet_01v8        4     4    1        parallel  vss       vss     timer
     MN5   nfet_01v8_lvt    0.42  1    1        parallel  timer     disarm  rst_b
+    MSB0  pfet_01v8        1     0.5  1        parallel  vbor      bd0     bor_gate0
+    MSB1  pfet_01v8        1     0.5  1        parallel  vbor      bd1     bor_gate1
+    MSB2  pfet_01v8        1     0.5  1        parallel  vbor      bd2     bor_gate2
+    MSB3  pfet_01v8        1     0.5  1        parallel  vbor      bd3     bor_gate3
+    -     shield           1     0    0        parallel  vss       vss     vss
     MP7   pfet_01v8        0.42  0.5  1        parallel  rst_b     vdd     rst_n
     MPI   pfet_01v8        0.42  0.5  1        parallel  stop      vdd     run
     MPR   pfet_01v8        4     2    1        parallel  run       vdd     b
@@ -104,6 +137,10 @@ set driver_devices {
     MNB2  nfet_01v8        0.42  0.5  1        parallel  switch2   vss     trim2_b
     MNA3  nfet_01v8        0.42  0.5  1        parallel  trim3_b   vss     trim3
     MNB3  nfet_01v8        0.42  0.5  1        parallel  switch3   vss     trim3_b
+    MNC0  nfet_01v8        0.42  0.5  1        parallel  bor_gate0 vss     trimb0
+    MNC1  nfet_01v8        0.42  0.5  1        parallel  bor_gate1 vss     trimb1
+    MNC2  nfet_01v8        0.42  0.5  1        parallel  bor_gate2 vss     trimb2
+    MNC3  nfet_01v8        0.42  0.5  1        parallel  bor_gate3 vss     trimb3
     MPA0  pfet_01v8        0.42  0.5  1        parallel  trim0_b   vdd     trim0
     MPB0  pfet_01v8        0.42  0.5  1        parallel  switch0   rail    trim0_b
     MPA1  pfet_01v8        0.42  0.5  1        parallel  trim1_b   vdd     trim1
@@ -112,6 +149,10 @@ set driver_devices {
     MPB2  pfet_01v8        0.42  0.5  1        parallel  switch2   rail    trim2_b
     MPA3  pfet_01v8        0.42  0.5  1        parallel  trim3_b   vdd     trim3
     MPB3  pfet_01v8        0.42  0.5  1        parallel  switch3   rail    trim3_b
+    MPC0  pfet_01v8        0.42  0.5  1        parallel  bor_gate0 rail    trimb0
+    MPC1  pfet_01v8        0.42  0.5  1        parallel  bor_gate1 rail    trimb1
+    MPC2  pfet_01v8        0.42  0.5  1        parallel  bor_gate2 rail    trimb2
+    MPC3  pfet_01v8        0.42  0.5  1        parallel  bor_gate3 rail    trimb3
 }
 
 # Spine order, left to right
@@ -119,21 +160,27 @@ set driver_devices {
 # between straps of its own inverted pin, as in the mirror array. A net named
 # more than once gets a shield strap at each earlier place, tied to every
 # track of its own that passes under it. The divider's gates lie between stop
-# and vss, away from every leg's drain.
+# and vss, away from every leg's drain. VBOR's series nodes follow vdd beside
+# b, its legs' drains lie between straps of their own switch gates, and vbor
+# lies right of vref between vss shields, so that no vref track passes under
+# a VBOR strap. mid, the diodes' joint, ends the spine beside vss.
 set spine_nets {
-    vdd b run sense m0 timer disarm rst_n rst_b switch0 switch1 switch2 switch3
+    vdd b bm00 bm01 bm02 bm10 run sense m0 timer disarm rst_n rst_b
+    switch0 switch1 switch2 switch3
     vss trim0_b d0 trim0_b trim1_b d1 trim1_b trim2_b d2 trim2_b trim3_b d3 trim3_b
-    vss stop y a x vss vref
+    vss bor_gate0 bd0 bor_gate0 bor_gate1 bd1 bor_gate1 bor_gate2 bd2 bor_gate2
+    bor_gate3 bd3 bor_gate3
+    vss stop y a x vss vref vss vbor vss mid
 }
 
 # The pins and the drivers' rail are strapped at the cell's left edge, so
 # that no pin track reaches the spine.
-set edge_nets {trim0 trim1 trim2 trim3 rail}
-set ports {vdd vss rst_n trim3 trim2 trim1 trim0 vref}
+set edge_nets {trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 rail}
+set ports {vdd vss rst_n trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref vbor}
 
 # Inner nets are labelled with their flattened schematic names, so the benches
 # still find them when a planted fault breaks the match.
-set probes {a a b b x xbias_x timer timer run xstart_run stop xstart_stop rail xdrive_rail}
+set probes {a a b b x xbias_x timer timer run xstart_run stop xstart_stop rail xdrive_rail mid xbor_mid}
 
 # Rules in use
 set track_pitch  0.5
@@ -341,7 +388,9 @@ proc shielded_tracks {nets y used x0 {span 1e9}} {
 
 # A row of small devices from x, NMOS first, with their source and drain
 # tracks centred at sd_y below and their gate tracks centred at gate_y above.
-# The PMOS share one n-well on vdd, and a vss ring holds the row. Returns the
+# The PMOS share one n-well on vdd, and a vss ring holds the row. A shield
+# entry is a metal1 stub of its left net, as tall as its w from the row's
+# centre down to that net's track, between its neighbours' stubs. Returns the
 # ring's box.
 proc device_row {label devices x y sd_nets sd_y gate_nets gate_y} {
     global sd_tracks gate_tracks ring_margin
@@ -351,6 +400,7 @@ proc device_row {label devices x y sd_nets sd_y gate_nets gate_y} {
         foreach net [list $left $right] {
             if {$net ni $sd_nets} {error "$label: net $net has no track"}
         }
+        if {$type eq "shield"} {lappend sd_used $left; continue}
         if {$gate ni $gate_nets} {error "$label: gate $gate has no track"}
         lappend sd_used $left $right
         lappend gate_used $gate
@@ -361,6 +411,16 @@ proc device_row {label devices x y sd_nets sd_y gate_nets gate_y} {
     set pmos {}
     set nmos {}
     foreach {name type w l fingers wiring left right gate} $devices {
+        if {$type eq "shield"} {
+            set x [expr {$x - 0.145}]
+            set track_y [dict get $sd_tracks $left]
+            rect metal1 [expr {$x - 0.1}] $track_y [expr {$x + 0.1}] [expr {$y + $w / 2.0}]
+            square metal1 $x $track_y 0.16
+            square via1 $x $track_y 0.13
+            on_track $left $track_y $x
+            set x [expr {$x + 0.6}]
+            continue
+        }
         set half_width [expr {$fingers * ($l + 0.29) / 2.0 + 0.145}]
         if {[string match pfet* $type]} {
             # clear of the n-well
@@ -462,11 +522,19 @@ mim_cap CAX $comp_side $center_x $center_y x [dict get $sd_tracks x] a [dict get
 # the timer from b and a from b, the timer and the switch gates, which step by
 # the rail when the code changes. A timer beside b or an inverted pin rises
 # with them during the supply ramp and weakens the kick.
+# VBOR's legs' drains lie between tracks of their own switch gates below the
+# row, as the VREF legs' do, and vbor between vss shields, apart from vref and
+# a. Their switch gates lie above the row with the VREF switch gates.
 set sd_nets   {
     rst_b disarm stop vdd run sense timer vss trim3_b d3 trim3_b trim2_b d2 trim2_b
-    trim1_b d1 trim1_b trim0_b d0 trim0_b vss vref vss a
+    trim1_b d1 trim1_b trim0_b d0 trim0_b vss bor_gate3 bd3 bor_gate3
+    bor_gate2 bd2 bor_gate2 bor_gate1 bd1 bor_gate1 bor_gate0 bd0 bor_gate0
+    vss vbor vss vref vss a
 }
-set gate_nets {rst_n rst_b vss timer run vss vdd b vdd vss stop switch0 switch1 switch2 switch3 vss a}
+set gate_nets {
+    rst_n rst_b vss timer run vss vdd b vdd vss stop switch0 switch1 switch2 switch3
+    bor_gate0 bor_gate1 bor_gate2 bor_gate3 vss a
+}
 set lower_height [expr {[llength $sd_nets] * $track_pitch}]
 set fingers [expr {int(ceil(double($mp4_w) * $mp4_count / $mp4_finger_max))}]
 set finger_w [expr {round(double($mp4_w) * $mp4_count / $fingers * 100.0) / 100.0}]
@@ -474,8 +542,37 @@ set pitch [expr {$mp4_l + 0.29}]
 set half_width [expr {$fingers * $pitch / 2.0 + 0.145}]
 set half_height [expr {$finger_w / 2.0 + 0.485}]
 set reach [expr {$half_height + $ring_margin + 1.8}]
+
+# VBOR's output diodes under MP4, each of MP4's finger, MPB1 left (drawn as
+# MPBL) and MPB2 right (MPBU), named apart from the trim drivers. Each has its own well and n-tap ring on its source, inside a vss
+# p-ring, and its rings tie to its own tracks. The filter sits over MPB2, with
+# its top plate's link between the two p-rings. The tracks run below the
+# start-up row's lower tracks to the spine: vbor lies between vss shields,
+# and mid beside vss at the bottom.
+set bor_half_width [expr {$bor_fingers * $pitch / 2.0 + 0.145}]
+set bor_ring [expr {$bor_half_width + $ring_margin + 1.5}]
+set bor_y [expr {$cursor + $reach}]
+set bor_x1 [expr {2 * $ring_margin + 1.5 + $bor_half_width}]
+set bor_x2 [expr {$bor_x1 + 2 * $bor_ring + 3.0}]
+set sd_tracks [shielded_tracks {mid vss vbor vss} $bor_y {mid vss vbor} \
+    [expr {$bor_x1 - $bor_ring}]]
+set gate_tracks {}
+foreach {name x source drain} [list MPBL $bor_x1 mid vss MPBU $bor_x2 vbor mid] {
+    transistor $name pfet_01v8 $x $bor_y $finger_w $mp4_l $bor_fingers $drain $source $drain
+    lassign [box_around [list $x $bor_y $bor_half_width $half_height] $ring_margin] x0 y0 x1 y1
+    ring n $source $x0 $y0 $x1 $y1 [dict get $sd_tracks $source]
+    rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+    ring p vss [expr {$x0 - 1.5}] [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] \
+        [dict get $sd_tracks vss]
+}
+mim_cap CB $bor_cap_side $bor_x2 $bor_y vbor [dict get $sd_tracks vbor] vss [dict get $sd_tracks vss]
+set bor_top [expr {$bor_y + 0.75}]
+
+# MP4 clears the diodes, and the start-up row's lower tracks clear theirs.
 set center_x [expr {2 * $ring_margin + 1.5 + $half_width}]
 set center_y [expr {$cursor + max($reach, $lower_height + 6.0)}]
+set center_y [expr {max($center_y, $bor_y + 2 * $reach + $block_gap)}]
+set center_y [expr {max($center_y, $bor_top + 1.5 + $lower_height + 6.0 - $track_pitch / 2.0)}]
 
 set sd_tracks [row_tracks {vss vref} $center_y]
 set gate_tracks {}
@@ -498,24 +595,44 @@ set top_edge [expr {max($top_edge, [tcl::mathfunc::max {*}[dict values $gate_tra
 set cursor [expr {$top_edge + $block_gap}]
 
 # Mirror array with a ring of dummies
+# Each row's units are of one width, and the row's end columns and the ring
+# row beside it are dummies of that width. A narrow row keeps the pitch and
+# the gate track's height of a full row, with its units at the top, under
+# their gate track, so that it too has twelve tracks.
 set columns [expr {[llength [lindex $mirror_map 0]] + 2}]
 set rows    [expr {[llength $mirror_map] + 2}]
+set unit_width [dict create]
+foreach {name drain gate source width} $unit_kinds {dict set unit_width $name $width}
+set row_widths {}
+foreach map_row $mirror_map {
+    set width [dict get $unit_width [lindex $map_row 0]]
+    foreach kind $map_row {
+        if {[dict get $unit_width $kind] != $width} {error "mirror array: row $map_row mixes widths"}
+    }
+    lappend row_widths $width
+}
+set row_widths [concat [lindex $row_widths 0] $row_widths [lindex $row_widths end]]
 set pitch_x [expr {$unit_l + 1.0}]
-# The pitch gives twelve tracks a row and keeps the middle row's diffusion
-# within 15 um of the ring's taps (LU.3).
+# The pitch gives twelve tracks a row. The ring's taps and an n-tap strip
+# under the first narrow row keep every row's diffusion within 15 um of a tap
+# (LU.3).
 set pitch_y [expr {$unit_w + 1.85}]
 set origin_x [expr {2 * $ring_margin + 1.5 + $unit_l / 2.0 + 0.29}]
 set origin_y [expr {$cursor + 2 * $ring_margin + 1.5 + $unit_w / 2.0 + 0.485}]
+set strip_y {}
 for {set r 0} {$r < $rows} {incr r} {
+    set width [lindex $row_widths $r]
     set kinds {}
     for {set c 0} {$c < $columns} {incr c} {
         set kind [lindex $mirror_map [expr {$r - 1}] [expr {$c - 1}]]
-        if {$r == 0 || $r == $rows - 1 || $c == 0 || $c == $columns - 1} {set kind dummy}
+        if {$r == 0 || $r == $rows - 1 || $c == 0 || $c == $columns - 1} {
+            set kind [expr {$width == $unit_w ? "dummy" : "ndummy"}]
+        }
         lappend kinds $kind
     }
     set used {}
     foreach kind $kinds {
-        foreach {name drain gate source} $unit_kinds {
+        foreach {name drain gate source w} $unit_kinds {
             if {$name ne $kind} continue
             lappend used $drain $source
         }
@@ -526,19 +643,23 @@ for {set r 0} {$r < $rows} {incr r} {
     }
     # The units have no bottom gate contact, so a bundle runs from just above
     # the b gate track of the row below to just below the row's own.
-    set y [expr {$origin_y + $r * $pitch_y}]
-    set gate_y [expr {$y + $unit_w / 2.0 + 0.32}]
+    set gate_y [expr {$origin_y + $r * $pitch_y + $unit_w / 2.0 + 0.32}]
+    set y [expr {$gate_y - $width / 2.0 - 0.32}]
     set span [expr {$pitch_y - 0.9}]
     set sd_tracks [shielded_tracks $nets [expr {$gate_y - 0.45 - $span / 2.0}] $used \
         [expr {$origin_x - $unit_l / 2.0}] $span]
     set gate_tracks [dict create b $gate_y]
     for {set c 0} {$c < $columns} {incr c} {
         set kind [lindex $kinds $c]
-        foreach {name drain gate source} $unit_kinds {
+        foreach {name drain gate source w} $unit_kinds {
             if {$name ne $kind} continue
             transistor U${r}_$c pfet_01v8 [expr {$origin_x + $c * $pitch_x}] $y \
-                $unit_w $unit_l 1 $drain $source $gate 0
+                $w $unit_l 1 $drain $source $gate 0
         }
+    }
+    # The strip lies under the second track of the first narrow row.
+    if {$strip_y eq {} && $width != $unit_w && $r > 0 && $r < $rows - 1} {
+        set strip_y [expr {$gate_y - $pitch_y + 0.9}]
     }
 }
 lassign [box_around [list \
@@ -546,6 +667,11 @@ lassign [box_around [list \
     [expr {$origin_x + ($columns - 1) * $pitch_x}] [expr {$origin_y + ($rows - 1) * $pitch_y}] \
     [expr {$unit_l / 2.0 + 0.29}] [expr {$unit_w / 2.0 + 0.485}]] $ring_margin] x0 y0 x1 y1
 ring n vdd $x0 $y0 $x1 $y1
+if {$strip_y ne {}} {
+    foreach {layer half} [list nsd 0.205 locali 0.165 nsc 0.085] {
+        rect $layer $x0 [expr {$strip_y - $half}] $x1 [expr {$strip_y + $half}]
+    }
+}
 rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
 ring p vss [expr {$x0 - 1.5}] [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {$y1 + 1.5}]
 set right_edge [expr {max($right_edge, $x1 + 1.5)}]
@@ -554,8 +680,9 @@ set cursor [expr {$top_edge + $block_gap}]
 
 # Trim drivers and their rail filter, at the top edge
 # Each row is placed right of the edge straps. Below the driver row the
-# switch gates lie between vss and the rail, away from vdd and the inverted
-# pins. The pins' own tracks lie above the row, at the cell's edge.
+# switch gates, VBOR's with them, lie between vss and the rail, away from vdd
+# and the inverted pins. The pins' own tracks lie above the row, at the cell's
+# edge.
 set edge_x [expr {[llength $edge_nets] * $strap_pitch + 1.0}]
 set filter_sd   {vdd rail}
 set filter_gate {vss}
@@ -565,8 +692,11 @@ lassign [device_row "filter row" $filter_devices $edge_x $center_y \
 set right_edge [expr {max($right_edge, $x1)}]
 set cursor [expr {$center_y + 3.5 + 1.0 + $block_gap}]
 
-set driver_sd   {vdd trim0_b trim1_b trim2_b trim3_b vss switch0 switch1 switch2 switch3 rail}
-set driver_gate {rail trim0_b trim1_b trim2_b trim3_b trim0 trim1 trim2 trim3}
+set driver_sd   {
+    vdd trim0_b trim1_b trim2_b trim3_b vss switch0 switch1 switch2 switch3
+    bor_gate0 bor_gate1 bor_gate2 bor_gate3 rail
+}
+set driver_gate {rail trim0_b trim1_b trim2_b trim3_b trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3}
 set center_y [expr {$cursor + [llength $driver_sd] * $track_pitch + 9.0}]
 lassign [device_row "driver row" $driver_devices $edge_x $center_y \
     $driver_sd [expr {$center_y - [llength $driver_sd] * $track_pitch / 2.0 - 9.0}] \
