@@ -45,16 +45,18 @@ XMNB0   switch0 trim0_b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as
 
 * VBOR drivers
 * The VBOR switches are pfets, on with their gate at vss, so one inverter on
-* the rail takes each pin: a pin at 1 pulls the gate to vss through the nfet,
-* and a pin at 0 lifts it to the rail. The pfet's gate at the pin's high level
-* and its source on the rail keep it off.
-XMPC3   bor_gate3 trimb3 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vdd takes each pin. An on switch's gate then sits at vss, which is quiet,
+* and an off switch's gate follows vdd, as does its leg's drain beside it. A
+* gate on the filtered rail held the off legs' drains still at 15 kHz, which
+* loaded b through the legs' channels and cost VREF 0.8 dB of wideband
+* rejection at ss_cold on the extracted core.
+XMPC3   bor_gate3 trimb3 vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNC3   bor_gate3 trimb3 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPC2   bor_gate2 trimb2 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPC2   bor_gate2 trimb2 vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNC2   bor_gate2 trimb2 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPC1   bor_gate1 trimb1 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPC1   bor_gate1 trimb1 vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNC1   bor_gate1 trimb1 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPC0   bor_gate0 trimb0 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPC0   bor_gate0 trimb0 vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNC0   bor_gate0 trimb0 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends majvref_trimdrive

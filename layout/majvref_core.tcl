@@ -69,7 +69,7 @@ set unit_kinds {
 # and a is the divider's slow gate node.
 # The two narrow rows above hold VBOR's mirror. Each VBOR leg's drain lies
 # between two tracks of its own switch gate, which is vss while the leg is on
-# and the rail while it is off, and vbor lies between vss shields. The series
+# and vdd while it is off, and vbor lies between vss shields. The series
 # nodes bm00 to bm10 follow vdd and end the bundles beside the b gate tracks.
 # The lower narrow row's second track is vdd, over the n-tap strip that keeps
 # the middle rows within 15 um of a tap (LU.3).
@@ -149,10 +149,10 @@ set driver_devices {
     MPB2  pfet_01v8        0.42  0.5  1        parallel  switch2   rail    trim2_b
     MPA3  pfet_01v8        0.42  0.5  1        parallel  trim3_b   vdd     trim3
     MPB3  pfet_01v8        0.42  0.5  1        parallel  switch3   rail    trim3_b
-    MPC0  pfet_01v8        0.42  0.5  1        parallel  bor_gate0 rail    trimb0
-    MPC1  pfet_01v8        0.42  0.5  1        parallel  bor_gate1 rail    trimb1
-    MPC2  pfet_01v8        0.42  0.5  1        parallel  bor_gate2 rail    trimb2
-    MPC3  pfet_01v8        0.42  0.5  1        parallel  bor_gate3 rail    trimb3
+    MPC0  pfet_01v8        0.42  0.5  1        parallel  bor_gate0 vdd     trimb0
+    MPC1  pfet_01v8        0.42  0.5  1        parallel  bor_gate1 vdd     trimb1
+    MPC2  pfet_01v8        0.42  0.5  1        parallel  bor_gate2 vdd     trimb2
+    MPC3  pfet_01v8        0.42  0.5  1        parallel  bor_gate3 vdd     trimb3
 }
 
 # Spine order, left to right
@@ -544,8 +544,9 @@ set half_height [expr {$finger_w / 2.0 + 0.485}]
 set reach [expr {$half_height + $ring_margin + 1.8}]
 
 # VBOR's output diodes under MP4, each of MP4's finger, MPB1 left (drawn as
-# MPBL) and MPB2 right (MPBU), named apart from the trim drivers. Each has its own well and n-tap ring on its source, inside a vss
-# p-ring, and its rings tie to its own tracks. The filter sits over MPB2, with
+# MPBL) and MPB2 right (MPBU), named apart from the trim drivers. Each has
+# its own well and n-tap ring on its source, inside a vss p-ring, and its
+# rings tie to its own tracks. The filter sits over MPB2, with
 # its top plate's link between the two p-rings. The tracks run below the
 # start-up row's lower tracks to the spine: vbor lies between vss shields,
 # and mid beside vss at the bottom.
