@@ -18,7 +18,7 @@ set unit_l       8
 set narrow_w     1
 set cap_side     10
 set comp_side    14
-set bor_fingers  6
+set bor_fingers  8
 set bor_cap_side 7
 
 # Finger limits
@@ -82,14 +82,14 @@ set mirror_tracks {
 }
 
 # Point symmetric about leg1, the one unit that can sit at the centre. MP5 is
-# at the end nearest the spine, to keep the timer net short. VBOR's base unit
-# sits at the centre of the lower narrow row with leg 3 either side of it, and
-# legs 0 and 1 share their centroid with it in the upper narrow row.
+# at the end nearest the spine, to keep the timer net short. VBOR's base
+# units and leg 3 sit either side of leg 2 at the centre of the lower narrow
+# row, and legs 0 and 1 share that centroid in the upper narrow row.
 set mirror_map {
     {mp1    mp3    leg3   leg0b  leg3   mp3    mp2}
     {dummy  mp1    leg2   leg1   leg2   mp1    mp5}
     {mp2    mp3    leg3   leg0a  leg3   mp3    mp1}
-    {ndummy bleg3  bleg2  bor    ndummy bleg3  ndummy}
+    {ndummy bleg3  bor    bleg2  bor    bleg3  ndummy}
     {bleg0d bleg1b bleg0c ndummy bleg0b bleg1a bleg0a}
 }
 
@@ -546,8 +546,8 @@ set reach [expr {$half_height + $ring_margin + 1.8}]
 # VBOR's output diodes under MP4, each of MP4's finger, MPB1 left (drawn as
 # MPBL) and MPB2 right (MPBU), named apart from the trim drivers. Each has
 # its own well and n-tap ring on its source, inside a vss p-ring, and its
-# rings tie to its own tracks. The filter sits over MPB2, with
-# its top plate's link between the two p-rings. The tracks run below the
+# rings tie to its own tracks. The filter sits over MPB2, with its top
+# plate's link between the two p-rings. The tracks run below the
 # start-up row's lower tracks to the spine: vbor lies between vss shields,
 # and mid beside vss at the bottom.
 set bor_half_width [expr {$bor_fingers * $pitch / 2.0 + 0.145}]

@@ -36,8 +36,10 @@ TNOM = 300.15
 ISQP_GRID = numpy.logspace(-12, -6, 241)
 N2_GRID = numpy.linspace(-6, 6, 121)
 
-# VBOR mirror over MP2's two units, in narrow units of a quarter width
-S_BOR = 6 * 18.5 / 0.5
+# VBOR mirror over MP2's two units, in narrow units of a quarter width, with
+# a base leg of two of them
+S_BOR = 8 * 18.5 / 0.5
+BOR_BASE = 2.0
 SHARE_GEOMETRIC = 0.25
 LEG_GEOMETRIC = [0.25, 0.5, 1.0, 2.0]
 I_SHARE = 10e-9
@@ -257,6 +259,7 @@ def fit_mirror(mirror):
 
     return {
         "s_bor": S_BOR,
+        "bor_base": BOR_BASE,
         "share": float(SHARE_GEOMETRIC + math.exp(c0)),
         "share_tc": float(c1),
         "share_exp": float(c2),
@@ -389,7 +392,7 @@ def bench(header, netlist, folder, vdd):
     for temperature in TEMPERATURES:
         row = core[(float(temperature), BASE_CODE)]
         predicted = (-block[temperature]["supply"] + k2(BASE_CODE) * block[temperature]["i_mn2"]
-                     + bor_base[temperature])
+                     + BOR_BASE * bor_base[temperature])
         current_errors.append(100 * abs(predicted / -row["supply"] - 1))
     current_check = max(current_errors)
     if current_check > CURRENT_CHECK_PCT:

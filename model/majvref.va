@@ -47,7 +47,8 @@ module majvref_model(vdd, vss, trim3, trim2, trim1, trim0, trimb3, trimb2, trimb
     // in weak inversion, and falls back toward the quarter as the unit nears
     // moderate inversion. The series legs behave alike against one narrow
     // unit, so they share one knee.
-    parameter real s_bor      = 222 from (0:inf);          // each diode, 6 fingers of 18.5/0.5
+    parameter real s_bor      = 296 from (0:inf);          // each diode, 8 fingers of 18.5/0.5
+    parameter real bor_base   = 2.0 from (0:inf);          // base leg, narrow units
     parameter real share      = 0.75 from (0.25:inf);      // narrow over full unit, weak inversion, tnom and i_share
     parameter real share_tc   = 0.0;                       // share excess against temperature, 1/K
     parameter real share_exp  = 0.0;                       // share excess against unit current, power
@@ -94,7 +95,7 @@ module majvref_model(vdd, vss, trim3, trim2, trim1, trim0, trimb3, trimb2, trimb
         share_now = 0.25 + (share - 0.25) * exp(share_tc * (t - tnom))
                   * pow(i_unit / i_share, share_exp) / (1 + i_unit / i_knee);
         stack = 1 / (1 + i_unit / i_stack);
-        k_bor = 1
+        k_bor = bor_base
               + (V(trimb0, vss) > 0.5 * V(vdd, vss) ? 0.25 + (bor_leg0 - 0.25) * stack : 0)
               + (V(trimb1, vss) > 0.5 * V(vdd, vss) ? 0.5 + (bor_leg1 - 0.5) * stack : 0)
               + (V(trimb2, vss) > 0.5 * V(vdd, vss) ? bor_leg2 : 0)

@@ -29,7 +29,8 @@ foreach temperature $TEMPERATURES
     let current = const.divider_at[const.index]*$factor
     alter Iforce dc = $&current
     op
-    let base = abs(@m.xbor.xmb.msky130_fd_pr__pfet_01v8[id])
+    * One narrow unit of the base leg
+    let base = (abs(@m.xbor.xmb_0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbor.xmb_1.msky130_fd_pr__pfet_01v8[id]))/2
     let leg0 = abs(@m.xbor.xmbt0_0.msky130_fd_pr__pfet_01v8[id])
     let leg1 = abs(@m.xbor.xmbt1_0.msky130_fd_pr__pfet_01v8[id])
     let leg2 = abs(@m.xbor.xmbt2.msky130_fd_pr__pfet_01v8[id])
