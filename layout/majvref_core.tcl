@@ -558,10 +558,14 @@ set bor_x2 [expr {$bor_x1 + 2 * $bor_ring + 3.0}]
 set sd_tracks [shielded_tracks {mid vss vbor vss} $bor_y {mid vss vbor} \
     [expr {$bor_x1 - $bor_ring}]]
 set gate_tracks {}
-foreach {name x source drain} [list MPBL $bor_x1 mid vss MPBU $bor_x2 vbor mid] {
+# name  x        source  drain  well
+set diodes [list \
+    MPBL  $bor_x1  mid     vss    mid \
+    MPBU  $bor_x2  vbor    mid    vbor]
+foreach {name x source drain well} $diodes {
     transistor $name pfet_01v8 $x $bor_y $finger_w $mp4_l $bor_fingers $drain $source $drain
     lassign [box_around [list $x $bor_y $bor_half_width $half_height] $ring_margin] x0 y0 x1 y1
-    ring n $source $x0 $y0 $x1 $y1 [dict get $sd_tracks $source]
+    ring n $well $x0 $y0 $x1 $y1 [dict get $sd_tracks $well]
     rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
     ring p vss [expr {$x0 - 1.5}] [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] \
         [dict get $sd_tracks vss]
