@@ -991,20 +991,20 @@ Cause
    current.
 
 Fix
-   The base leg is one narrow unit, and the two finest legs are series
-   stacks of four and two narrow units (a quarter and a half). Ten narrow
-   units give 2.5 unit gate areas on b. The branch draws 13 nA at the
-   default code 5 and 27 nA at code 15, and the idd bench on the schematic
-   gave 164.7 nA at tt with both trims at code 15.
+   A small base leg, and the two finest legs as series stacks of four and
+   two narrow units (a quarter and a half). With a base of one narrow unit
+   the branch drew 13 nA at the default code 5 and 27 nA at code 15 (entry
+   42 doubled the base).
 
 41. VBOR bent down at the hot end
 =================================
 
 What failed
-   With diodes of eight fingers, at MP4's current density, the drift bench
-   on the schematic gave 196.7 ppm/C for VBOR at ss_cold and 182.4 ppm/C at
-   ff_hot, against 164.5 and 145.3 for VREF. VBOR fell by 15 mV from 40 to
-   70 C at ff_hot while VREF rose by 6 mV.
+   With the base of one narrow unit and diodes of eight fingers, at MP4's
+   current density, the drift bench on the schematic gave 196.7 ppm/C for
+   VBOR at ss_cold and 182.4 ppm/C at ff_hot, against 164.5 and 145.3 for
+   VREF. VBOR fell by 15 mV from 40 to 70 C at ff_hot while VREF rose by
+   6 mV.
 
 Cause
    A narrow unit's share of a full unit's current fell from 0.75 at 40 C to
@@ -1013,7 +1013,50 @@ Cause
    falls with it, and each of the two diodes loses its PTAT share.
 
 Fix
-   Six fingers a diode, which raises the density by 1.4 and tilts VBOR back.
-   The drift bench on the schematic then gave 113.6 ppm/C at ss_cold and
-   113.0 ppm/C at ff_hot (seven fingers gave 158.3 and 144.4). VBOR sits at
-   1.20 to 1.23 V.
+   A higher density in the diodes tilts VBOR back. Six fingers a diode gave
+   113.6 ppm/C at ss_cold and 113.0 ppm/C at ff_hot on the schematic (seven
+   gave 158.3 and 144.4). The design as built, a base of two narrow units
+   with eight fingers a diode (entry 42), keeps about 1.6 times MP4's density
+   and gave 82.0 and 95.8 ppm/C.
+
+42. VBOR settled late at code 0
+===============================
+
+What failed
+   The startup bench on the first drawn core with VBOR (ss_cold) gave
+   vbor_settle_us of 1296 us after the ramp and after the held reset, at
+   code 0 of both trims, against 1 ms. VREF and the default codes were
+   within 710 us.
+
+Cause
+   At code 0 the VBOR branch is its base leg alone, one narrow unit, about
+   0.45 nA at ss_cold. It charges the filter, both diodes' wells and 143 fF
+   of wiring on vbor to 1.15 V, about 0.45 pC.
+
+Fix
+   A base leg of two narrow units, with eight fingers a diode to keep the
+   density of entry 41. The range then runs from 2 to about 6 narrow units
+   and code 5 stays near its middle. The startup bench on the drawn core
+   then gave 704 us for VBOR at code 0, and the idd bench on the schematic
+   170.3 nA at tt with both trims at code 15.
+
+43. VBOR switch gates on the filtered rail cost VREF rejection
+==============================================================
+
+What failed
+   The psrr bench on the first drawn core with VBOR gave 29.78 dB of least
+   rejection at ss_cold (code 6, 15.8 kHz), against 30 dB and against
+   30.29 dB before VBOR.
+
+Cause
+   The inverters that drive the VBOR switch gates sat on the drivers'
+   filtered rail, so an off leg's gate, and its drain beside it, stood still
+   above the rail's corner. A still neighbour of an off leg's drain loads b
+   through the leg's channel. Removing the 52.9 fF between bor_gate1 and
+   bd1 from a copy of the extraction alone gave 0.52 dB.
+
+Fix
+   The VBOR drivers sit on vdd. An on switch's gate is at vss either way,
+   and an off gate now follows vdd with its drain. The psrr bench on the
+   drawn core then gave 30.65 dB at ss_cold, with VBOR's own rejection at
+   100 Hz unchanged at 40.2 dB.
