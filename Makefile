@@ -127,7 +127,7 @@ model: logic layout
 	    || { echo "model: no fit at $$corner, see build/model/$$corner.txt" >&2; exit 1; }; \
 	done
 
-# VREF against every code and temperature, too long for CI, from the fits
+# VREF and VBOR against every code and temperature, too long for CI, from the fits
 model-record: model
 	$(PYTHON) model/record.py
 

@@ -195,8 +195,9 @@ working cases through it with single-device operating points, and by
 simulating the landed extracted core at the corners, at sf and fs and at the
 crossings. Findings 17, 18 and 20 to 24 are findings 1 to 7 of section 4 of
 the majvref plan review, in that order; finding 19 came from the extracted core
-of this work. Findings 20 to 24 belong to the brown-out output and stay
-open until it exists.
+of this work. Findings 21 and 22 were closed with the brown-out output.
+Findings 20, 23 and 24 belong to its test path and stay open until it
+exists.
 
 .. list-table::
    :header-rows: 1
@@ -255,14 +256,23 @@ open until it exists.
      - NMOS trim switches on a node near 1.2 V pass under a picoampere at
        1.62 V and ss_cold, which leaves the VBOR trim dead.
      - Serious
-     - Open until the brown-out output exists.
-     - Open
+     - pfet_01v8 switches of 1/0.5 um on the legs' drains, each gate driven
+       by an inverter on vdd from its trimb pin. The drop across leg 3's
+       switch at code 15 was 5.6 mV at ff_hot and 1.98 V, and the leg kept
+       207 mV at 1.50 V there (schematic runs of the vref bench with probes
+       on the legs' drains).
+     - line bench (vbor_low_supply), model bench (model_vbor, VBOR codes 5
+       and 14), every corner
    * - 22
      - The VBOR branch was budgeted at half its current, which would put
        both trims at code 15 at 197 nA against 200 nA.
      - Serious
-     - Open until the brown-out output exists.
-     - Open
+     - A narrow unit carries 0.77 of a full unit's current in this kit, not
+       a quarter, so the mirror is a base of two narrow units and legs of
+       four and two narrow units in series, one and two, and each diode is
+       eight of MP4's fingers (failures entries 40 to 42).
+     - idd bench at the lowest, default and highest codes of both trims
+       (supply_current)
    * - 23
      - Entering test mode lifts the internal vref by 33 mV at ss_cold, which
        VBOR would carry into the brown-out comparator.
@@ -285,9 +295,8 @@ datasheet from make curves.
 ==============================
 
 The landed cascoded core was run on its extracted layout with cases that the
-benches did not hold. Finding 25 is finding 1 of section 5 of the majvref plan
-review. Findings 2 and 3 of that section belong to the brown-out output and
-stay open until it exists.
+benches did not hold. Findings 25 to 27 are findings 1 to 3 of section 5 of
+the majvref plan review.
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +324,31 @@ stay open until it exists.
        (psrr_wideband, psrr_1khz, psrr_100hz_stretch) at codes 0, 6 and 15,
        every corner: 30.29, 31.70 and 32.56 dB at ss_cold, tt and ff_hot in
        the CI run of commit 460d0ce; planted fault switch_gates_from_pins
+   * - 26
+     - A VBOR switch gate at vdd, run as a track beside an on leg's drain,
+       would put about 12 fF of supply onto VBOR, whose output resistance
+       is several times VREF's.
+     - Serious
+     - Each VBOR leg's drain lies between tracks of its own switch gate, in
+       the mirror array, the start-up row and the spine. The gate is at vss
+       while the leg is on and its drain is vbor, and follows vdd with the
+       drain while the leg is off. vbor lies between vss shields. Gates on
+       the drivers' filtered rail instead cost VREF 0.8 dB of wideband
+       rejection (failures entry 43).
+     - psrr bench (vbor_psrr_100hz and VBOR's least rejection to 10 MHz,
+       printed) at the lowest, default and highest codes, every corner
+   * - 27
+     - VBOR's mirror gate area on b slows the start-up, about 17 to 20 us a
+       unit of gate area at ss_cold, and the extracted core already took
+       733 us.
+     - Serious
+     - Narrow units, 2.75 unit gate areas on b in all. The two finest legs
+       are series stacks of narrow units, because a narrow unit carries
+       most of a full unit's current (failures entry 40). With a base of
+       one narrow unit VBOR took 1296 us at code 0, so the base is two
+       (entry 42).
+     - startup bench with VBOR on the extracted core at codes default and 0
+       (startup_time, vbor_start)
 
 7. Other notes
 ==============

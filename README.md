@@ -1,6 +1,6 @@
 # majvref
 
-majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 104 nA at 1.8 V and 27 C and gives VREF near 0.593 V (CI run of commit 460d0ce, section 1), trimmed by a 4-bit code. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
+majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 104 nA at 1.8 V and 27 C and gives VREF near 0.593 V (CI run of commit 460d0ce, section 1), trimmed by a 4-bit code. A second output, VBOR, near 1.22 V with its own 4-bit trim, is the reference of the microcontroller's brown-out comparator. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
 
 A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 and MN3) sets a bias current that carries the NMOS threshold. The current is mirrored by a binary-weighted K2 mirror into a diode-connected pfet_01v8, MP4, in its own n-well on vref. VREF is then the threshold difference plus two weighted PTAT log terms (Resistorless ultra-low-power voltage reference with exceptional PSRR, section Method, equation (11)). MP4 sits deep in weak inversion, where its PTAT term cancels the fall of the threshold difference over temperature. That balance puts VREF near 0.6 V in this kit.
 
@@ -8,13 +8,19 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
                   rst_n
                     |
               +-----v------+ kick  +------------------------+   b   +-------------------------+
-              | start-up   |------>| bias: MN1, MN2/MN3,    |------>| VREF generator: K2 trim |----+---> vref
-              | MP6, timer |<------| K1 mirror MP1/MP2      |       | mirror, MP4, filter     |    |
-              +------------+   b   +------------------------+       +-----^-------------------+    |
-                                                                          | switch[3:0]            |
-                                                               +----------+-----------+            |
-                                                  trim[3:0] -->| trim drivers on a    |            |
-                                                               | filtered rail        |            |
+              | start-up   |------>| bias: MN1, MN2/MN3,    |---+-->| VREF generator: K2 trim |----+---> vref
+              | MP6, timer |<------| K1 mirror MP1/MP2      |   |   | mirror, MP4, filter     |    |
+              +------------+   b   +------------------------+   |   +-----^-------------------+    |
+                                                                | b       | switch[3:0]            |
+              +-------------------------+                       |         |                        |
+   vbor <-----| VBOR generator: narrow  |<----------------------+         |                        |
+              | mirror, two diodes      |                                 |                        |
+              +-----^-------------------+                                 |                        |
+                    | bor_gate[3:0]                                       |                        |
+                    |                                          +----------+-----------+            |
+                    +------------------------------------------| trim drivers, VREF's |            |
+                                                  trim[3:0] -->| on a filtered rail,  |            |
+                                                 trimb[3:0] -->| VBOR's on vdd        |            |
                                                                +----------------------+            |
    test_clk  +----------------+  test_en  +----------------------+ buf_in +-----------------+      |
    test_data | unlock decoder |---------->| mux: replica, delay, |------->| buffer, Miller, |----------> pad
@@ -114,7 +120,9 @@ The top cell majvref has the ports below. Every digital input is a 1.8 V CMOS le
 | vdd | supply | 1.62 to 1.98 V always-on supply |
 | vss | supply | ground |
 | vref | output | reference voltage to on-chip loads, filtered |
-| trim3 to trim0 | input | trim code, default 6 (0110b), held by the microcontroller |
+| vbor | output | brown-out reference near 1.22 V for the brown-out comparator, filtered, gate loads only |
+| trim3 to trim0 | input | VREF trim code, default 6 (0110b), held by the microcontroller |
+| trimb3 to trimb0 | input | VBOR trim code, default 5 (0101b), held by the microcontroller |
 | rst_n | input | power-on reset, low forces test mode off; while it is low a stopped core's start-up timer is discharged, which re-arms the kick |
 | test_clk | input | key shift clock, rising edge, 1 MHz maximum |
 | test_data | input | key serial data, most significant bit first |
@@ -128,7 +136,9 @@ In normal mode the test path has no supply and the pad is high impedance. The de
 
 The trim code adds binary-weighted legs of 0.5 to 4 mirror units to a base leg of 4 units, and VREF moves with the logarithm of the branch current (section 1.3). The microcontroller drives trim3 to trim0 from the same supply as majvref, so a pin at 1 carries the supply's ripple. The pins therefore stop at majvref_trimdrive, at the top edge of the cell. Each pin drives an inverter on vdd, whose output trimN_b drives a second inverter on a local rail, and that inverter drives the leg's NMOS switch (0.42/0.5 um). The rail is filtered by six pfet_01v8 of 0.42/16 um in series, fully on, and a 4.7 pF MOS capacitor, a corner near 7 kHz at ss_cold and 12 kHz at ff_hot. It carries only the drivers' leakage, so it sits within a millivolt of vdd and the drivers add nothing measurable to the supply current.
 
-The core is drawn in layout/majvref_core.tcl, a Magic script built on the kit's device generators. MN2 and MN3 are interdigitated in two rows of forty 26.5 um fingers with end dummies, the cascode XMNC sits at the end of the first row with the divider's MIM capacitor above that row, the mirror units form one array inside a ring of dummies with each trim leg placed about the centre, and MP4 sits in its own n-well on vref under the MIM filter. The trim drivers and their rail filter form two rows above the mirror array, with the pins strapped at the cell's left edge, so that no pin track reaches the mirror array, the start-up row or the spine. The tracks keep vref and the divider's gates away from the nets that follow vdd and from the trim legs' drains, which move by about 1 V when a leg switches (doc/failures.rst, entries 30 and 32). Each leg's drain runs between tracks of its own inverted pin, which is at vss while the leg is on and its drain is vref, and at vdd while the leg is off and its drain follows vdd. b runs beside nets that follow vdd, and the timer away from b (entries 35 and 38). doc/majvref_core_layout.png, written from the GDS by layout/plot.py, shows the cell.
+VBOR comes from majvref_borgen, a second mirror from b that feeds two stacked diode-connected pfet_01v8, each of eight of MP4's 18.5/0.5 um fingers in its own n-well on its source, so VBOR is the sum of their two source-gate voltages, near twice VREF. Its mirror is built of narrow units, a quarter of the bias mirror unit's width at its length, because each unit's gate on b slows the start-up. In this kit a narrow pfet carries about 0.77 of a full unit's current in weak inversion (doc/failures.rst, entry 40), so the base leg is two narrow units and the trim legs are four narrow units in series, two in series, one and two, selected by trimb3 to trimb0. The series stacks carry more than a quarter and a half, so the steps at codes 4, 8 and 12 are small, but every step raises VBOR. The units' share falls as they leave weak inversion at ff_hot, which bends VBOR down at the hot end, so the diodes run at about 1.6 times MP4's density, which tilts it back (entry 41). The legs switch through pfet_01v8 switches (1/0.5 um) on the drain side, because an nfet with its source near 1.2 V barely conducts at 1.62 V. Each switch gate is driven by one inverter on vdd from its pin, so an on switch's gate sits at vss and an off switch's gate follows vdd together with its leg's drain (entry 43). A 0.1 pF MIM capacitor filters vbor, whose output resistance is several times vref's, so vbor drives gates only.
+
+The core is drawn in layout/majvref_core.tcl, a Magic script built on the kit's device generators. MN2 and MN3 are interdigitated in two rows of forty 26.5 um fingers with end dummies, the cascode XMNC sits at the end of the first row with the divider's MIM capacitor above that row, the mirror units form one array inside a ring of dummies with each trim leg placed about the centre, and MP4 sits in its own n-well on vref under the MIM filter. VBOR's eleven narrow units fill two rows of the same array above the VREF rows, between narrow dummies, with its base leg and leg 3 about leg 2 at the centre of the lower row and legs 0 and 1 about the centre of the upper one. Its two diodes sit under MP4, each in its own well and ring, with its MIM filter over the upper one, and its four switches sit in the start-up row. The trim drivers and their rail filter form two rows above the mirror array, with the pins strapped at the cell's left edge, so that no pin track reaches the mirror array, the start-up row or the spine. The tracks keep vref and the divider's gates away from the nets that follow vdd and from the trim legs' drains, which move by about 1 V when a leg switches (doc/failures.rst, entries 30 and 32). Each leg's drain runs between tracks of its own inverted pin, which is at vss while the leg is on and its drain is vref, and at vdd while the leg is off and its drain follows vdd. Each VBOR leg's drain runs between tracks of its own switch gate in the same way, and vbor between vss shields. b runs beside nets that follow vdd, and the timer away from b (entries 35 and 38). doc/majvref_core_layout.png, written from the GDS by layout/plot.py, shows the cell.
 
 ## 4. Use
 
@@ -148,7 +158,7 @@ make test
 
 Other targets are `make layout` (the drawn core, build/layout/majvref_core.gds), `make extract CORNER=tt` (LVS match, extraction and the core's drift bench on the extracted netlist), `make sim CORNER=ss TEMP=0 VDD=1.62` (settled VREF and supply current), `make psrr CORNER=ff TEMP=70`, `make psrr-paths CORNER=ss TEMP=0 VDD=1.62` (the two rejection path products, read through device probes on the schematic only), `make crossings` (section 1.4, outside CI), `make tester CORNER=tt` (the production trim on one die, which writes build/tester/trim_code.txt) and `make logic` (the decoder through Yosys to a SPICE netlist in build/logic).
 
-The model, the decoder and the datasheet have targets of their own. `make model` compiles model/majvref.va with OpenVAF, fits it at each corner from block runs and compares it with the extracted core. `make model-record` then writes VREF against every trim code and temperature from the fitted model (build/model/record/record.csv and doc/vref_code.png), a record too long for CI. `make logic-bench` runs the decoder's self-checking testbench in Icarus on the RTL and on the synthesised gates. `make flow` takes the decoder through the kit's stock OpenROAD flow and times it at the slow and fast corners. `make curves` runs the datasheet's curve benches on the extracted core (benches/curves.toml, outside CI) and writes the plots in doc/.
+The model, the decoder and the datasheet have targets of their own. `make model` compiles model/majvref.va with OpenVAF, fits it at each corner from block runs and compares it with the extracted core. `make model-record` then writes VREF and VBOR against every code of their trims and temperature from the fitted model (build/model/record/record.csv, doc/vref_code.png and doc/vbor_code.png), a record too long for CI. `make logic-bench` runs the decoder's self-checking testbench in Icarus on the RTL and on the synthesised gates. `make flow` takes the decoder through the kit's stock OpenROAD flow and times it at the slow and fast corners. `make curves` runs the datasheet's curve benches on the extracted core (benches/curves.toml, outside CI) and writes the plots in doc/.
 
 ## 5. Documents
 
