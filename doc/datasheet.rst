@@ -2,9 +2,9 @@
 .. datasheet.rst   majvref voltage reference datasheet
 .. ----------------------------------------------------------------------------
 
-==========================================================
-majvref: resistorless 0.6 V reference for the 1.8 V domain
-==========================================================
+=====================================================================
+majvref: resistorless 0.6 V and 1.2 V references for the 1.8 V domain
+=====================================================================
 
 1. Description
 ==============
@@ -14,7 +14,8 @@ microcontroller. It holds no resistor, draws about 104 nA at 1.8 V and 27 C,
 and gives VREF near 0.593 V (extracted core, run S of section 3.1). A 4-bit
 code trims VREF in steps of 0.18 to 0.90 %, and a production test mode,
 unlocked by an 8-bit serial key, copies VREF to a tester pad through a
-buffer.
+buffer. A second output, VBOR near 1.22 V with a 4-bit trim of its own,
+is the reference of the microcontroller's brown-out comparator.
 
 A self-biased MOS voltage divider (MN1 over the matched pair MN2 and MN3,
 with MN2's drain under a native cascode) sets a bias current that carries
@@ -27,7 +28,9 @@ voltage reference with exceptional PSRR, section Method, equation (11)). A
 start-up kick, released by a timer that one mirror unit charges, takes the
 divider out of its zero-current state. The trim pins stop at drivers on a
 filtered rail, so that a pin driven from the supply carries none of its
-ripple to vref.
+ripple to vref. A second mirror from the same bias line, built of narrow
+units, feeds two stacked diodes of MP4's kind, each in its own n-well on its
+source, and VBOR is the sum of their two source-gate voltages.
 
 The block diagram shows the core, the test path and the decoder.
 
@@ -36,13 +39,19 @@ The block diagram shows the core, the test path and the decoder.
                      rst_n
                        |
                  +-----v------+ kick  +------------------------+   b   +-------------------------+
-                 | start-up   |------>| bias: MN1, MN2/MN3,    |------>| VREF generator: K2 trim |----+---> vref
-                 | MP6, timer |<------| K1 mirror MP1/MP2      |       | mirror, MP4, filter     |    |
-                 +------------+   b   +------------------------+       +-----^-------------------+    |
-                                                                             | switch[3:0]            |
-                                                                  +----------+-----------+            |
-                                                     trim[3:0] -->| trim drivers on a    |            |
-                                                                  | filtered rail        |            |
+                 | start-up   |------>| bias: MN1, MN2/MN3,    |---+-->| VREF generator: K2 trim |----+---> vref
+                 | MP6, timer |<------| K1 mirror MP1/MP2      |   |   | mirror, MP4, filter     |    |
+                 +------------+   b   +------------------------+   |   +-----^-------------------+    |
+                                                                   | b       | switch[3:0]            |
+                 +-------------------------+                       |         |                        |
+      vbor <-----| VBOR generator: narrow  |<----------------------+         |                        |
+                 | mirror, two diodes      |                                 |                        |
+                 +-----^-------------------+                                 |                        |
+                       | bor_gate[3:0]                                       |                        |
+                       |                                          +----------+-----------+            |
+                       +------------------------------------------| trim drivers, VREF's |            |
+                                                     trim[3:0] -->| on a filtered rail,  |            |
+                                                    trimb[3:0] -->| VBOR's on vdd        |            |
                                                                   +----------------------+            |
       test_clk  +----------------+  test_en  +----------------------+ buf_in +-----------------+      |
       test_data | unlock decoder |---------->| mux: replica, delay, |------->| buffer, Miller, |----------> pad
@@ -72,10 +81,17 @@ CMOS level from the always-on domain.
    * - vref
      - output
      - reference voltage, filtered, for gate loads only (section 3.3)
+   * - vbor
+     - output
+     - brown-out reference, filtered, for gate loads only (section 3.4)
    * - trim3 to trim0
      - input
-     - trim code, default 6 (0110b), held by the microcontroller's always-on
-       logic on vdd; each pin is the gate of one driver inverter
+     - VREF trim code, default 6 (0110b), held by the microcontroller's
+       always-on logic on vdd; each pin is the gate of one driver inverter
+   * - trimb3 to trimb0
+     - input
+     - VBOR trim code, default 5 (0101b), held in the same way; each pin is
+       the gate of one driver inverter
    * - rst_n
      - input
      - power-on reset. Low forces test mode off, and while it is low a
@@ -537,6 +553,17 @@ at ss_cold and ff_hot. In the layout each leg's drain runs between tracks
 of its own first inverter's output, which is at vss while the leg is on and
 at vdd while it is off, so that an on leg's drain, which is vref, sees no
 ripple and an off leg's drain follows vdd as its channel does.
+
+The VBOR trim has a base leg of two narrow units (w = 1 um, l = 8 um) and
+legs of four narrow units in series, two in series, one and two, each
+switched on its drain side by a pfet_01v8 of 1/0.5 um. In this kit a narrow
+unit carries about 0.77 of a full unit's current in weak inversion, and a
+series stack more than its geometric share, so the legs weigh about 0.37,
+0.63, 1 and 2 narrow units. The steps at codes 4, 8 and 12 are therefore
+small, but every step raises VBOR. Each switch gate is driven by one
+inverter on vdd from its pin, so an on switch's gate is at vss and an off
+switch's gate follows vdd together with its leg's drain, which runs between
+tracks of that gate in the layout.
 
 5.3 Test mode
 -------------

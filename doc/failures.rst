@@ -1060,3 +1060,27 @@ Fix
    and an off gate now follows vdd with its drain. The psrr bench on the
    drawn core then gave 30.65 dB at ss_cold, with VBOR's own rejection at
    100 Hz unchanged at 40.2 dB.
+
+44. A gate load on vbor broke the noise analysis at ff_hot
+==========================================================
+
+What failed
+   ``make curves`` on commit 5909766 gave 4.2 uV rms from 0.1 to 10 Hz at
+   ff_hot, against 9.0 uV rms on commit 460d0ce, with a flat spectrum of
+   1.3 uV/rtHz below 10 Hz. The mux's off pass and park pfets led the noise
+   with 1.0 and 0.95 uV/rtHz at 0.1 Hz, against 1e-8 uV/rtHz on the
+   earlier core, and MN1's flicker noise, 11.6 uV/rtHz there before, was
+   gone. The schematic core gave the same.
+
+Cause
+   The benches loaded vbor with the comparator's input gate, an nfet_01v8
+   of 4/1 um with its drain, source and body on vss. A copy of the ff_hot
+   noise run without that device gave the earlier spectrum again, with MN1
+   at 11.6 uV/rtHz. The device's own noise was small and positive, and the
+   cause inside ngspice was not isolated.
+
+Fix
+   The comparator's gate is a 32 fF capacitor in every bench and in the
+   tester, its capacitance at VBOR at tt. A copy of the ff_hot noise run
+   with it gave MN1 at 11.6 uV/rtHz at 0.1 Hz again.
+

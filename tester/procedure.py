@@ -106,7 +106,7 @@ def deck(header, netlist, steps, waveform):
         "XDUT vdd 0 vref vbor trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 rst_n test_clk test_data pad",
         "+ majvref",
         "XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "XLOADB 0 vbor 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Cload_vbor vbor 0 32f",
         "Cpad pad 0 100p",
         "Rpad pad 0 1meg",
         ".save v(pad) v(vref)",

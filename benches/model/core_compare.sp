@@ -23,7 +23,7 @@ Vmux   mux_supply 0 pwl(0 0 100u {vdd})
 Rtest  test_en 0 1k
 XMUX   mux_supply 0 test_en vref buf_in majvref_mux
 XLOAD  0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOADB  0 vbor 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cload_vbor vbor 0 32f
 
 .save v(vref) v(vbor) i(Vsupply)
 

@@ -29,7 +29,7 @@ NMODEL vdd 0 trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref vbor majvr
 
 * Loads: the next stage's gates
 XLOAD  0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOADB 0 vbor 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cload_vbor vbor 0 32f
 
 .control
 * Each VREF code runs with the VBOR code of the same place in its list

@@ -1,6 +1,6 @@
 # majvref
 
-majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 104 nA at 1.8 V and 27 C and gives VREF near 0.593 V (CI run of commit 460d0ce, section 1), trimmed by a 4-bit code. A second output, VBOR, near 1.22 V with its own 4-bit trim, is the reference of the microcontroller's brown-out comparator. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
+majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 122 nA at 1.8 V and 27 C at its default codes and gives VREF near 0.593 V (CI run of commit b30f5f8, section 1), trimmed by a 4-bit code. A second output, VBOR, near 1.22 V with its own 4-bit trim, is the reference of the microcontroller's brown-out comparator. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
 
 A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 and MN3) sets a bias current that carries the NMOS threshold. The current is mirrored by a binary-weighted K2 mirror into a diode-connected pfet_01v8, MP4, in its own n-well on vref. VREF is then the threshold difference plus two weighted PTAT log terms (Resistorless ultra-low-power voltage reference with exceptional PSRR, section Method, equation (11)). MP4 sits deep in weak inversion, where its PTAT term cancels the fall of the threshold difference over temperature. That balance puts VREF near 0.6 V in this kit.
 
@@ -33,54 +33,63 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
 
 ### 1.1 Sign-off
 
-The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit 460d0ce (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the one project row that it misses stands in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. Every bench drives trim3 to trim0 and rst_n through two kit inverters on a copy of vdd after its 10 ohm source, and through 1 kohm, as the microcontroller's always-on logic drives them (benches/pins.spice). The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00006 %.
+The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit b30f5f8 (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the one project row that it misses stands in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. Every bench drives trim3 to trim0, trimb3 to trimb0 and rst_n through two kit inverters on a copy of vdd after its 10 ohm source, and through 1 kohm, as the microcontroller's always-on logic drives them (benches/pins.spice). The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00006 %. The nominal VBOR, 1.217289 V, was recorded once in the same way at VBOR's default code, on the drawn core with majvref_borgen (benches/nominal_vbor.spice).
 
 | Row | Limit | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| Supply current, normal mode, test path off (codes 0, 6 and 15) | at most 200 | 137.36 | nA | tt, code 15 | 31 % | extracted core |
-| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 164.45 | ppm/C | ss_cold | 18 % | extracted core |
-| Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 46.695 | dB | ss_cold | 87 % | extracted core |
-| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 770.06 | us | ss_cold | 23 % | extracted core |
-| Internal VREF after a one-point trim at 27 C | at most 2 | 0.310 | % | ff_hot sample 11 | 85 % | extracted core |
-| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.097 | mV | ss_cold sample 6 | 63 % | extracted core |
-| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 64.829 | us | ss_cold sample 10 | 35 % | extracted core |
+| Supply current, normal mode, test path off (codes 0, default and 15 of both trims) | at most 200 | 170.31 | nA | tt, codes 15 | 15 % | extracted core |
+| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 164.43 | ppm/C | ss_cold | 18 % | extracted core |
+| Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 46.185 | dB | ss_cold | 85 % | extracted core |
+| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 931.96 | us | ss_cold | 7 % | extracted core |
+| Internal VREF after a one-point trim at 27 C | at most 2 | 0.424 | % | ss_cold sample 3 | 79 % | extracted core |
+| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.589 | mV | ss_cold sample 3 | 47 % | extracted core |
+| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 65.484 | us | ss_cold sample 5 | 35 % | extracted core |
 | Model against transistors on VREF, 0 to 70 C, codes 4 and 11 | at most 2 | 0.640 | mV | ff_hot | 68 % | model against extracted core |
-| Untrimmed VREF against the nominal, tt | at most 1 | 0.00005 | % | tt | | extracted core |
+| Untrimmed VREF against the nominal, tt | at most 1 | 0.00002 | % | tt | | extracted core |
 | Untrimmed VREF against the nominal, every corner | at most 5 | 2.5257 | % | ff_hot | 49 % | extracted core |
 | Test buffer loop phase margin into the pad load | at least 45 | 61.592 | deg | ff_hot | 37 % | extracted core, schematic buffer |
 | Decoder testbench failures, RTL and gates | at most 0 | 0 | | | | Icarus |
 | Decoder worst setup slack, slow and fast, 5 % derate | at least 0 | 18.715 | ns | | | routed, OpenSTA |
 | Decoder worst hold slack, slow and fast, 5 % derate | at least 0 | 0.167 | ns | | | routed, OpenSTA |
 | Decoder routing and antenna violations | at most 0 | 0 | | | | stock OpenROAD flow |
-| Supply rejection at 100 Hz, stretch | at least 40 | 46.695 | dB | ss_cold | 17 % | extracted core |
-| VREF shift from the test path's leakage at 70 C, stretch | at most 0.5 | 0.0002 | mV | ss_cold | | extracted core |
+| Supply rejection at 100 Hz, stretch | at least 40 | 46.185 | dB | ss_cold | 15 % | extracted core |
+| VREF shift from the test path's leakage at 70 C, stretch | at most 0.5 | 0.0001 | mV | ss_cold | | extracted core |
 
 The project's own rows, in signoff/majvref.toml, come from the same run:
 
 | Row | Aim | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| Supply rejection at 1 kHz (codes 0, 6 and 15) | at least 25 | 31.814 | dB | ss_cold | 27 % | extracted core |
-| Least supply rejection from 10 Hz to 10 MHz (codes 0, 6 and 15) | at least 30 | 30.290 | dB | ss_cold | 1 % | extracted core |
+| Supply rejection at 1 kHz (codes 0, 6 and 15) | at least 25 | 31.939 | dB | ss_cold | 28 % | extracted core |
+| Least supply rejection from 10 Hz to 10 MHz (codes 0, 6 and 15) | at least 30 | 30.686 | dB | ss_cold | 2 % | extracted core |
 | Line sensitivity, VREF settled at 1.62 and 1.98 V (codes 0, 6 and 15) | at most 2 | 2.100 | mV/V | ff_hot | missed | extracted core |
-| VREF excursion through 1, 10 and 200 us rst_n pulses at a steady supply (codes 0, 6 and 15) | at most 1 | 0.198 | % | tt | 80 % | extracted core |
-
-The least rejection from 10 Hz to 10 MHz, with the trim and reset pins on the supply, was 30.29, 31.70 and 32.56 dB at ss_cold, tt and ff_hot, so psrr_wideband is met at every corner and has left signoff/pending. The core of commit 04a20a1 gave 28.1, 28.6 and 29.2 dB with the pins on quiet sources and 20.6 dB at ss_cold with the pins on the supply, because the trim tracks ran between the legs' drains. The path from the pins alone now peaks at -67.8 dB (tt, code 15, at 10 MHz), against -23.8 dB before. The trim drivers and the track orders that did this are in section 3 and doc/failures.rst, entries 35 to 38. Line sensitivity stays at 1.32, 1.28 and 2.10 mV/V at ss_cold, tt and ff_hot, and stays listed in signoff/pending with the attempts of entry 31. The rejection at 100 Hz was 46.7, 57.6 and 56.1 dB, so the stretch row is met at every corner. The six planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide (7.30 mV of model error at ff_hot), the inverted key bit, the cascode's gate on its drain (14.68 dB at 1 kHz at ss_cold) and the trim drivers' second inverters taking the pins (16.45 dB least rejection at ss_cold). The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (182 devices and 8 ports), 3048 fF of extracted wiring, a cell of 27209 um2 (159.5 um x 170.6 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.45 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS. The trim drivers, their 4.7 pF rail filter and the longer track bundles took the cell from 18324 um2 to 27209 um2.
+| VREF excursion through 1, 10 and 200 us rst_n pulses at a steady supply (codes 0, 6 and 15) | at most 1 | 0.197 | % | tt | 80 % | extracted core |
+| Untrimmed VBOR at code 5 against its nominal | at most 5 | 0.942 | % | ff_hot | 81 % | extracted core |
+| VBOR drift by the box method, 0 to 70 C, untrimmed | at most 200 | 95.79 | ppm/C | ff_hot | 52 % | extracted core |
+| VBOR settled at 1.50 V against 1.62 V, code 5 | at most 0.5 | 0.083 | % | ff_hot | 83 % | extracted core |
+| VBOR within 1 % of its end value (ramp, held reset, dip; codes 5 and 0) | at most 1000 | 703.96 | us | ss_cold | 30 % | extracted core |
+| VBOR supply rejection at 100 Hz (codes 0, 5 and 15) | at least 25 | 40.238 | dB | ss_cold | 61 % | extracted core |
+| Model against transistors on VBOR, 0 to 70 C, VBOR codes 5 and 14 | at most 4 | 3.01 | mV | ss_cold | 25 % | model against extracted core |
+The least rejection from 10 Hz to 10 MHz, with the trim and reset pins on the supply, was 30.69, 31.30 and 32.09 dB at ss_cold, tt and ff_hot, so psrr_wideband stays met at every corner, with 0.69 dB of margin at ss_cold. The VBOR drivers first sat on the drivers' filtered rail and cost 0.8 dB there (doc/failures.rst, entry 43). The path from the pins alone peaks at -67.9 dB on VREF and -67.5 dB on VBOR (tt, code 15). VBOR's rejection at 100 Hz was 40.2, 49.5 and 51.0 dB at ss_cold, tt and ff_hot, and its least from 10 Hz to 10 MHz, which no row bounds, was 26.2, 27.7 and 29.3 dB, each at code 15. Line sensitivity stays at 1.32, 1.28 and 2.10 mV/V at ss_cold, tt and ff_hot, and stays listed in signoff/pending with the attempts of entry 31. The rejection at 100 Hz was 46.2, 57.6 and 56.1 dB, so the stretch row is met at every corner. The start-up row is met with 7 % of margin: the VBOR mirror's 2.75 unit gate areas on b and the longer b tracks took the worst case from 770 to 932 us at ss_cold, where the supply current's tail after the kick, not VREF, is the last to settle (VREF is within 1 % by 528 us). The seven planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide (7.30 mV of model error at ff_hot), the inverted key bit, the cascode's gate on its drain (15.24 dB at 1 kHz at ss_cold), the trim drivers' second inverters taking the pins (16.02 dB least rejection at ss_cold) and the upper VBOR diode's well tied to vdd (VBOR 12.98 % off its nominal at ff_hot). The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (222 devices and 13 ports), 4432 fF of extracted wiring, a cell of 37928 um2 (180.5 um x 210.1 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.43 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS. majvref_borgen took the cell from 27209 um2 to 37928 um2.
 
 ### 1.2 Supply current at each corner
 
-The tt figures are the supply_current row of the CI run of commit 460d0ce. The ss_cold and ff_hot figures were taken on the same commit's extracted core with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
+The tt figures are the supply_current row of the CI run of commit b30f5f8, with both trims at their lowest, default and highest codes together. The ss_cold and ff_hot figures were taken on the extracted core of commit 5909766, whose circuit and benches are those of b30f5f8, with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
 
-| Corner | Code 0 | Code 6 (default) | Code 15 | Unit |
+| Corner | Codes 0 and 0 | Codes 6 and 5 (default) | Codes 15 and 15 | Unit |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 81.7 | 103.6 | 137.4 | nA |
-| ss_cold, 1.62 V, 0 C | 6.1 | 7.6 | 10.0 | nA |
-| ff_hot, 1.98 V, 70 C | 2046 | 2599 | 3432 | nA |
+| tt, 1.8 V, 27 C | 92.9 | 122.2 | 170.3 | nA |
+| ss_cold, 1.62 V, 0 C | 6.9 | 8.9 | 12.4 | nA |
+| ff_hot, 1.98 V, 70 C | 2260 | 2946 | 4045 | nA |
+
+The VBOR branch adds 11.2 nA at the lowest codes, 18.6 nA at the default codes and 32.9 nA at the highest at tt, against 81.7, 103.6 and 137.4 nA for the IP without it (CI run of commit 460d0ce).
 
 The divider current carries the NMOS threshold, so the current spans about 340 times between ss_cold and ff_hot. The trim drivers draw only their leakage, which adds 0.02 nA at tt and code 15 against commit 04a20a1. ff_hot at the default code was 3.4 uA in the first circuit. MN1 was then made deeper in weak inversion and MP4 rebalanced, which evened the drift of ss_cold and ff_hot and cut ff_hot to 2.8 uA without cost to any locked row; the cascoded core draws 2.6 uA there. A core with a third less current (MN1 12/2 um, MP4 2 x 215/0.5 um) was also tried, and drew 1.9 uA at ff_hot, but its supply current at ss_cold took up to 900 us to settle (doc/failures.rst, entry 12).
 
 ### 1.3 Trim
 
-The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit 460d0ce, the steps run from 4.88 mV (0.85 %) at the lowest code to 1.93 mV (0.32 %) at the highest, and the range about code 6 is -3.30 % to +3.06 %. The codes chosen over the 20 samples were 5 to 7 at tt, 8 to 11 at ss_cold and 2 to 4 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
+The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit b30f5f8, the steps run from 4.94 mV (0.86 %) at the lowest code to 1.93 mV (0.32 %) at the highest, and the range about code 6 is -3.35 % to +3.08 %. The codes chosen over the 20 samples were 5 to 8 at tt, 8 to 12 at ss_cold and 2 to 5 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
+
+VBOR's trim has a base leg of two narrow units and legs weighing about 0.37, 0.63, 1 and 2 narrow units, and its default code is 5. Run at every code on the extracted core at tt (`signoff sim signoff/majvref.toml vref --corner tt --samples 0 --at bcode=0,...,15`, commit 5909766, no mismatch), VBOR runs from 1.1811 V at code 0 to 1.2593 V at code 15, with steps of 1.5 to 10.5 mV (0.12 to 0.89 %), and the range about code 5 is -2.97 % to +3.45 %. The steps at codes 4, 8 and 12 are the small ones, because legs 0 and 1 together weigh nearly as much as leg 2. Untrimmed, VBOR sits 0.89 % below its nominal at ss_cold and 0.94 % above it at ff_hot (CI run of commit b30f5f8). Its trim in production comes with its test path, which is not built yet.
 
 ### 1.4 Crossings and skewed corners
 
@@ -101,7 +110,7 @@ The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossi
 
 ### 1.5 CI time
 
-The CI run of commit 460d0ce (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 8 min 40 s of wall time and 47.7 CPU-minutes (2794.6 s user and 69.7 s system), within the aim of 90 CPU-minutes. The run of commit 7c790d2, after which only documents changed, gave the same worst figures on every row and took 8 min 18 s and 46.9 CPU-minutes (2749.9 s user and 63.9 s system), measured the same way; its later commits drew each layout strap once, with a byte-identical extraction, and changed comments. The run of commit 7459ea4, whose benches copied vdd for the pin drivers with a voltage-controlled source, took 7 min 51 s and 43.6 CPU-minutes, with worst figures within 0.001 mV of these on the pad error and 0.01 us on the start-up and the pad settling, and equal on every other row. The runs of commits e89b569, 28c47c9 and 8f59cff, before the trim drivers, took 7 min 47 s and 44.7 CPU-minutes, 7 min 42 s and 42.9 CPU-minutes and 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. The pin drivers of the benches add devices to every run, and the new planted fault reruns the psrr bench at three corners. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
+The CI run of commit b30f5f8 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 12 min 34 s of wall time and 70.2 CPU-minutes (4122.8 s user and 91.0 s system), within the aim of 90 CPU-minutes. The run of commit 7c790d2, before VBOR, took 8 min 18 s and 46.9 CPU-minutes (2749.9 s user and 63.9 s system), measured the same way. VBOR added 23.3 CPU-minutes, which were not broken down by bench. Since that run every bench drives four more pins through the logic's inverters and simulates VBOR's branch, the model bench fits VBOR's mirror from a block run, the line bench adds a run at 1.50 V at each corner, and a seventh planted fault rebuilds the layout and reruns the vref bench at three corners. The run of commit 460d0ce took 8 min 40 s and 47.7 CPU-minutes, measured the same way. The run of commit 7459ea4, whose benches copied vdd for the pin drivers with a voltage-controlled source, took 7 min 51 s and 43.6 CPU-minutes, with worst figures within 0.001 mV of those of commit 460d0ce on the pad error and 0.01 us on the start-up and the pad settling, and equal on every other row. The runs of commits e89b569, 28c47c9 and 8f59cff, before the trim drivers, took 7 min 47 s and 44.7 CPU-minutes, 7 min 42 s and 42.9 CPU-minutes and 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
 
 ### 1.6 Curves
 
