@@ -10,9 +10,9 @@ majvref: resistorless 0.6 V and 1.2 V references for the 1.8 V domain
 ==============
 
 majvref is a voltage reference for the always-on 1.8 V domain of a SKY130
-microcontroller. It holds no resistor, draws about 104 nA at 1.8 V and 27 C,
+microcontroller. It holds no resistor, draws about 122 nA at 1.8 V and 27 C at its default codes,
 and gives VREF near 0.593 V (extracted core, run S of section 3.1). A 4-bit
-code trims VREF in steps of 0.18 to 0.90 %, and a production test mode,
+code trims VREF in steps of 0.18 to 0.89 %, and a production test mode,
 unlocked by an 8-bit serial key, copies VREF to a tester pad through a
 buffer. A second output, VBOR near 1.22 V with a 4-bit trim of its own,
 is the reference of the microcontroller's brown-out comparator.
@@ -128,19 +128,23 @@ Each figure names its source and its run. The runs are:
      - Command
    * - S
      - `signoff run signoff/majvref.toml` in the CI run (`bash .ci/run` on a clean clone) of
-       commit 460d0ce (signoff 1.6c), which ended in SIGNOFF OPEN with only the project row
+       commit 1d79eff (signoff 1.6c), which ended in SIGNOFF OPEN with only the project row
        of section 9.4 missed
    * - R
      - `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0` at commit
-       460d0ce (README section 1.2)
+       5909766, whose circuit is that of 1d79eff and whose benches loaded vbor with an nfet
+       gate instead of its 32 fF (README section 1.2)
+   * - B
+     - `signoff sim signoff/majvref.toml vref --corner tt --samples 0 --at bcode=0,...,15` at
+       commit 5909766, as run R (README section 1.3)
    * - C
-     - `make curves` (benches/curves.toml, extracted core, no mismatch), commit 460d0ce
+     - `make curves` (benches/curves.toml, extracted core, no mismatch), commit 1d79eff
    * - L
      - `signoff sim signoff/majvref.toml loop --corner CORNER --at cpad=...`
        (extracted core before the cascode, schematic buffer), commit 4c62fb0
    * - M
-     - `make model-record` (Verilog-A model fitted at each corner), commit 7459ea4, whose
-       core and block runs are those of 460d0ce
+     - `make model-record` (Verilog-A model fitted at each corner), commit 5909766, whose
+       core and block runs are those of 1d79eff
 
 Extracted means the core as extracted from its drawn layout, with the mux,
 buffer and decoder simulated from their schematics, since they are not
@@ -179,30 +183,30 @@ curve benches of section 4.
      - extracted, S
    * - VREF spread, untrimmed
      - code 6, 27 C, 20 samples, sigma
-     - 1.48
-     - 1.52
-     - 1.60
+     - 1.66
+     - 1.71
+     - 1.79
      - mV
      - extracted, S
    * - Trimmed VREF error
      - one-point trim at 27 C, 20 samples
-     - 0.00
+     - 0.01
      - 
-     - 0.31
+     - 0.42
      - %
      - extracted, S
    * - Trim step
      - codes 0 to 15, 27 C, 20 samples
      - 0.18
      - 
-     - 0.90
+     - 0.89
      - %
      - extracted, S
    * - Trim range about code 6
      - code 0 and code 15, 27 C, 20 samples
-     - -3.41
+     - -3.43
      - 
-     - +3.17
+     - +3.14
      - %
      - extracted, S
    * - Temperature coefficient
@@ -228,22 +232,22 @@ curve benches of section 4.
      - extracted, S
    * - Supply rejection
      - 100 Hz, filter capacitor only, codes 0, 6 and 15
-     - 46.7
+     - 46.2
      - 57.6
      - 
      - dB
      - extracted, S
    * - Supply rejection
      - 1 kHz, filter capacitor only, codes 0, 6 and 15
-     - 31.8
-     - 48.1
+     - 31.9
+     - 47.6
      - 
      - dB
      - extracted, S
    * - Supply rejection, least
      - 10 Hz to 10 MHz, codes 0, 6 and 15, trim and reset pins on the supply
-     - 30.3
-     - 31.7
+     - 30.7
+     - 31.3
      - 
      - dB
      - extracted, S
@@ -257,36 +261,36 @@ curve benches of section 4.
    * - Output noise
      - 10 Hz to 100 kHz, code 6
      - 
-     - 55.6
-     - 66.4
+     - 53.1
+     - 63.8
      - uV rms
      - extracted, C
    * - Output noise density
      - 100 Hz, code 6
      - 
      - 559
-     - 1300
+     - 1297
      - nV/rtHz
      - extracted, C
    * - Output noise density
      - 1 kHz, code 6
      - 
-     - 442
-     - 858
+     - 441
+     - 801
      - nV/rtHz
      - extracted, C
    * - Start-up time
      - to 1 % of VREF and of the supply current, ramp, held reset and dip, codes 6 and 0
      - 
-     - 222
-     - 770
+     - 228
+     - 932
      - us
      - extracted, S
    * - Start-up time, VREF alone
      - 100 us ramp, code 6
      - 
-     - 138
-     - 437
+     - 142
+     - 490
      - us
      - extracted, C
    * - VREF excursion through a reset pulse
@@ -307,9 +311,10 @@ curve benches of section 4.
 3.3 Supply current and output
 -----------------------------
 
-The supply current carries the NMOS threshold, so it spans about 340 times
+The supply current carries the NMOS threshold, so it spans about 330 times
 between ss_cold and ff_hot. Only the tt figure is a limit of the
-specification.
+specification. The VBOR branch draws 18.6 nA of the 122.2 nA at the default
+codes and 32.9 nA of the 170.3 nA at the highest codes at tt.
 
 .. list-table::
    :header-rows: 1
@@ -322,32 +327,32 @@ specification.
      - Max
      - Unit
      - Source, run
-   * - Supply current, code 6
-     - tt
+   * - Supply current, default codes
+     - tt, VREF code 6, VBOR code 5
      - 
-     - 103.6
-     - 
-     - nA
-     - extracted, S
-   * - Supply current, code 15
-     - tt (limit 200 nA)
-     - 
-     - 137.4
+     - 122.2
      - 
      - nA
      - extracted, S
-   * - Supply current, codes 0 to 15
+   * - Supply current, highest codes
+     - tt, both trims at code 15 (limit 200 nA)
+     - 
+     - 170.3
+     - 
+     - nA
+     - extracted, S
+   * - Supply current, both trims at codes 0 to 15
      - ss_cold
-     - 6.1
+     - 6.9
      - 
-     - 10.0
+     - 12.4
      - nA
      - extracted, R
-   * - Supply current, codes 0 to 15
+   * - Supply current, both trims at codes 0 to 15
      - ff_hot
-     - 2046
+     - 2260
      - 
-     - 3432
+     - 4045
      - nA
      - extracted, R
    * - Output resistance
@@ -368,7 +373,115 @@ specification.
 vref is MP4's source, with an output resistance of m VT divided by MP4's
 current, so it must drive gates only. A DC load of 1 nA pulls VREF down by 9.87 mV at ss_cold, 0.70 mV at tt and 0.04 mV at ff_hot (run C, code 6).
 
-3.4 Test mode
+3.4 Brown-out reference
+-----------------------
+
+VBOR is the sum of the source-gate voltages of two stacked diodes of MP4's
+kind, so it sits near twice VREF and follows the same law. The table below
+gives its figures at its default code 5, with VREF at code 6. No row of the
+specification bounds VBOR, so its limits are the project's own (README
+section 1.1). The pins-only path to vbor peaks at -67.5 dB at tt and code
+15, so a pin driven from the supply carries no more of its ripple to vbor
+than to vref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 8 8 8 7 21
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, run
+   * - VBOR, untrimmed
+     - code 5, each corner's own temperature
+     - 1.2065
+     - 1.2173
+     - 1.2288
+     - V
+     - extracted, S
+   * - VBOR error against the nominal
+     - code 5, 1.217289 V nominal
+     - 
+     - 0.00
+     - 0.94
+     - %
+     - extracted, S
+   * - Trim step
+     - codes 0 to 15, 27 C, tt
+     - 0.12
+     - 
+     - 0.89
+     - %
+     - extracted, B
+   * - Trim range about code 5
+     - code 0 and code 15, 27 C, tt
+     - -2.97
+     - 
+     - +3.45
+     - %
+     - extracted, B
+   * - Temperature coefficient
+     - box method, 0 to 70 C, code 5
+     - 
+     - 60.1
+     - 95.8
+     - ppm/C
+     - extracted, S
+   * - Shift below the supply range
+     - VBOR at 1.50 V against 1.62 V, code 5
+     - 
+     - 0.045
+     - 0.083
+     - %
+     - extracted, S
+   * - Line sensitivity
+     - VBOR settled at 1.62 and 1.98 V, code 5
+     - 
+     - 3.24
+     - 3.74
+     - mV/V
+     - extracted, S
+   * - Supply rejection
+     - 100 Hz, filter capacitor only, codes 0, 5 and 15
+     - 40.2
+     - 49.5
+     - 
+     - dB
+     - extracted, S
+   * - Supply rejection, least
+     - 10 Hz to 10 MHz, codes 0, 5 and 15, trim and reset pins on the supply
+     - 26.2
+     - 27.7
+     - 
+     - dB
+     - extracted, S
+   * - Start-up time
+     - VBOR to 1 % of its end value, ramp, held reset and dip, codes 5 and 0
+     - 
+     - 143
+     - 718
+     - us
+     - extracted, S
+   * - Model against transistors
+     - VBOR, 0 to 70 C, codes 5 and 14
+     - 
+     - 2.93
+     - 3.01
+     - mV
+     - model and extracted, S
+
+VBOR's least rejection lies at 1.3 to 2.5 kHz at ss_cold, 20 to 200 kHz at
+tt and above 1.5 MHz at ff_hot (run S). vbor is meant for gate loads only,
+as vref is. The trim moves the drift, as it does VREF's. At VBOR codes 0 and 15 the box
+drift is 204.3 and 112.5 ppm/C at ss_cold and 187.2 and 164.1 ppm/C at
+ff_hot, against 82.0 and 95.8 ppm/C at code 5 (extracted core, `signoff sim
+signoff/majvref.toml drift --corner ss_cold,ff_hot --samples 0 --at
+bcode=0,15` at commit 1d79eff).
+
+3.5 Test mode
 -------------
 
 The test mode figures are taken with 100 pF and 1 Mohm on the pad.
@@ -424,7 +537,8 @@ The test mode figures are taken with 100 pF and 1 Mohm on the pad.
 =================
 
 The curves below come from runs C and M, on the extracted core unless the
-caption says otherwise. build/curves/summary.txt, written by
+caption says otherwise. Run C was made at commit 1d79eff with uncommitted
+changes in the documents only. build/curves/summary.txt, written by
 doc/plot_curves.py with the plots, holds every figure of run C and how it is
 read.
 
@@ -436,7 +550,7 @@ read.
 
    VREF against supply at each corner's process and temperature (run C).
    The line sensitivity at codes 0, 6 and 15 is 1.23, 1.26 and 1.28 mV/V at
-   tt, 1.32 mV/V at each code at ss_cold, and 1.92, 2.01 and 2.10 mV/V at
+   tt, 1.32, 1.31 and 1.32 mV/V at ss_cold, and 1.92, 2.01 and 2.10 mV/V at
    ff_hot.
 
 .. figure:: vref_code.png
@@ -444,20 +558,38 @@ read.
    VREF against trim code at 0, 27 and 70 C, three corners, from the
    Verilog-A model (run M).
 
+.. figure:: vbor_temperature.png
+
+   VBOR against temperature at its default code 5, three corners (run C).
+   Its box drift is 62.1, 82.0 and 95.8 ppm/C at tt, ss_cold and ff_hot.
+
+.. figure:: vbor_supply.png
+
+   VBOR against supply from 1.40 to 1.98 V at code 5, at each corner's
+   process and temperature (run C). From 1.62 V down to 1.50 V it falls by
+   0.55, 0.55 and 1.01 mV at tt, ss_cold and ff_hot.
+
+.. figure:: vbor_code.png
+
+   VBOR against its trim code at 0, 27 and 70 C, three corners, from the
+   Verilog-A model (run M).
+
 .. figure:: psrr_frequency.png
 
-   Supply rejection against frequency to 10 MHz, filter capacitor only, code
-   6 (run C), with the trim and reset pins driven from the supply (solid) and
-   on a quiet source (dashed). The least is 31.0, 31.7 and 32.6 dB at
-   ss_cold, tt and ff_hot either way. Before the trim drivers, the least at
-   ss_cold over codes 0, 6 and 15 was 28.1 dB with quiet pins and 20.6 dB
-   with the pins on the supply (psrr bench on commit 04a20a1).
+   Supply rejection against frequency to 10 MHz, filter capacitors only,
+   VREF at code 6 and VBOR at code 5 (run C). VREF is shown with the trim
+   and reset pins driven from the supply (solid) and on a quiet source
+   (dashed), VBOR with the pins on the supply (dotted). VREF's least is
+   30.7, 31.3 and 32.1 dB at ss_cold, tt and ff_hot either way, and VBOR's
+   27.3, 28.8 and 29.3 dB. Before the trim drivers, VREF's least at ss_cold
+   over codes 0, 6 and 15 was 28.1 dB with quiet pins and 20.6 dB with the
+   pins on the supply (psrr bench on commit 04a20a1).
 
 .. figure:: vref_noise.png
 
    Output noise density of VREF at code 6 (run C). Integrated from 0.1 to
-   10 Hz it is 8.36, 8.36 and 9.00 uV rms, and from 10 Hz to 100 kHz 55.6,
-   66.4 and 37.3 uV rms at tt, ss_cold and ff_hot.
+   10 Hz it is 8.36, 8.36 and 9.00 uV rms, and from 10 Hz to 100 kHz 53.1,
+   63.8 and 36.3 uV rms at tt, ss_cold and ff_hot.
 
 .. figure:: startup.png
 
@@ -476,9 +608,11 @@ read.
 
 .. figure:: majvref_core_layout.png
 
-   The drawn core, 159.5 um x 170.6 um, from build/layout/majvref_core.gds by
+   The drawn core, 180.5 um x 210.1 um, from build/layout/majvref_core.gds by
    layout/plot.py. The trim drivers and their rail filter are the two rows at
-   the top.
+   the top. VBOR's narrow units are the two upper rows of the mirror array,
+   its two diodes the small wells under MP4's, and its switches sit in the
+   start-up row.
 
 The trim moves the drift, so the box drift over 0 to 70 C is given at the
 lowest, default and highest codes and at the code that the production tester
@@ -702,16 +836,85 @@ gives the fit at each corner in run S.
    * - model_error_mv
      - mV
      - 0.619
-     - 0.593
+     - 0.594
      - 0.640
 
 b is ln(K1 S_MN2/S_MN1) = 4.887 from the drawn sizes, S_MP4 is 1258, K1 is
 2, and K2 is 2 + code/4. Its worst residuals are 0.16 % on the divider
 current (ss_cold) and 1.06 mV on MP4's voltage (ff_hot), and each bias run
-agrees with the extracted core's current within 0.48 % (run S). With the
+agrees with the extracted core's current, with the VBOR base leg's block
+current added, within 0.59 % (run S). With the
 cascode, the fitted line coefficient lambda is 0.027 to 0.031 /V, against
 0.247 to 0.258 /V in the fit of the core without it (make model-record at
 commit f7a8abf).
+
+VBOR is modelled from the same divider current and MP4's fitted diode law,
+as two diodes of S = 296 in series, each carrying the VBOR branch's current,
+with an output resistance of their own. Only the VBOR mirror has parameters
+of its own. They are fitted from a third block run on the schematic cells
+(benches/model/bor_block.sp), in which MP2 carries a forced current and
+majvref_borgen has every switch on, at 0.8, 1 and 1.25 times the divider
+current over 0 to 70 C. A narrow unit's share of a full unit's current
+exceeds the geometric quarter by an amount that follows exp(share_tc (T -
+tnom)) and a power share_exp of the unit current, and halves at the unit
+current i_knee. The series legs exceed their geometric quarter and half by
+an amount that halves at i_stack. The base leg is two narrow units. The table
+gives the fit of run S.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 18 18 18
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - share
+     - 
+     - 0.785
+     - 0.731
+     - 0.813
+   * - share_tc
+     - 1/K
+     - 1.67e-03
+     - 3.76e-03
+     - 7.40e-04
+   * - share_exp
+     - 
+     - 0.028
+     - -0.034
+     - 0.060
+   * - i_knee
+     - A
+     - 2.00e-07
+     - 3.35e-07
+     - 1.78e-07
+   * - bor_leg0
+     - narrow units
+     - 0.373
+     - 0.361
+     - 0.403
+   * - bor_leg1
+     - narrow units
+     - 0.632
+     - 0.620
+     - 0.663
+   * - i_stack
+     - A
+     - 8.41e-09
+     - 1.26e-08
+     - 5.01e-09
+   * - vbor_model_error_mv
+     - mV
+     - 2.93
+     - 3.01
+     - 2.14
+
+bor_leg2 and bor_leg3 fit to 1.000 and 2.000 at every corner. The worst
+residuals of the VBOR mirror's fit are 2.4 % on the share (ss_cold) and
+4.4 % on the series legs (ff_hot). VBOR's model error is largest at code 14, with
+-2.5 mV at 40 to 50 C and +3.0 mV at 70 C at ss_cold (run S).
 
 8. Unlock decoder
 =================
@@ -772,8 +975,8 @@ fs, commit 7459ea4, README section 1.4). A coarse trim of the output diode would
 9.2 Current at ff_hot
 ---------------------
 
-At ff_hot the core draws 2.0 to 3.4 uA over codes 0 to 15, against 104 nA at
-tt at the default code (extracted core, runs R and S). A supply budget for the always-on domain must take the ff_hot figure.
+At ff_hot the core draws 2.3 to 4.0 uA with both trims over codes 0 to 15,
+against 122 nA at tt at the default codes (extracted core, runs R and S). A supply budget for the always-on domain must take the ff_hot figure.
 
 9.3 Pad load
 ------------

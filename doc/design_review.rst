@@ -261,8 +261,9 @@ exists.
        switch at code 15 was 5.6 mV at ff_hot and 1.98 V, and the leg kept
        207 mV at 1.50 V there (schematic runs of the vref bench with probes
        on the legs' drains).
-     - line bench (vbor_low_supply), model bench (model_vbor, VBOR codes 5
-       and 14), every corner
+     - line bench (vbor_low_supply, 0.083 % at worst), model bench
+       (model_vbor, VBOR codes 5 and 14, 3.01 mV at worst), every corner, CI
+       run of commit 1d79eff
    * - 22
      - The VBOR branch was budgeted at half its current, which would put
        both trims at code 15 at 197 nA against 200 nA.
@@ -272,7 +273,8 @@ exists.
        four and two narrow units in series, one and two, and each diode is
        eight of MP4's fingers (failures entries 40 to 42).
      - idd bench at the lowest, default and highest codes of both trims
-       (supply_current)
+       (supply_current): 170.3 nA at tt with both at code 15 in the CI run
+       of commit 1d79eff
    * - 23
      - Entering test mode lifts the internal vref by 33 mV at ss_cold, which
        VBOR would carry into the brown-out comparator.
@@ -336,7 +338,10 @@ the majvref plan review.
        the drivers' filtered rail instead cost VREF 0.8 dB of wideband
        rejection (failures entry 43).
      - psrr bench (vbor_psrr_100hz and VBOR's least rejection to 10 MHz,
-       printed) at the lowest, default and highest codes, every corner
+       printed) at the lowest, default and highest codes, every corner:
+       40.2, 49.5 and 51.0 dB at 100 Hz and 26.2, 27.7 and 29.3 dB least at
+       ss_cold, tt and ff_hot, with psrr_wideband at 30.69 dB at ss_cold, in
+       the CI run of commit 1d79eff
    * - 27
      - VBOR's mirror gate area on b slows the start-up, about 17 to 20 us a
        unit of gate area at ss_cold, and the extracted core already took
@@ -348,7 +353,8 @@ the majvref plan review.
        one narrow unit VBOR took 1296 us at code 0, so the base is two
        (entry 42).
      - startup bench with VBOR on the extracted core at codes default and 0
-       (startup_time, vbor_start)
+       (startup_time, vbor_start): 932 us and 718 us at ss_cold in the CI
+       run of commit 1d79eff, against 770 us for the core before VBOR
 
 7. Other notes
 ==============

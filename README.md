@@ -1,6 +1,6 @@
 # majvref
 
-majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 122 nA at 1.8 V and 27 C at its default codes and gives VREF near 0.593 V (CI run of commit b30f5f8, section 1), trimmed by a 4-bit code. A second output, VBOR, near 1.22 V with its own 4-bit trim, is the reference of the microcontroller's brown-out comparator. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
+majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 122 nA at 1.8 V and 27 C at its default codes and gives VREF near 0.593 V (CI run of commit 1d79eff, section 1), trimmed by a 4-bit code. A second output, VBOR, near 1.22 V with its own 4-bit trim, is the reference of the microcontroller's brown-out comparator. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
 
 A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 and MN3) sets a bias current that carries the NMOS threshold. The current is mirrored by a binary-weighted K2 mirror into a diode-connected pfet_01v8, MP4, in its own n-well on vref. VREF is then the threshold difference plus two weighted PTAT log terms (Resistorless ultra-low-power voltage reference with exceptional PSRR, section Method, equation (11)). MP4 sits deep in weak inversion, where its PTAT term cancels the fall of the threshold difference over temperature. That balance puts VREF near 0.6 V in this kit.
 
@@ -33,7 +33,7 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
 
 ### 1.1 Sign-off
 
-The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit b30f5f8 (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the one project row that it misses stands in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. Every bench drives trim3 to trim0, trimb3 to trimb0 and rst_n through two kit inverters on a copy of vdd after its 10 ohm source, and through 1 kohm, as the microcontroller's always-on logic drives them (benches/pins.spice). The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00006 %. The nominal VBOR, 1.217289 V, was recorded once in the same way at VBOR's default code, on the drawn core with majvref_borgen (benches/nominal_vbor.spice).
+The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit 1d79eff (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the one project row that it misses stands in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. Every bench drives trim3 to trim0, trimb3 to trimb0 and rst_n through two kit inverters on a copy of vdd after its 10 ohm source, and through 1 kohm, as the microcontroller's always-on logic drives them (benches/pins.spice). The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00006 %. The nominal VBOR, 1.217289 V, was recorded once in the same way at VBOR's default code, on the drawn core with majvref_borgen (benches/nominal_vbor.spice).
 
 | Row | Limit | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -42,8 +42,8 @@ The table below is taken from spec/table.md of `signoff run signoff/majvref.toml
 | Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 46.185 | dB | ss_cold | 85 % | extracted core |
 | Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 931.96 | us | ss_cold | 7 % | extracted core |
 | Internal VREF after a one-point trim at 27 C | at most 2 | 0.424 | % | ss_cold sample 3 | 79 % | extracted core |
-| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.589 | mV | ss_cold sample 3 | 47 % | extracted core |
-| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 65.484 | us | ss_cold sample 5 | 35 % | extracted core |
+| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.590 | mV | ss_cold sample 3 | 47 % | extracted core |
+| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 65.487 | us | ss_cold sample 5 | 35 % | extracted core |
 | Model against transistors on VREF, 0 to 70 C, codes 4 and 11 | at most 2 | 0.640 | mV | ff_hot | 68 % | model against extracted core |
 | Untrimmed VREF against the nominal, tt | at most 1 | 0.00002 | % | tt | | extracted core |
 | Untrimmed VREF against the nominal, every corner | at most 5 | 2.5257 | % | ff_hot | 49 % | extracted core |
@@ -66,14 +66,14 @@ The project's own rows, in signoff/majvref.toml, come from the same run:
 | Untrimmed VBOR at code 5 against its nominal | at most 5 | 0.942 | % | ff_hot | 81 % | extracted core |
 | VBOR drift by the box method, 0 to 70 C, untrimmed | at most 200 | 95.79 | ppm/C | ff_hot | 52 % | extracted core |
 | VBOR settled at 1.50 V against 1.62 V, code 5 | at most 0.5 | 0.083 | % | ff_hot | 83 % | extracted core |
-| VBOR within 1 % of its end value (ramp, held reset, dip; codes 5 and 0) | at most 1000 | 703.96 | us | ss_cold | 30 % | extracted core |
+| VBOR within 1 % of its end value (ramp, held reset, dip; codes 5 and 0) | at most 1000 | 717.96 | us | ss_cold | 28 % | extracted core |
 | VBOR supply rejection at 100 Hz (codes 0, 5 and 15) | at least 25 | 40.238 | dB | ss_cold | 61 % | extracted core |
 | Model against transistors on VBOR, 0 to 70 C, VBOR codes 5 and 14 | at most 4 | 3.01 | mV | ss_cold | 25 % | model against extracted core |
-The least rejection from 10 Hz to 10 MHz, with the trim and reset pins on the supply, was 30.69, 31.30 and 32.09 dB at ss_cold, tt and ff_hot, so psrr_wideband stays met at every corner, with 0.69 dB of margin at ss_cold. The VBOR drivers first sat on the drivers' filtered rail and cost 0.8 dB there (doc/failures.rst, entry 43). The path from the pins alone peaks at -67.9 dB on VREF and -67.5 dB on VBOR (tt, code 15). VBOR's rejection at 100 Hz was 40.2, 49.5 and 51.0 dB at ss_cold, tt and ff_hot, and its least from 10 Hz to 10 MHz, which no row bounds, was 26.2, 27.7 and 29.3 dB, each at code 15. Line sensitivity stays at 1.32, 1.28 and 2.10 mV/V at ss_cold, tt and ff_hot, and stays listed in signoff/pending with the attempts of entry 31. The rejection at 100 Hz was 46.2, 57.6 and 56.1 dB, so the stretch row is met at every corner. The start-up row is met with 7 % of margin: the VBOR mirror's 2.75 unit gate areas on b and the longer b tracks took the worst case from 770 to 932 us at ss_cold, where the supply current's tail after the kick, not VREF, is the last to settle (VREF is within 1 % by 528 us). The seven planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide (7.30 mV of model error at ff_hot), the inverted key bit, the cascode's gate on its drain (15.24 dB at 1 kHz at ss_cold), the trim drivers' second inverters taking the pins (16.02 dB least rejection at ss_cold) and the upper VBOR diode's well tied to vdd (VBOR 12.98 % off its nominal at ff_hot). The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (222 devices and 13 ports), 4432 fF of extracted wiring, a cell of 37928 um2 (180.5 um x 210.1 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.43 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS. majvref_borgen took the cell from 27209 um2 to 37928 um2.
+The least rejection from 10 Hz to 10 MHz, with the trim and reset pins on the supply, was 30.69, 31.30 and 32.09 dB at ss_cold, tt and ff_hot, so psrr_wideband stays met at every corner, with 0.69 dB of margin at ss_cold. The VBOR drivers first sat on the drivers' filtered rail and cost 0.8 dB there (doc/failures.rst, entry 43). The path from the pins alone peaks at -67.9 dB on VREF and -67.5 dB on VBOR (tt, code 15). VBOR's rejection at 100 Hz was 40.2, 49.5 and 51.0 dB at ss_cold, tt and ff_hot, and its least from 10 Hz to 10 MHz, which no row bounds, was 26.2, 27.7 and 29.3 dB, each at code 15. Line sensitivity stays at 1.32, 1.28 and 2.10 mV/V at ss_cold, tt and ff_hot, and stays listed in signoff/pending with the attempts of entry 31. The rejection at 100 Hz was 46.2, 57.6 and 56.1 dB, so the stretch row is met at every corner. The start-up row is met with 7 % of margin: the VBOR mirror's 2.75 unit gate areas on b and the longer b tracks took the worst case from 770 to 932 us at ss_cold. In a copy of that run on commit 8248e9a that printed both instants, the supply current's tail after the kick settled last, at 932 us, while VREF was within 1 % by 528 us. The seven planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide (7.30 mV of model error at ff_hot), the inverted key bit, the cascode's gate on its drain (15.24 dB at 1 kHz at ss_cold), the trim drivers' second inverters taking the pins (16.02 dB least rejection at ss_cold) and the upper VBOR diode's well tied to vdd (VBOR 12.98 % off its nominal at ff_hot). The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (222 devices and 13 ports), 4432 fF of extracted wiring, a cell of 37928 um2 (180.5 um x 210.1 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.43 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS. majvref_borgen took the cell from 27209 um2 to 37928 um2.
 
 ### 1.2 Supply current at each corner
 
-The tt figures are the supply_current row of the CI run of commit b30f5f8, with both trims at their lowest, default and highest codes together. The ss_cold and ff_hot figures were taken on the extracted core of commit 5909766, whose circuit and benches are those of b30f5f8, with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
+The tt figures are the supply_current row of the CI run of commit 1d79eff, with both trims at their lowest, default and highest codes together. The ss_cold and ff_hot figures were taken on the extracted core of commit 5909766, whose circuit is that of 1d79eff and whose benches loaded vbor with an nfet gate rather than its capacitance (doc/failures.rst, entry 44), with `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0`. Only the tt figure is a row of the specification.
 
 | Corner | Codes 0 and 0 | Codes 6 and 5 (default) | Codes 15 and 15 | Unit |
 |---|---|---|---|---|
@@ -87,9 +87,9 @@ The divider current carries the NMOS threshold, so the current spans about 340 t
 
 ### 1.3 Trim
 
-The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit b30f5f8, the steps run from 4.94 mV (0.86 %) at the lowest code to 1.93 mV (0.32 %) at the highest, and the range about code 6 is -3.35 % to +3.08 %. The codes chosen over the 20 samples were 5 to 8 at tt, 8 to 12 at ss_cold and 2 to 5 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
+The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit 1d79eff, the steps run from 4.94 mV (0.86 %) at the lowest code to 1.93 mV (0.32 %) at the highest, and the range about code 6 is -3.35 % to +3.08 %. The codes chosen over the 20 samples were 5 to 8 at tt, 8 to 12 at ss_cold and 2 to 5 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
 
-VBOR's trim has a base leg of two narrow units and legs weighing about 0.37, 0.63, 1 and 2 narrow units, and its default code is 5. Run at every code on the extracted core at tt (`signoff sim signoff/majvref.toml vref --corner tt --samples 0 --at bcode=0,...,15`, commit 5909766, no mismatch), VBOR runs from 1.1811 V at code 0 to 1.2593 V at code 15, with steps of 1.5 to 10.5 mV (0.12 to 0.89 %), and the range about code 5 is -2.97 % to +3.45 %. The steps at codes 4, 8 and 12 are the small ones, because legs 0 and 1 together weigh nearly as much as leg 2. Untrimmed, VBOR sits 0.89 % below its nominal at ss_cold and 0.94 % above it at ff_hot (CI run of commit b30f5f8). Its trim in production comes with its test path, which is not built yet.
+VBOR's trim has a base leg of two narrow units and legs weighing about 0.37, 0.63, 1 and 2 narrow units, and its default code is 5. Run at every code on the extracted core at tt (`signoff sim signoff/majvref.toml vref --corner tt --samples 0 --at bcode=0,...,15`, commit 5909766 with the nfet gate load on vbor, no mismatch), VBOR runs from 1.1811 V at code 0 to 1.2593 V at code 15, with steps of 1.5 to 10.5 mV (0.12 to 0.89 %), and the range about code 5 is -2.97 % to +3.45 %. The steps at codes 4, 8 and 12 are the small ones, because legs 0 and 1 together weigh nearly as much as leg 2. Untrimmed, VBOR sits 0.89 % below its nominal at ss_cold and 0.94 % above it at ff_hot (CI run of commit 1d79eff). Its trim in production comes with its test path, which is not built yet.
 
 ### 1.4 Crossings and skewed corners
 
@@ -110,15 +110,17 @@ The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossi
 
 ### 1.5 CI time
 
-The CI run of commit b30f5f8 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 12 min 34 s of wall time and 70.2 CPU-minutes (4122.8 s user and 91.0 s system), within the aim of 90 CPU-minutes. The run of commit 7c790d2, before VBOR, took 8 min 18 s and 46.9 CPU-minutes (2749.9 s user and 63.9 s system), measured the same way. VBOR added 23.3 CPU-minutes, which were not broken down by bench. Since that run every bench drives four more pins through the logic's inverters and simulates VBOR's branch, the model bench fits VBOR's mirror from a block run, the line bench adds a run at 1.50 V at each corner, and a seventh planted fault rebuilds the layout and reruns the vref bench at three corners. The run of commit 460d0ce took 8 min 40 s and 47.7 CPU-minutes, measured the same way. The run of commit 7459ea4, whose benches copied vdd for the pin drivers with a voltage-controlled source, took 7 min 51 s and 43.6 CPU-minutes, with worst figures within 0.001 mV of those of commit 460d0ce on the pad error and 0.01 us on the start-up and the pad settling, and equal on every other row. The runs of commits e89b569, 28c47c9 and 8f59cff, before the trim drivers, took 7 min 47 s and 44.7 CPU-minutes, 7 min 42 s and 42.9 CPU-minutes and 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
+The CI run of commit 1d79eff (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 13 min 0 s of wall time and 71.8 CPU-minutes (4218.8 s user and 88.4 s system), within the aim of 90 CPU-minutes. The run of commit b30f5f8, whose benches loaded vbor with an nfet gate, took 12 min 34 s and 70.2 CPU-minutes (4122.8 s user and 91.0 s system), measured the same way, with the same worst figures except 703.96 us for VBOR's start. The run of commit 7c790d2, before VBOR, took 8 min 18 s and 46.9 CPU-minutes (2749.9 s user and 63.9 s system), measured the same way. VBOR added 24.9 CPU-minutes, which were not broken down by bench. Since that run every bench drives four more pins through the logic's inverters and simulates VBOR's branch, the model bench fits VBOR's mirror from a block run, the line bench adds a run at 1.50 V at each corner, and a seventh planted fault rebuilds the layout and reruns the vref bench at three corners. The run of commit 460d0ce took 8 min 40 s and 47.7 CPU-minutes, measured the same way. The run of commit 7459ea4, whose benches copied vdd for the pin drivers with a voltage-controlled source, took 7 min 51 s and 43.6 CPU-minutes, with worst figures within 0.001 mV of those of commit 460d0ce on the pad error and 0.01 us on the start-up and the pad settling, and equal on every other row. The runs of commits e89b569, 28c47c9 and 8f59cff, before the trim drivers, took 7 min 47 s and 44.7 CPU-minutes, 7 min 42 s and 42.9 CPU-minutes and 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
 
 ### 1.6 Curves
 
-The datasheet's curves come from `make curves` on the extracted core of commit 460d0ce, without mismatch (doc/datasheet.rst, section 4, where each figure of the run is listed). Supply rejection at code 6, with the trim and reset pins driven from the supply, falls from 47.4, 57.9 and 56.5 dB at 100 Hz (ss_cold, tt, ff_hot) to a least of 31.0, 31.7 and 32.6 dB between 16 kHz and 2 MHz. With the pins on a quiet source the least is the same within 0.02 dB, so the pins no longer cost rejection. Output noise from 0.1 to 10 Hz is 8.4 to 9.0 uV rms, and from 10 Hz to 100 kHz 37 to 66 uV rms. The output resistance at 1 Hz is 0.69 Mohm at tt and 8.4 Mohm at ss_cold, where a 1 nA DC load pulls VREF down by 9.9 mV, so vref drives gates only.
+The datasheet's curves come from `make curves` on the extracted core of commit 1d79eff, without mismatch, with uncommitted changes in the documents only (doc/datasheet.rst, section 4, where each figure of the run is listed). Supply rejection of VREF at code 6, with the trim and reset pins driven from the supply, falls from 46.9, 57.8 and 56.5 dB at 100 Hz (ss_cold, tt, ff_hot) to a least of 30.7, 31.3 and 32.1 dB. With the pins on a quiet source the least is the same within 0.02 dB. VBOR at code 5 falls from 40.8, 49.7 and 51.5 dB at 100 Hz to a least of 27.3, 28.8 and 29.3 dB. VBOR is 1.2173 V at tt and 27 C, its box drift is 62.1, 82.0 and 95.8 ppm/C, and from 1.62 V down to 1.50 V it falls by 0.55, 0.55 and 1.01 mV. Output noise of VREF from 0.1 to 10 Hz is 8.4 to 9.0 uV rms, and from 10 Hz to 100 kHz 36 to 64 uV rms. The output resistance of vref at 1 Hz is 0.69 Mohm at tt and 8.4 Mohm at ss_cold, where a 1 nA DC load pulls VREF down by 9.9 mV, so vref drives gates only, and so does vbor.
 
 ![Supply rejection against frequency](doc/psrr_frequency.png)
 
 ![Output noise density of VREF](doc/vref_noise.png)
+
+![VBOR against supply](doc/vbor_supply.png)
 
 ## 2. Ports
 
