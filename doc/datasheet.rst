@@ -475,7 +475,11 @@ than to vref.
 
 VBOR's least rejection lies at 1.3 to 2.5 kHz at ss_cold, 20 to 200 kHz at
 tt and above 1.5 MHz at ff_hot (run S). vbor is meant for gate loads only,
-as vref is. The trim moves the drift, as it does VREF's. At VBOR codes 0 and 15 the box
+as vref is. At 1.50 V and code 5 the on mirror legs keep 271 mV at ff_hot
+and 294 mV at ss_cold, with at most 2.6 mV across a switch, and leg 3's
+switch drops 5.8 mV at code 15 at ff_hot and 1.98 V. At code 15 and 1.50 V
+the legs keep 216 mV at ff_hot (schematic, vref bench with probes on the
+legs' drains, commit b450059). The trim moves the drift, as it does VREF's. At VBOR codes 0 and 15 the box
 drift is 204.3 and 112.5 ppm/C at ss_cold and 187.2 and 164.1 ppm/C at
 ff_hot, against 82.0 and 95.8 ppm/C at code 5 (extracted core, `signoff sim
 signoff/majvref.toml drift --corner ss_cold,ff_hot --samples 0 --at

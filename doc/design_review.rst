@@ -258,9 +258,11 @@ exists.
      - Serious
      - pfet_01v8 switches of 1/0.5 um on the legs' drains, each gate driven
        by an inverter on vdd from its trimb pin. The drop across leg 3's
-       switch at code 15 was 5.6 mV at ff_hot and 1.98 V, and the leg kept
-       207 mV at 1.50 V there (schematic runs of the vref bench with probes
-       on the legs' drains).
+       switch at code 15 was 5.8 mV at ff_hot and 1.98 V. At 1.50 V and
+       code 5 the on legs kept 271 mV at ff_hot and 294 mV at ss_cold, with
+       at most 2.6 mV across a switch, and at code 15 and ff_hot 216 mV
+       (schematic runs of the vref bench with probes on the legs' drains,
+       commit b450059).
      - line bench (vbor_low_supply, 0.083 % at worst), model bench
        (model_vbor, VBOR codes 5 and 14, 3.01 mV at worst), every corner, CI
        run of commit 1d79eff
