@@ -188,7 +188,7 @@ and at the crossings. Each repair below is kept as a run.
      - idd bench at every corner, recorded in the README
 
 5. Review of the work beyond the specification
-=============================================
+==============================================
 
 The plan for the cascoded divider and the brown-out output was reviewed by
 working cases through it with single-device operating points, and by

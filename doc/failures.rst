@@ -923,7 +923,7 @@ Fix
    ff_hot, and 1.24 % on vref_typical at tt.
 
 38. A timer beside b slowed the start-up past 1 ms
-=================================================
+==================================================
 
 What failed
    With the drawing of entry 35, the startup bench gave 1199 us at ss_cold
