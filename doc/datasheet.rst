@@ -974,7 +974,9 @@ which sf and fs move in opposite directions, while the trim moves VREF only
 by m VT ln(K2). At sf the untrimmed VREF is 14.2 % above the nominal and code
 0 leaves +10.7 %. At fs it is 13.8 % below, and code 15 leaves -10.8 %
 (extracted core, the commands of `make crossings` and the tester at sf and
-fs, commit 7459ea4, README section 1.4). A coarse trim of the output diode would be needed.
+fs, commit 1d79eff, README section 1.4). VBOR is 13.3 % above its nominal at
+sf and 13.0 % below at fs, outside its trim range of about -3 % to +3.5 %.
+A coarse trim of the output diodes would be needed.
 
 9.2 Current at ff_hot
 ---------------------
@@ -1051,5 +1053,5 @@ and best figure.
      - Three attempts on the cascode and on MP1 left ff_hot at 2.02 mV/V or above (doc/failures.rst, entry 31). The cause is not isolated.
    * - trim_skew_corners
      - Trim within 2 % at sf and fs
-     - +10.7 % at sf, -10.8 % at fs (commit 7459ea4)
+     - +10.7 % at sf, -10.8 % at fs (commit 1d79eff)
      - A current trim moves VREF only by m VT ln(K2), section 9.1. These corners are not locked corners.

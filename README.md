@@ -93,20 +93,31 @@ VBOR's trim has a base leg of two narrow units and legs weighing about 0.37, 0.6
 
 ### 1.4 Crossings and skewed corners
 
-Each block's shortest bench was run once at the crossings with the commands of `make crossings` (benches/crossings.toml, extracted core of commit 7459ea4, no mismatch), the six crossings side by side. Commit 460d0ce changed only the form of the benches' copy of vdd for the pin drivers, which moves no transient or ac figure (doc/failures.rst, entry 39). No block stopped working, and every figure that a locked row judges stays within its limit there. Low passives at ss_cold give about the ss_cold figures, because the core holds no resistor and its only capacitors are MIM.
+Each block's shortest bench was run once at the crossings with the commands of `make crossings` (benches/crossings.toml, extracted core of commit 1d79eff, no mismatch; the later commits changed documents only), the six crossings side by side. No block stopped working, and every figure that a locked row judges stays within its limit there. Low passives at ss_cold give about the ss_cold figures, because the core holds no resistor and its only capacitors are MIM.
 
-| Crossing | VREF error | Supply current, codes 0 to 15 | Start-up | Rejection at 100 Hz | Least rejection, 10 Hz to 10 MHz | Line | Reset pulse | Phase margin | Pad error | Pad settling |
+| Crossing | VREF error | Supply current, both trims at codes 0 to 15 | Start-up | Rejection at 100 Hz | Least rejection, 10 Hz to 10 MHz | Line | Reset pulse | Phase margin | Pad error | Pad settling |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.98 V, 0 C | 0.40 % | 6.5 to 10.5 nA | 785 us | 49.1 dB | 30.4 dB | 1.32 mV/V | 0.17 % | 70.0 deg | 0.15 mV | 53.4 us |
-| ff, 1.62 V, 70 C | 2.40 % | 2003 to 3367 nA | 173 us | 50.7 dB | 31.0 dB | 2.10 mV/V | 0.13 % | 63.8 deg | 0.06 mV | 24.5 us |
-| ss, 1.62 V, 0 C, low passives | 0.48 % | 6.1 to 10.0 nA | 770 us | 46.7 dB | 30.3 dB | 1.32 mV/V | 0.16 % | 67.4 deg | 0.17 mV | 57.1 us |
-| ff, 1.98 V, 70 C, high passives | 2.53 % | 2046 to 3432 nA | 147 us | 56.1 dB | 32.7 dB | 2.10 mV/V | 0.17 % | 66.5 deg | 0.06 mV | 15.0 us |
-| sf, 1.8 V, 27 C | 14.17 % | 216 to 364 nA | 211 us | 56.6 dB | 31.7 dB | 1.51 mV/V | 0.15 % | 64.3 deg | 0.11 mV | 23.4 us |
-| fs, 1.8 V, 27 C | 13.78 % | 32 to 53 nA | 292 us | 56.8 dB | 31.4 dB | 1.16 mV/V | 0.21 % | 67.5 deg | 0.26 mV | 24.0 us |
+| ss, 1.98 V, 0 C | 0.40 % | 7.3 to 12.9 nA | 891 us | 48.4 dB | 30.4 dB | 1.32 mV/V | 0.17 % | 70.0 deg | 0.29 mV | 52.7 us |
+| ff, 1.62 V, 70 C | 2.40 % | 2214 to 3971 nA | 171 us | 50.7 dB | 31.2 dB | 2.10 mV/V | 0.13 % | 63.8 deg | 0.06 mV | 24.5 us |
+| ss, 1.62 V, 0 C, low passives | 0.48 % | 6.8 to 12.4 nA | 904 us | 46.2 dB | 30.5 dB | 1.32 mV/V | 0.15 % | 67.4 deg | 0.30 mV | 56.7 us |
+| ff, 1.98 V, 70 C, high passives | 2.53 % | 2260 to 4045 nA | 145 us | 56.1 dB | 32.2 dB | 2.10 mV/V | 0.17 % | 66.5 deg | 0.06 mV | 15.0 us |
+| sf, 1.8 V, 27 C | 14.17 % | 244 to 443 nA | 209 us | 56.6 dB | 31.3 dB | 1.51 mV/V | 0.16 % | 64.3 deg | 0.11 mV | 23.4 us |
+| fs, 1.8 V, 27 C | 13.78 % | 37 to 67 nA | 343 us | 56.6 dB | 31.1 dB | 1.16 mV/V | 0.21 % | 67.5 deg | 0.26 mV | 23.5 us |
 
-The first run of these crossings, on commit 8bfb5b8, found that a reset held low at ss, 1.98 V and 0 C kept the kick on (doc/failures.rst, entry 34); MPK mends it. A run on a drawing before commit 7459ea4 found the start-up at ss with low passives at 1221 us, because the timer's track lay beside b (entry 38); the table is from the run after the fix. Wideband rejection is met at every crossing, and line sensitivity is missed at ff, as at ff_hot.
+VBOR's rows at the same crossings are below, at its default code 5 where no code is named.
 
-The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossings.toml trim --corner sf`) the untrimmed VREF is 14.2 % above the nominal, the tester chose code 0 and the trimmed error is 10.7 %. At fs the untrimmed VREF is 13.8 % below, the tester chose code 15 and the trimmed error is 10.8 %. VREF follows |VTHP| - VTHN, which sf and fs move in opposite directions, while the current trim moves VREF only by n*VT*ln(K2). Covering 14 % by current would take K2 to change about elevenfold each way. A coarse trim would instead have to switch the output diode's threshold, for example between output devices of different threshold types or lengths. An sf die also draws 275 nA at the default code. The skewed corners are not locked corners, and the miss is listed in signoff/pending as trim_skew_corners.
+| Crossing | VBOR error | VBOR start, codes 5 and 0 | VBOR rejection at 100 Hz | VBOR least rejection | VBOR at 1.50 V against 1.62 V |
+|---|---|---|---|---|---|
+| ss, 1.98 V, 0 C | 0.78 % | 467 us | 42.4 dB | 28.2 dB | 0.045 % |
+| ff, 1.62 V, 70 C | 0.83 % | 101 us | 42.6 dB | 27.5 dB | 0.083 % |
+| ss, 1.62 V, 0 C, low passives | 0.89 % | 674 us | 40.2 dB | 26.2 dB | 0.045 % |
+| ff, 1.98 V, 70 C, high passives | 0.94 % | 85 us | 51.0 dB | 29.7 dB | 0.083 % |
+| sf, 1.8 V, 27 C | 13.33 % | 133 us | 48.3 dB | 27.7 dB | 0.132 % |
+| fs, 1.8 V, 27 C | 12.99 % | 205 us | 48.9 dB | 27.7 dB | 0.042 % |
+
+The first run of these crossings, on commit 8bfb5b8, found that a reset held low at ss, 1.98 V and 0 C kept the kick on (doc/failures.rst, entry 34); MPK mends it. A run on a drawing before commit 7459ea4 found the start-up at ss with low passives at 1221 us, because the timer's track lay beside b (entry 38). On commit 7459ea4, before VBOR, the start-up took 785 us at ss, 1.98 V and 0 C, and 770 us at ss with low passives. Wideband rejection is met at every crossing, and line sensitivity is missed at ff, as at ff_hot.
+
+The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossings.toml trim --corner sf`, commit 1d79eff) the untrimmed VREF is 14.2 % above the nominal, the tester chose code 0 and the trimmed error is 10.7 %. At fs the untrimmed VREF is 13.8 % below, the tester chose code 15 and the trimmed error is 10.8 %. VBOR is 13.3 % above its nominal at sf and 13.0 % below at fs, against a VBOR trim range of about -3 % to +3.5 %, so VBOR cannot be trimmed there either. VREF follows |VTHP| - VTHN, which sf and fs move in opposite directions, while the current trim moves VREF only by n*VT*ln(K2). Covering 14 % by current would take K2 to change about elevenfold each way. A coarse trim would instead have to switch the output diode's threshold, for example between output devices of different threshold types or lengths. An sf die also draws 319 nA at the default codes. The skewed corners are not locked corners, and the miss is listed in signoff/pending as trim_skew_corners.
 
 ### 1.5 CI time
 
