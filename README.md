@@ -121,7 +121,7 @@ The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossi
 
 ### 1.5 CI time
 
-The CI run of commit 1d79eff (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 13 min 0 s of wall time and 71.8 CPU-minutes (4218.8 s user and 88.4 s system), within the aim of 90 CPU-minutes. The run of commit b30f5f8, whose benches loaded vbor with an nfet gate, took 12 min 34 s and 70.2 CPU-minutes (4122.8 s user and 91.0 s system), measured the same way, with the same worst figures except 703.96 us for VBOR's start. The run of commit 7c790d2, before VBOR, took 8 min 18 s and 46.9 CPU-minutes (2749.9 s user and 63.9 s system), measured the same way. VBOR added 24.9 CPU-minutes, which were not broken down by bench. Since that run every bench drives four more pins through the logic's inverters and simulates VBOR's branch, the model bench fits VBOR's mirror from a block run, the line bench adds a run at 1.50 V at each corner, and a seventh planted fault rebuilds the layout and reruns the vref bench at three corners. The run of commit 460d0ce took 8 min 40 s and 47.7 CPU-minutes, measured the same way. The run of commit 7459ea4, whose benches copied vdd for the pin drivers with a voltage-controlled source, took 7 min 51 s and 43.6 CPU-minutes, with worst figures within 0.001 mV of those of commit 460d0ce on the pad error and 0.01 us on the start-up and the pad settling, and equal on every other row. The runs of commits e89b569, 28c47c9 and 8f59cff, before the trim drivers, took 7 min 47 s and 44.7 CPU-minutes, 7 min 42 s and 42.9 CPU-minutes and 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
+The CI run of commit 1d79eff (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 13 min 0 s of wall time and 71.8 CPU-minutes (4218.8 s user and 88.4 s system), within the aim of 90 CPU-minutes. The run of commit cb483ba, after which only this README line changed and whose commits after 1d79eff changed documents and the reasons in signoff/pending only, gave the same worst figures on every row and took 13 min 10 s and 75.6 CPU-minutes (4442.4 s user and 91.6 s system), measured the same way. The run of commit b30f5f8, whose benches loaded vbor with an nfet gate, took 12 min 34 s and 70.2 CPU-minutes (4122.8 s user and 91.0 s system), measured the same way, with the same worst figures except 703.96 us for VBOR's start. The run of commit 7c790d2, before VBOR, took 8 min 18 s and 46.9 CPU-minutes (2749.9 s user and 63.9 s system), measured the same way. VBOR added 24.9 CPU-minutes, which were not broken down by bench. Since that run every bench drives four more pins through the logic's inverters and simulates VBOR's branch, the model bench fits VBOR's mirror from a block run, the line bench adds a run at 1.50 V at each corner, and a seventh planted fault rebuilds the layout and reruns the vref bench at three corners. The run of commit 460d0ce took 8 min 40 s and 47.7 CPU-minutes, measured the same way. The run of commit 7459ea4, whose benches copied vdd for the pin drivers with a voltage-controlled source, took 7 min 51 s and 43.6 CPU-minutes, with worst figures within 0.001 mV of those of commit 460d0ce on the pad error and 0.01 us on the start-up and the pad settling, and equal on every other row. The runs of commits e89b569, 28c47c9 and 8f59cff, before the trim drivers, took 7 min 47 s and 44.7 CPU-minutes, 7 min 42 s and 42.9 CPU-minutes and 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
 
 ### 1.6 Curves
 
