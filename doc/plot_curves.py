@@ -211,12 +211,6 @@ def line_sensitivity_mv_per_v(curve):
     return 1e3 * (high - low) / (LINE_SUPPLIES[1] - LINE_SUPPLIES[0])
 
 
-def in_range(curve):
-    """The supply curve from 1.62 V up, as VREF is quoted."""
-    inside = curve["vdd_v"] >= LINE_SUPPLIES[0] - 1e-9
-    return {name: values[inside] for name, values in curve.items()}
-
-
 def vbor_against_supply(curve):
     """VBOR at the spot supplies, after checking that the sweep spans 1.40 to 1.98 V."""
     supply = curve["vdd_v"]
@@ -554,33 +548,23 @@ def plot_temperature(data, source, path, column="vref_v", name="VREF", code=6):
     finish(figure, [axis], source, path)
 
 
-def plot_supply(data, figures, source, path):
-    figure, (axis,) = new_figure()
-    for corner, process, _, temperature, colour in CORNERS:
-        curve = in_range(data[corner, "supply"])
-        axis.plot(curve["vdd_v"], 1e3 * curve["vref_v"], "o-", color=colour, markersize=3, linewidth=1.2,
-                  label=f"{process}, {temperature} ({figures[corner]['line_code6']:.1f} mV/V)")
-    axis.set_xlabel("Supply (V)", fontsize=9)
-    axis.set_ylabel("VREF (mV)", fontsize=9)
-    axis.set_title("VREF against supply, code 6", fontsize=10)
-    axis.set_xlim(*LINE_SUPPLIES)
-    axis.legend(fontsize=8, title="Process, temperature", title_fontsize=8)
-    finish(figure, [axis], source, path)
-
-
-def plot_vbor_supply(data, source, path):
+def plot_supply(data, source, path, name, column, code, supplies, notes=None):
+    """One output against supply from supplies[0], with the range's minimum marked below it."""
     figure, (axis,) = new_figure()
     for corner, process, _, temperature, colour in CORNERS:
         curve = data[corner, "supply"]
-        axis.plot(curve["vdd_v"], 1e3 * curve["vbor_v"], "o-", color=colour, markersize=3, linewidth=1.2,
-                  label=f"{process}, {temperature}")
-    axis.axvline(LINE_SUPPLIES[0], color="0.5", linewidth=0.8, linestyle=":")
-    axis.text(LINE_SUPPLIES[0] + 0.005, 0.04, "1.62 V supply minimum", transform=axis.get_xaxis_transform(),
-              fontsize=7, color="0.4")
+        shown = curve["vdd_v"] >= supplies[0] - 1e-9
+        note = f" ({notes[corner]})" if notes else ""
+        axis.plot(curve["vdd_v"][shown], 1e3 * curve[column][shown], "o-", color=colour, markersize=3,
+                  linewidth=1.2, label=f"{process}, {temperature}{note}")
+    if supplies[0] < LINE_SUPPLIES[0]:
+        axis.axvline(LINE_SUPPLIES[0], color="0.5", linewidth=0.8, linestyle=":")
+        axis.text(LINE_SUPPLIES[0] + 0.005, 0.04, "1.62 V supply minimum", transform=axis.get_xaxis_transform(),
+                  fontsize=7, color="0.4")
     axis.set_xlabel("Supply (V)", fontsize=9)
-    axis.set_ylabel("VBOR (mV)", fontsize=9)
-    axis.set_title("VBOR against supply, code 5", fontsize=10)
-    axis.set_xlim(*VBOR_SUPPLIES)
+    axis.set_ylabel(f"{name} (mV)", fontsize=9)
+    axis.set_title(f"{name} against supply, code {code}", fontsize=10)
+    axis.set_xlim(*supplies)
     axis.legend(fontsize=8, title="Process, temperature", title_fontsize=8)
     finish(figure, [axis], source, path)
 
@@ -714,8 +698,9 @@ def main():
 
     plot_temperature(data, source, arguments.out / "vref_temperature.png")
     plot_temperature(data, source, arguments.out / "vbor_temperature.png", "vbor_v", "VBOR", 5)
-    plot_supply(data, figures, source, arguments.out / "vref_supply.png")
-    plot_vbor_supply(data, source, arguments.out / "vbor_supply.png")
+    line_notes = {corner: f"{figures[corner]['line_code6']:.1f} mV/V" for corner, *_ in CORNERS}
+    plot_supply(data, source, arguments.out / "vref_supply.png", "VREF", "vref_v", 6, LINE_SUPPLIES, line_notes)
+    plot_supply(data, source, arguments.out / "vbor_supply.png", "VBOR", "vbor_v", 5, VBOR_SUPPLIES)
     plot_rejection(data, source, arguments.out / "psrr_frequency.png")
     plot_startup(data, source, arguments.out / "startup.png")
     plot_pad(data, figures, source, arguments.out / "pad_entry.png")

@@ -75,9 +75,6 @@ def test_line_sensitivity_ignores_the_points_below_the_range():
     supply = brown_out_supplies()
     curve = {"vdd_v": supply, "vref_v": 0.59 + 0.005 * (supply - 1.8) - 0.05 * (supply < 1.61)}
     assert plot_curves.line_sensitivity_mv_per_v(curve) == pytest.approx(5.0)
-    shown = plot_curves.in_range(curve)
-    assert shown["vdd_v"][0] == pytest.approx(1.62) and len(shown["vdd_v"]) == 13
-    assert shown["vref_v"] == pytest.approx(curve["vref_v"][5:])
 
 
 def test_line_sensitivity_needs_both_ends_of_the_range():
