@@ -10,6 +10,7 @@ import re
 import sys
 
 TOP       = "majvref_unlock"
+PORTS     = ("test_clk", "test_data", "rst_n", "test_en", "test_sel")
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES  = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
@@ -85,6 +86,11 @@ def netlist(module, kit, top):
     for label, bit in sorted(labels, key=lambda pair: (len(pair[0]), pair[0])):
         names.setdefault(bit, node(label))
 
+    # ip/majvref.spice connects the subckt by position, so its port order is
+    # fixed here and not taken from the RTL.
+    if sorted(ports) != sorted(PORTS):
+        raise NetlistError(f"ports are {' '.join(ports)}, expected {' '.join(PORTS)}")
+
     # One line per cell, pins in the kit's order
     lines = []
     for cell, entry in module["cells"].items():
@@ -118,7 +124,7 @@ def netlist(module, kit, top):
         return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", line[0])]
 
     body = "".join(f"{name} {' '.join(nodes)} {kind}\n" for name, nodes, kind in sorted(lines, key=order))
-    return f".subckt {top} vdd vss {' '.join(ports)}\n{body}.ends {top}\n"
+    return f".subckt {top} vdd vss {' '.join(PORTS)}\n{body}.ends {top}\n"
 
 
 # ------------------------------------------------------------------------------
