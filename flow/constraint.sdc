@@ -28,10 +28,10 @@ set_input_delay 1.0 -clock test_clk -clock_fall [get_ports test_data]
 set_max_delay 20.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# test_en drives the analog mux, which no clock samples. A zero output delay
-# keeps the path timed within one test_clk period.
-set_load 0.020 [get_ports test_en]
-set_output_delay 0.0 -clock test_clk [get_ports test_en]
+# test_en and test_sel drive the analog mux, which no clock samples. A zero
+# output delay keeps their paths timed within one test_clk period.
+set_load 0.020 [get_ports {test_en test_sel}]
+set_output_delay 0.0 -clock test_clk [get_ports {test_en test_sel}]
 
 # ------------------------------------------------------------------------------
 # Derates
