@@ -19,9 +19,23 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-# Every driver must carry its extracted parasitics
-with_output_to_variable annotation { report_parasitic_annotation }
-if {![regexp {Found 0 unannotated drivers} $annotation]} {
+# Every driver must carry its extracted parasitics. A driver on no net has
+# none to carry and is let through. CTS adds such a driver, a clock buffer
+# with a floating output (clkload), as a dummy load that balances the tree.
+with_output_to_variable annotation { report_parasitic_annotation -report_unannotated }
+if {![regexp {Found \d+ unannotated drivers\.\n(.*)Found (\d+) partially unannotated drivers} \
+          $annotation -> listed partial]} {
+    error "timing.tcl: cannot read the parasitic annotation report\n$annotation"
+}
+set unannotated {}
+foreach line [split [string trim $listed] "\n"] {
+    set name [string trim $line]
+    set pin  [get_pins -quiet $name]
+    if {[llength $pin] != 1 || [$pin net] ne "NULL"} {
+        lappend unannotated $name
+    }
+}
+if {[llength $unannotated] > 0 || $partial != 0} {
     error "timing.tcl: drivers without parasitics\n$annotation"
 }
 
