@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 from .measure import MeasurementError, Step, check_settled, check_unlocked, choose_code, read_nominal, read_waveform, readings
-from .stimulus import CLOCK_PERIOD, EDGE, sources
+from .stimulus import CLOCK_PERIOD, EDGE, KEY, sources
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -91,7 +91,7 @@ def deck(header, netlist, steps, waveform):
         f"Vreset reset_level 0 pwl(0 0 {RAMP} 0 {RAMP + EDGE} {{vdd}})",
         "XRESET reset_level reset logic logic_output",
         "Rreset reset rst_n 1k",
-        sources(KEY_START, segments=KEY_SEGMENTS).rstrip("\n"),
+        sources(((KEY_START, KEY),), segments=KEY_SEGMENTS).rstrip("\n"),
     ]
     for bit in range(4):
         lines += [f"Vtrim{bit} trim_level{bit} 0 {_pwl(trims[bit])}",

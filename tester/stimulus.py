@@ -5,6 +5,7 @@
 import sys
 
 KEY = 0xCA
+VBOR_KEY = 0x95
 
 # The pad bench's key goes in once the core has settled; the tester passes
 # its own, earlier start.
@@ -49,30 +50,32 @@ def _pwl(points):
     return "pwl(" + "\n+ ".join(text) + ")"
 
 
-def clock_points(start=BENCH_START, segments=SEGMENTS):
+def clock_points(starts=(BENCH_START,), segments=SEGMENTS):
     points = [(0, "0")]
-    for index in range(8):
-        rise = start + index * CLOCK_PERIOD
-        points += _edge(rise, True, segments) + _edge(rise + CLOCK_PERIOD / 2, False, segments)
+    for start in starts:
+        for index in range(8):
+            rise = start + index * CLOCK_PERIOD
+            points += _edge(rise, True, segments) + _edge(rise + CLOCK_PERIOD / 2, False, segments)
     return points
 
 
-def data_points(start=BENCH_START, key=KEY, segments=SEGMENTS):
+def data_points(keys=((BENCH_START, KEY),), segments=SEGMENTS):
     points, level = [(0, "0")], 0
-    for index in range(8):
-        bit = (key >> (7 - index)) & 1
-        if bit != level:
-            points += _edge(start + (index - 0.5) * CLOCK_PERIOD + DATA_DELAY, bit == 1, segments)
-            level = bit
+    for start, key in keys:
+        for index in range(8):
+            bit = (key >> (7 - index)) & 1
+            if bit != level:
+                points += _edge(start + (index - 0.5) * CLOCK_PERIOD + DATA_DELAY, bit == 1, segments)
+                level = bit
     return points
 
 
-def sources(start=BENCH_START, key=KEY, segments=SEGMENTS):
-    """SPICE lines for the key sources, each through 1 kohm onto its pin."""
+def sources(keys=((BENCH_START, KEY),), segments=SEGMENTS):
+    """SPICE lines for the key sources, each through 1 kohm onto its pin; keys holds (first rising edge, key) pairs."""
     return "\n".join([
-        f"Vclk clock 0 {_pwl(clock_points(start, segments))}",
+        f"Vclk clock 0 {_pwl(clock_points([start for start, _ in keys], segments))}",
         "Rclk clock test_clk 1k",
-        f"Vdata data 0 {_pwl(data_points(start, key, segments))}",
+        f"Vdata data 0 {_pwl(data_points(keys, segments))}",
         "Rdata data test_data 1k",
     ]) + "\n"
 
