@@ -14,11 +14,12 @@ Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 * Default trim code and the reset pin, driven from the supply
 .include $ROOT/benches/pins.spice
 
-XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref vbor majvref_core
+XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref vbor rep majvref_core
 
 * Loads: the mux's open switch and the next stage's gate
 Rtest test_en 0 1k
-XMUX  vdd 0 test_en vref buf_in majvref_mux
+Rsel  test_sel 0 1k
+XMUX  vdd 0 test_en test_sel vref vbor rep buf_in majvref_mux
 XLOAD 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cload_vbor vbor 0 32f
 

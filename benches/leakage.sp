@@ -26,7 +26,7 @@ Cpad  pad 0 100p
 Rpad  pad 0 1meg
 
 * Core alone, same code pins and load
-XREF vdd_ref 0 rst_n_ref trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref_ref vbor_ref
+XREF vdd_ref 0 rst_n_ref trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref_ref vbor_ref rep_ref
 + majvref_core
 XLOAD_REF 0 vref_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cload_vbor_ref vbor_ref 0 32f

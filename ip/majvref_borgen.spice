@@ -4,7 +4,7 @@
 * VBOR = VSG(MPB1) + VSG(MPB2), near twice VREF and near 1.2 V. Each diode is
 * of MP4's kind, so VBOR follows VREF's law with its own density.
 
-.subckt majvref_borgen vdd vss b bor_gate3 bor_gate2 bor_gate1 bor_gate0 vbor
+.subckt majvref_borgen vdd vss b bor_gate3 bor_gate2 bor_gate1 bor_gate0 vbor rep
 
 * Mirror
 * Narrow units at a quarter of the bias mirror unit's width and at its length.
@@ -17,6 +17,11 @@
 * unit, VBOR took 1.3 ms to settle at code 0 and ss_cold.
 XMB_0   vbor b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base leg, two narrow units
 XMB_1   vbor b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Test-mode replica current
+* One more narrow unit feeds the test mux's replicas, which then track the
+* outputs over corners and temperature. Its drain is open in normal mode.
+XMBR    rep  b vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one narrow unit, a quarter of a unit's gate on b
 
 * Trim legs
 * Meant as a quarter, a half, one and two narrow units. The series stacks

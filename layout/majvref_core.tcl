@@ -52,6 +52,7 @@ set unit_kinds {
     bleg1b bm10   b     vdd     1
     bleg2  bd2    b     vdd     1
     bleg3  bd3    b     vdd     1
+    brep   rep    b     vdd     1
     ndummy vdd    vdd   vdd     1
 }
 
@@ -78,7 +79,7 @@ set mirror_tracks {
     {vdd timer vss a vss trim2_b d2 trim2_b trim1_b d1 trim1_b vdd}
     {vdd vss vref a vss trim3_b d3 vss d0 trim0_b m0 b}
     {vdd vdd bor_gate2 bd2 bor_gate2 bor_gate3 bd3 bor_gate3 vss vbor vss vdd}
-    {vdd bm00 bm01 bor_gate0 bd0 bor_gate0 bor_gate1 bd1 bor_gate1 bm10 bm02 vdd}
+    {vdd bm00 rep bm01 bor_gate0 bd0 bor_gate0 bor_gate1 bd1 bor_gate1 bm10 bm02}
 }
 
 # Point symmetric about leg1, the one unit that can sit at the centre. MP5 is
@@ -90,7 +91,7 @@ set mirror_map {
     {dummy  mp1    leg2   leg1   leg2   mp1    mp5}
     {mp2    mp3    leg3   leg0a  leg3   mp3    mp1}
     {ndummy bleg3  bor    bleg2  bor    bleg3  ndummy}
-    {bleg0d bleg1b bleg0c ndummy bleg0b bleg1a bleg0a}
+    {bleg0d bleg1b bleg0c brep   bleg0b bleg1a bleg0a}
 }
 
 # Start-up, core sense and trim switches, VBOR's switches first in the row's
@@ -165,7 +166,7 @@ set driver_devices {
 # lies right of vref between vss shields, so that no vref track passes under
 # a VBOR strap. mid, the diodes' joint, ends the spine beside vss.
 set spine_nets {
-    vdd b bm00 bm01 bm02 bm10 run sense m0 timer disarm rst_n rst_b
+    vdd b bm00 bm01 bm02 bm10 rep run sense m0 timer disarm rst_n rst_b
     switch0 switch1 switch2 switch3
     vss trim0_b d0 trim0_b trim1_b d1 trim1_b trim2_b d2 trim2_b trim3_b d3 trim3_b
     vss bor_gate0 bd0 bor_gate0 bor_gate1 bd1 bor_gate1 bor_gate2 bd2 bor_gate2
@@ -176,7 +177,7 @@ set spine_nets {
 # The pins and the drivers' rail are strapped at the cell's left edge, so
 # that no pin track reaches the spine.
 set edge_nets {trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 rail}
-set ports {vdd vss rst_n trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref vbor}
+set ports {vdd vss rst_n trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref vbor rep}
 
 # Inner nets are labelled with their flattened schematic names, so the benches
 # still find them when a planted fault breaks the match.

@@ -14,7 +14,7 @@ Iforce b 0 dc 10n
 
 * Every switch on, so one operating point gives each leg's current into the
 * stacked diodes
-XBOR vdd 0 b 0 0 0 0 vbor majvref_borgen
+XBOR vdd 0 b 0 0 0 0 vbor rep majvref_borgen
 
 .control
 * At each temperature the current spans the factors about the divider current

@@ -15,13 +15,14 @@ Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 * Trim and reset pins, with both codes set by alterparam for each run
 .include $ROOT/benches/pins.spice
 
-XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref vbor majvref_core
+XCORE vdd 0 rst_n trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vref vbor rep majvref_core
 
 * Loads: the mux's open switch and the next stage's gate. The mux has its
 * own supply, so Vsupply reads the core alone.
 Vmux   mux_supply 0 pwl(0 0 100u {vdd})
 Rtest  test_en 0 1k
-XMUX   mux_supply 0 test_en vref buf_in majvref_mux
+Rsel   test_sel 0 1k
+XMUX   mux_supply 0 test_en test_sel vref vbor rep buf_in majvref_mux
 XLOAD  0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cload_vbor vbor 0 32f
 
