@@ -11,7 +11,7 @@ Vsupply supply 0 pwl(0 0 100u {vdd})
 Rsupply supply vdd 10
 Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 
-* Key 8'hCA, rising clock edges at 1.000 to 1.007 ms
+* Key 8'hCA from 1.000 ms, and the pad bench's later key and bit after the end
 .include $ROOT/benches/key.spice
 
 * Trim code, device under test and loads
@@ -22,7 +22,7 @@ Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 * Step control as in benches/pad.sp, which holds settle_us within 0.5 us of a
 * run with a 50 ns maximum step.
 .option trtol=1 klu
-.tran 0.1u 1.16m 0 10u
+.tran 0.1u 1.16m 0 5u
 
 .control
 run
