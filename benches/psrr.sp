@@ -20,9 +20,13 @@ Rdata test_data 0 1k
 
 * The self-biased core also has a zero-current solution. The nodeset steers
 * the operating point towards the working one, and the start-up check below
-* decides whether it got there.
+* decides whether it got there. The decoder's flip-flops have two solutions
+* each with rst_n high. Newton's method from the nodeset leaves them at 0,
+* but with the default iteration limit it gave up, and the gmin stepping
+* that followed set every flip-flop to 1, which turned the test path on.
 .nodeset v(xdut.xcore.a)=0.3 v(xdut.xcore.b)={vdd-0.95} v(vref)=0.59 v(vbor)=1.2
 + v(xdut.xcore.timer)={vdd}
+.option itl1=2000
 
 .save v(vref) v(vbor) i(Vsupply)
 

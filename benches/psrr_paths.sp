@@ -18,6 +18,7 @@ Rdata test_data 0 1k
 
 .nodeset v(xdut.xcore.a)=0.3 v(xdut.xcore.b)={vdd-0.95} v(vref)=0.59
 + v(xdut.xcore.timer)={vdd}
+.option itl1=2000
 
 .control
 op

@@ -22,6 +22,7 @@ Rdata test_data 0 1k
 * solution, and the start-up check below decides whether it got there.
 .nodeset v(xdut.xcore.a)=0.3 v(xdut.xcore.b)={vdd-0.95} v(vref)=0.59
 + v(xdut.xcore.timer)={vdd}
+.option itl1=2000
 
 * The deck has no .save line and no KLU option, because ngspice refuses the
 * noise analysis under either ("no data saved", "not (yet) supported").

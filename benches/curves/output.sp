@@ -26,6 +26,7 @@ Iload vref 0    dc {load}
 * solution, and the start-up check below decides whether it got there.
 .nodeset v(xdut.xcore.a)=0.3 v(xdut.xcore.b)={vdd-0.95} v(vref)=0.59
 + v(xdut.xcore.timer)={vdd}
+.option itl1=2000
 
 .save v(vref) i(Vsupply)
 

@@ -21,6 +21,7 @@ Rdata test_data 0 1k
 * solution, and the start-up check below decides whether it got there.
 .nodeset v(xdut.xcore.a)=0.3 v(xdut.xcore.b)={vdd-0.95} v(vref)=0.59 v(vbor)=1.2
 + v(xdut.xcore.timer)={vdd}
+.option itl1=2000
 
 .save v(vref) v(vbor) i(Vsupply)
 
