@@ -82,11 +82,13 @@ psrr-paths: logic
 	cd build/psrr_paths && echo "set num_threads=1" > .spiceinit && ngspice -b run.sp > run.log 2>&1
 	@grep -E "^(i_core_na|path_|psrr_db)" build/psrr_paths/run.log || { echo "psrr-paths: no figures, see build/psrr_paths/run.log" >&2; exit 1; }
 
-# One die through the production procedure, without mismatch
+# One die through the production procedure, VREF and then VBOR, without mismatch
 tester: logic layout
 	signoff sim $(CONFIG) trim --corner $(signoff_corner) --samples 0 --out build/tester
 	cp build/tester/spec/trim/$(signoff_corner)/trim_code.txt build/tester/trim_code.txt
+	cp build/tester/spec/trim/$(signoff_corner)/vbor_code.txt build/tester/vbor_code.txt
 	@echo "chosen trim code $$(cat build/tester/trim_code.txt), in build/tester/trim_code.txt"
+	@echo "chosen VBOR code $$(cat build/tester/vbor_code.txt), in build/tester/vbor_code.txt"
 
 # Crossings of supply, temperature and passives, and the skewed corners,
 # recorded outside CI. Each run's figures go to build/crossings/CORNER/BENCH.txt.
