@@ -54,10 +54,13 @@ The block diagram shows the core, the test path and the decoder.
                                                     trimb[3:0] -->| VBOR's on vdd        |            |
                                                                   +----------------------+            |
       test_clk  +----------------+  test_en  +----------------------+ buf_in +-----------------+      |
-      test_data | unlock decoder |---------->| mux: replica, delay, |------->| buffer, Miller, |----------> pad
-      rst_n --->| key 8'hCA      |           | switch from vref     |<-------| power gate      |      |
-                +----------------+           +----------------------+  vref  +-----------------+      |
-                                                         ^------------------------------------------------+
+      test_data | unlock decoder |---------->| mux: replicas, rep,  |------->| buffer, folded  |----------> pad
+      rst_n --->| keys 8'hCA and |  test_sel | delays, switch from  |        | cascode, Miller,|      |
+                | 8'h95          |---------->| vref or vbor         |        | power gate      |      |
+                +----------------+           +----------------------+        +-----------------+      |
+                                                ^    ^    ^-------------------------------------------+ vref
+                                                |    +------ vbor
+                                                +----------- rep, one narrow unit of VBOR's mirror
 
 2. Ports
 ========
@@ -104,7 +107,8 @@ CMOS level from the always-on domain.
      - key serial data, most significant bit first
    * - pad
      - output
-     - buffered VREF in test mode, high impedance otherwise
+     - buffered VREF (key 8'hCA) or VBOR (key 8'h95) in test mode, high
+       impedance otherwise
 
 3. Electrical characteristics
 =============================
@@ -708,18 +712,34 @@ tracks of that gate in the layout.
 
 In normal mode test_en is low, the mux is open, the buffer has no supply and
 the pad is high impedance. The decoder shifts test_data in on each rising
-test_clk, and test_en rises from a flip-flop on the edge that completes
-8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer
-powers up on a replica of VREF, and vref is switched onto the buffer input
-only after a delay made from a current source and a MOS capacitor, so the
-buffer's input charge never comes from vref.
+test_clk. test_en and test_sel leave flip-flops: 8'hCA sets test_sel to 0
+and shows vref on the pad, and 8'h95 sets it to 1 and shows vbor. One more
+edge, or rst_n low, leaves test mode. A key for the other output while
+test_en is high only drops test_en, so the selection changes only on an edge
+where the switch is already open. 8'h95 is a one-bit shift of 8'hCA, so
+8'hCA followed by 8'h95 leaves VREF's mode at the first bit of 8'h95 and
+enters VBOR's at its eighth. 8'h95 must follow a 0 bit, as it does after
+8'hCA or a reset, because a 1 before its first seven bits forms 8'hCA.
+
+On entry the buffer powers up with its input on a replica of the selected
+output. A coarse source lifts the replica 0.1 to 0.3 V above the output
+while the buffer takes its input pair's channel charge. After a first delay
+the coarse source turns off, and rep, one narrow unit of VBOR's mirror,
+holds the replica alone at the output's own current density in diodes of the
+output's own kind, so the replica falls to within a few millivolts of the
+output at every corner and temperature. After a second delay the switch
+closes onto the output, which then gives almost no charge. Pass and park
+switches never overlap, and at exit the output is disconnected before the
+buffer loses its supply. The buffer is a folded cascode with a Miller output
+stage, and it follows any input from 0.55 to 1.35 V at 1.62 V.
 
 6. Production test
 ==================
 
-The production trim is a one-point trim at 27 C, chosen from pad readings.
-tester/ runs it on the extracted core through `python3 -m tester` (the trim
-bench) and writes the chosen code. The key and its timing are given below.
+The production trim is a one-point trim at 27 C of each output, chosen from
+pad readings. tester/ runs it on the extracted core through
+`python3 -m tester` (the trim bench) in one simulation, and writes both
+codes. The keys and their timing are given below.
 
 .. list-table::
    :header-rows: 1
@@ -727,30 +747,36 @@ bench) and writes the chosen code. The key and its timing are given below.
 
    * - Item
      - Value
-   * - Key
-     - 8'hCA, most significant bit first
+   * - Keys
+     - 8'hCA for VREF and 8'h95 for VBOR, most significant bit first
    * - test_clk
      - 1 MHz, rising edges sample test_data, 5 ns edges through 1 kohm
    * - test_data
      - changes 1 ns after the falling test_clk edge
    * - Entry
      - test_en rises on the eighth rising edge; the pad is within 3 mV of
-       VREF within 100 us
+       the selected output within 100 us
    * - Exit
      - one more test_clk edge, or rst_n low
 
 The tester takes these steps:
 
 1. Ramp the supply in 100 us with rst_n low, and release rst_n at the end of
-   the ramp. The trim register is cleared, so the core starts at code 0.
-2. Shift in the key from 120 us, while the core starts. The decoder does not
+   the ramp. The trim registers are cleared to VREF code 0, and VBOR's
+   pins hold its default code 5.
+2. Shift in 8'hCA from 120 us, while the core starts. The decoder does not
    need VREF.
-3. Hold code 0 until 0.9 ms, then step the codes 1 to 15 every 180 us.
+3. Hold code 0 until 0.9 ms, then step the VREF codes 1 to 15 every 180 us.
 4. Average the pad over the last 20 us of each step. A step whose pad moves
    more than 0.1 mV across that window is refused, and so is a pad that
-   never left high impedance.
-5. Choose the code whose pad reading is nearest the nominal VREF,
+   never left high impedance or does not follow the selected output.
+5. Choose the VREF code whose pad reading is nearest the nominal VREF,
    0.593228 V, and write it to the trim register.
+6. Shift in 8'h95 at once, with VBOR's code 0 on its pins. Hold that code
+   for 300 us, then step VBOR's codes 1 to 15 every 180 us, read as in
+   step 4.
+7. Choose the VBOR code whose pad reading is nearest the nominal VBOR,
+   1.217289 V, and write it to its trim register.
 
 7. Model
 ========
@@ -925,7 +951,8 @@ residuals of the VBOR mirror's fit are 2.4 % on the share (ss_cold) and
 
 The decoder is rtl/majvref_unlock.sv, synthesised by Yosys to
 sky130_fd_sc_hd and simulated at transistor level in every bench that
-unlocks the test mode. The table below gives its checks.
+unlocks the test mode. Its two outputs, test_en and test_sel, leave
+flip-flops. The table below gives its checks.
 
 .. list-table::
    :header-rows: 1
@@ -952,9 +979,12 @@ unlocks the test mode. The table below gives its checks.
      - 0
      - S
 
-The testbench compares test_en with a reference model of the unlock for the
-right key, each single-bit error of it, all 256 keys, bits after the unlock,
-keys within longer streams and reset in the middle of a key, and fails on any
+The testbench compares test_en and test_sel with a reference model of the
+decoder on every clock edge, for both keys from reset, each single-bit error
+of either key, all 256 keys, bits after each key, 8'hCA and 8'h95 back to
+back in both orders, wrong keys after each key, each key after random bits,
+and reset in the middle of a key or of either mode. A monitor fails any edge
+on which test_sel changes while test_en was high, and the bench fails on any
 unknown output after reset. The flow is the kit's stock OpenROAD flow
 (sky130hd) driven by scripts/flow_unlock.sh, with test_clk at 1 MHz. Note
 that the 5 ns pin edges exceed the cells' 1.5 ns slew limit on the three

@@ -195,9 +195,8 @@ working cases through it with single-device operating points, and by
 simulating the landed extracted core at the corners, at sf and fs and at the
 crossings. Findings 17, 18 and 20 to 24 are findings 1 to 7 of section 4 of
 the majvref plan review, in that order; finding 19 came from the extracted core
-of this work. Findings 21 and 22 were closed with the brown-out output.
-Findings 20, 23 and 24 belong to its test path and stay open until it
-exists.
+of this work. Findings 21 and 22 were closed with the brown-out output, and findings
+20, 23 and 24 with its test path.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +249,14 @@ exists.
      - The test buffer's diode load leaves the feedback device in triode
        above about 1.05 V at 1.62 V and ss_cold, so it cannot follow VBOR.
      - Serious
-     - Open until the brown-out output exists.
-     - Open
+     - The first stage is a folded cascode. An NMOS pair of 20/2.5 um
+       feeds PMOS current-source loads whose drains sit 0.22 to 0.35 V
+       below the buffer's supply, through PMOS cascodes into an NMOS
+       mirror. The pair is small so that the mux's replicas can move its
+       input quickly (doc/failures.rst, entry 47).
+     - loop bench on both outputs (buffer_phase_margin), pad bench
+       (pad_error, vbor_pad_error, pad_settling, vbor_pad_settling), every
+       corner
    * - 21
      - NMOS trim switches on a node near 1.2 V pass under a picoampere at
        1.62 V and ss_cold, which leaves the VBOR trim dead.
@@ -281,14 +286,26 @@ exists.
      - Entering test mode lifts the internal vref by 33 mV at ss_cold, which
        VBOR would carry into the brown-out comparator.
      - Moderate
-     - Open until the brown-out output exists.
-     - Open
+     - The buffer's input rests on a fine replica of the selected output
+       before the switch closes: diodes of the output's own kind at its own
+       current density, fed by one narrow unit of VBOR's mirror through a
+       new core port, rep, so the replica tracks the output over corners
+       and temperature. A coarse source lifts it while the buffer powers
+       up. Pass and park switches never overlap (failures entries 45 and
+       46).
+     - pad bench (entry_disturbance), both outputs through VREF's entry at
+       codes 6 and 0, VREF's exit, VBOR's entry and exit, every corner
    * - 24
      - A second key that is a shift of 8'hCA would switch the selected output
        while the switch is closed.
      - Moderate
-     - Open until the brown-out output exists.
-     - Open
+     - The second key, 8'h95, is itself a one-bit shift of 8'hCA. A key
+       match for the other output while test_en is high only drops
+       test_en, and test_sel changes only on an edge where test_en is
+       already low. 8'hCA followed by 8'h95 therefore leaves VREF's mode at
+       the first bit of 8'h95 and enters VBOR's at its eighth.
+     - decoder testbench on the RTL and the gates (logic_bench), planted
+       fault selection_from_wrong_key
 
 The same review noted that the trim moves drift (box over 0, 35 and 70 C at
 ss and 1.62 V from 312 ppm/C at code 0 to 89 ppm/C at code 15). The drift at

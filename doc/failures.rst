@@ -1084,3 +1084,95 @@ Fix
    tester, its capacitance at VBOR at tt. A copy of the ff_hot noise run
    with it gave MN1 at 11.6 uV/rtHz at 0.1 Hz again.
 
+
+45. The entry replica lifted VREF by 29 mV at ss_cold
+=====================================================
+
+What failed
+   The pad bench at ss_cold on commit b283c19, with a probe added on vref
+   after entry, gave vref 29.2 mV above its level before the key once the
+   switch closed, and 25 us to return. The old mux parked the buffer's
+   input on one replica fed from a fixed 0.19 to 0.53 uA source.
+
+Cause
+   That replica sat 158 mV above vref at ss_cold and 6 mV below it at
+   ff_hot, because its current is fixed while the core's varies by two
+   orders of magnitude over corners and temperature. The buffer's input
+   then gave about 0.36 pF of charge to vref's 2 pF at the switch. With the
+   replica replaced by an ideal copy of vref, the excursion fell to 0.1 mV,
+   and with a copy 50 mV above vref it was 9.1 mV. Closing the switch
+   through an RC of 10 or 30 us, and tying the pair's body to its tail,
+   left 16.2 and 8.9 mV for the same 158 mV.
+
+Fix
+   One more narrow unit of VBOR's mirror (rep, a new core port) feeds fine
+   replicas of both outputs in the mux, diodes of the outputs' own kind at
+   their own current densities, so they track the outputs over corners and
+   temperature. A coarse source lifts them above their outputs while the
+   buffer powers up, and a second delay lets the mirror unit bring them
+   down before the switch closes. The excursion at ss_cold fell to 0.16 %
+   of vref at the default code with the old buffer.
+
+46. The rep track beside b moved both outputs
+=============================================
+
+What failed
+   With rep drawn as the top track of the upper narrow mirror row, VREF's
+   entry at the default code moved vref by 0.39 % and VBOR's by 5.3 %
+   (old buffer), and vbor rose 5 mV at VREF's exit, while the schematic
+   with rep added by hand moved vref by 0.02 %.
+
+Cause
+   The extraction gave 11.1 fF from rep to b, because the top track of a
+   row lies beside the b gate track. rep swings by about 1 V when its
+   steering switch turns on, and the kick on b moves every mirror leg.
+
+Fix
+   rep is the third track of the row, between bm00 and bm01, and the row's
+   last track is bm02, which follows vdd beside b as the other series
+   nodes do. The rep to b capacitance fell below the extraction's
+   threshold, and VREF's excursion at the default code to 0.16 %.
+
+47. A slewing buffer dragged its input below the fine replica
+=============================================================
+
+What failed
+   With the first folded-cascode buffer, whose input pair of 40/5 um had
+   its body on its tail, VREF's entry at ss_cold moved vref by 5.1 % at
+   the default code. The fine replica fell from 0.81 V to 0.45 V, against
+   its level of 0.59 V, before the switch closed. A coarse replica held
+   near the output's level instead was too slow to lift the input at all.
+
+Cause
+   The fine replica fell 220 mV from the coarse level in a few
+   microseconds, faster than the buffer could follow into 100 pF. The pad
+   lagged, and the tail and body, held by the feedback side, pulled the
+   weakly held input below the replica through the gate's capacitance.
+   A diode at the output's current density is as slow as the core itself,
+   so the coarse replica cannot sit near the output's level and also charge
+   the buffer's input quickly.
+
+Fix
+   The pair's body is on vss and the pair is 20/2.5 um, which keeps the
+   input's charge small. The mux keeps the coarse source on the fine node
+   and the second delay 1.33 times the first. At ss_cold the excursions
+   were then 0.14 % at the default code and 0.47 % at code 0 on vref and
+   0.60 % on vbor, with the phase margin at 60.3 deg or more on both
+   outputs at every corner.
+
+48. A decoder flip-flop changed state between clock edges at ff_hot
+===================================================================
+
+What failed
+   The pad bench at ff_hot gave a pad error of 620 mV, because test_sel
+   rose to 1.49 V at 1.0447 ms, 38 us after the last clock edge, and the
+   mux closed onto vbor while VREF was selected.
+
+Cause
+   The kit's cell netlists carry no junction areas, so a flip-flop's inner
+   nodes have no capacitance, and a 10 us time step let the solver settle
+   the slave latch in its other state. The same deck with a 5 us or 3 us
+   maximum step kept test_sel within 0.1 mV of vss.
+
+Fix
+   The pad bench's maximum step is 5 us.

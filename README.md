@@ -23,10 +23,13 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
                                                  trimb[3:0] -->| VBOR's on vdd        |            |
                                                                +----------------------+            |
    test_clk  +----------------+  test_en  +----------------------+ buf_in +-----------------+      |
-   test_data | unlock decoder |---------->| mux: replica, delay, |------->| buffer, Miller, |----------> pad
-   rst_n --->| key 8'hCA      |           | switch from vref     |<-------| power gate      |      |
-             +----------------+           +----------------------+  vref  +-----------------+      |
-                                                      ^------------------------------------------------+
+   test_data | unlock decoder |---------->| mux: replicas, rep,  |------->| buffer, folded  |----------> pad
+   rst_n --->| keys 8'hCA and |  test_sel | delays, switch from  |        | cascode, Miller,|      |
+             | 8'h95          |---------->| vref or vbor         |        | power gate      |      |
+             +----------------+           +----------------------+        +-----------------+      |
+                                             ^    ^    ^-------------------------------------------+ vref
+                                             |    +------ vbor
+                                             +----------- rep, one narrow unit of VBOR's mirror
 ```
 
 ## 1. Results
@@ -148,13 +151,20 @@ The top cell majvref has the ports below. Every digital input is a 1.8 V CMOS le
 | rst_n | input | power-on reset, low forces test mode off; while it is low a stopped core's start-up timer is discharged, which re-arms the kick |
 | test_clk | input | key shift clock, rising edge, 1 MHz maximum |
 | test_data | input | key serial data, most significant bit first |
-| pad | output | buffered VREF for the tester pad in test mode, high impedance otherwise |
+| pad | output | buffered VREF or VBOR for the tester pad in test mode, high impedance otherwise |
 
 ## 3. Operation
 
 At power-up the start-up timer is discharged, so the kick device MP6 drives current into the divider until MP5, one mirror unit of the running core, has charged the timer. The timer is discharged through MN5 and MN7 only while rst_n is low and a current sense reports the core stopped (MPR copies the mirror into run against MNR, a quarter of MN1), so a supply dip that the power-on reset sees arms the kick for the return, while a reset pulse at a steady supply leaves a running core alone. A reset held low does not hold the kick on, because MNT opens the copy while the timer is low and MPK, of MP6's size, pulls run up for as long as the kick conducts. MN2's drain sits under a native cascode, XMNC, with its gate on vss, which lifts the supply rejection, and a 0.4 pF MIM capacitor from x to a damps the divider after the kick.
 
-In normal mode the test path has no supply and the pad is high impedance. The decoder shifts test_data in on each rising test_clk, and test_en rises from a flip-flop on the edge that completes 8'hCA. One more edge, or rst_n low, leaves test mode. On entry the buffer powers up on a replica of VREF, and vref is switched onto the buffer input only after a delay made from a current source and a MOS capacitor, so the buffer's input charge never comes from vref.
+In normal mode the test path has no supply and the pad is high impedance. The decoder shifts test_data in on each rising test_clk. test_en and test_sel leave flip-flops, and the table below gives the keys. One more edge, or rst_n low, leaves test mode. A key for the other output while test_en is high only drops test_en, so the selection changes only on an edge where the switch is already open. 8'h95 is a one-bit shift of 8'hCA, so 8'hCA followed by 8'h95 leaves VREF's mode at the first bit of 8'h95 and enters VBOR's at its eighth. 8'h95 must follow a 0 bit, as it does after 8'hCA or a reset, because a 1 before its first seven bits forms 8'hCA.
+
+| Key | test_sel | Pad shows |
+|---|---|---|
+| 8'hCA | 0 | vref |
+| 8'h95 | 1 | vbor |
+
+On entry the buffer powers up with its input on a replica of the selected output, lifted 0.1 to 0.3 V above it by a coarse source so that the buffer's input charge never comes from the output. After a first delay the coarse source turns off, and one narrow unit of VBOR's mirror, rep, holds the replica alone at the output's own current density in diodes of the output's own kind, so it falls to within a few millivolts of the output at every corner. After a second delay the switch closes onto the output. Both delays are made from a current source and a MOS capacitor. Pass and park switches never overlap, and at exit the output is disconnected before the buffer loses its supply. The buffer's first stage is a folded cascode, so it follows any input from 0.55 to 1.35 V at 1.62 V.
 
 The trim code adds binary-weighted legs of 0.5 to 4 mirror units to a base leg of 4 units, and VREF moves with the logarithm of the branch current (section 1.3). The microcontroller drives trim3 to trim0 from the same supply as majvref, so a pin at 1 carries the supply's ripple. The pins therefore stop at majvref_trimdrive, at the top edge of the cell. Each pin drives an inverter on vdd, whose output trimN_b drives a second inverter on a local rail, and that inverter drives the leg's NMOS switch (0.42/0.5 um). The rail is filtered by six pfet_01v8 of 0.42/16 um in series, fully on, and a 4.7 pF MOS capacitor, a corner near 7 kHz at ss_cold and 12 kHz at ff_hot. It carries only the drivers' leakage, so it sits within a millivolt of vdd and the drivers add nothing measurable to the supply current.
 
