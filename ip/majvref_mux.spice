@@ -5,8 +5,7 @@
 * ------------------------------------------------------------------------------
 * Gates
 * ------------------------------------------------------------------------------
-* Pass gates, each NAND3 of close, close_late and the selection, then an
-* inverter
+* Three-input NAND, three-input NOR and inverter of minimum size
 .subckt majvref_mux_nand3 vdd vss a b c y
 XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -16,8 +15,6 @@ XN2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.8
 XN3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 .ends majvref_mux_nand3
 
-* Park gates, each NOR3 of close, close_late and the other selection, then an
-* inverter
 .subckt majvref_mux_nor3 vdd vss a b c y
 XP1 y a m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP2 m1 b m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -46,28 +43,30 @@ XSEL_N           sel_b        test_sel     vss          vss          sky130_fd_p
 * Replicas
 * ------------------------------------------------------------------------------
 * Each output has a replica node that buf_in rests on until the switch
-* closes. Two sources feed it. A coarse source of 0.1 to 0.5 uA lifts it well
-* above its output while the buffer powers up and takes its input pair's
-* channel charge. Then one narrow mirror unit of the core (rep) carries it
-* alone, into diodes of the output's own kind at the output's own current
-* density, so the node falls back to within a few millivolts of its output at
-* every corner and temperature, and the switch moves almost no charge.
+* closes. Two sources feed it. A coarse source of 0.19 to 0.53 uA lifts it
+* 0.1 to 0.3 V above its output while the buffer powers up and takes its
+* input pair's channel charge. Then one narrow mirror unit of the core (rep)
+* carries it alone, into diodes of the output's own kind at the output's own
+* current density, so the node falls back to within a few millivolts of its
+* output at every corner and temperature, and the switch moves almost no
+* charge. A coarse replica held near the output's level would be as slow as
+* the core itself (doc/failures.rst, entry 47).
 XSTEER_REF       rep          steer_ref_b  replica_ref  vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ l=0.5 for low off leakage from the mirror
 XSTEER_BOR       rep          steer_bor_b  replica_bor  vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ as XSTEER_REF
 
 * The VREF replica runs one narrow unit (0.77 of a mirror unit) through four
 * fingers of MP4's, which carries 7 units at the default code through 34.
-XFINE_REF        vss          vss          replica_ref  replica_ref  sky130_fd_pr__pfet_01v8 w=17.3 l=0.5  ad=5.017  as=5.017  pd=35.18  ps=35.18  m=4  $ MP4's density at the default code, own well
-XCOARSE_REF_EN   coarse_ref1  ready        vdd          vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ off once the buffer has settled
+XFINE_REF        vss          vss          replica_ref  replica_ref  sky130_fd_pr__pfet_01v8 w=17.3 l=0.5  ad=5.017  as=5.017  pd=35.18  ps=35.18  m=4    $ MP4's density at the default code, own well
+XCOARSE_REF_EN   coarse_ref1  ready        vdd          vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ off once the first delay has run
 XCOARSE_REF1     coarse_ref2  test_en_b    coarse_ref1  vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ two in series give 0.19 to 0.53 uA
 XCOARSE_REF2     replica_ref  test_en_b    coarse_ref2  vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ second half of the source
 
 * The VBOR replica stacks two diodes, each in its own well on its source, of
 * VBOR's fingers at VBOR's density at its default code (3.4 narrow units
 * through eight fingers).
-XFINE_BOR_UPPER  bor_mid      bor_mid      replica_bor  replica_bor  sky130_fd_pr__pfet_01v8 w=21.9 l=0.5  ad=6.351  as=6.351  pd=44.38  ps=44.38  m=2  $ VBOR's density at its default code, own well
-XFINE_BOR_LOWER  vss          vss          bor_mid      bor_mid      sky130_fd_pr__pfet_01v8 w=21.9 l=0.5  ad=6.351  as=6.351  pd=44.38  ps=44.38  m=2  $ as XFINE_BOR_UPPER
-XCOARSE_BOR_EN   coarse_bor1  ready        vdd          vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ off once the buffer has settled
+XFINE_BOR_UPPER  bor_mid      bor_mid      replica_bor  replica_bor  sky130_fd_pr__pfet_01v8 w=21.9 l=0.5  ad=6.351  as=6.351  pd=44.38  ps=44.38  m=2    $ VBOR's density at its default code, own well
+XFINE_BOR_LOWER  vss          vss          bor_mid      bor_mid      sky130_fd_pr__pfet_01v8 w=21.9 l=0.5  ad=6.351  as=6.351  pd=44.38  ps=44.38  m=2    $ as XFINE_BOR_UPPER
+XCOARSE_BOR_EN   coarse_bor1  ready        vdd          vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ as XCOARSE_REF_EN
 XCOARSE_BOR1     coarse_bor2  test_en_b    coarse_bor1  vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ as XCOARSE_REF1
 XCOARSE_BOR2     replica_bor  test_en_b    coarse_bor2  vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ as XCOARSE_REF2
 
@@ -115,7 +114,7 @@ XSETTLE_SOURCE6  settle_stack6 ramp_b      settle_stack5 vdd         sky130_fd_p
 XSETTLE_SOURCE7  settle_stack7 ramp_b      settle_stack6 vdd         sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ as XSETTLE_SOURCE1
 XSETTLE_SOURCE8  settle       ramp_b       settle_stack7 vdd         sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ as XSETTLE_SOURCE1
 XSETTLE_RESET    settle       test_en_b    vss          vss          sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ empties the ramp within nanoseconds
-XSETTLE_CAP      vss          settle       vss          vss          sky130_fd_pr__nfet_01v8 w=48   l=18   ad=13.92  as=13.92  pd=96.58  ps=96.58   $ 1.5 times the first ramp's capacitance
+XSETTLE_CAP      vss          settle       vss          vss          sky130_fd_pr__nfet_01v8 w=48   l=18   ad=13.92  as=13.92  pd=96.58  ps=96.58   $ twice the first ramp's capacitance
 XSETTLED_P       settle_b     settle       vdd          vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ long channel for low crowbar current
 XSETTLED_N       settle_b     settle       vss          vss          sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ long channel for low crowbar current
 XSETTLED_P2      settled      settle_b     vdd          vdd          sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ off in normal mode, longer for leakage
@@ -139,7 +138,8 @@ XLATE1_N         late_b       close        vss          vss          sky130_fd_p
 XLATE2_P         close_late   late_b       vdd          vdd          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ slow on purpose, a few ns
 XLATE2_N         close_late   late_b       vss          vss          sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ slow on purpose, a few ns
 
-* Pass gates are a NAND3 and an inverter, park gates a NOR3 and an inverter
+* A pass switch closes when close, close_late and its selection are high, and
+* a park switch when close and close_late are low and its output is selected.
 XPASS_REF_GATE   vdd vss close close_late sel_b    pass_ref_b  majvref_mux_nand3
 XPASS_REF_INV    vdd vss pass_ref_b  pass_ref                  majvref_mux_inverter
 XPASS_BOR_GATE   vdd vss close close_late test_sel pass_bor_b  majvref_mux_nand3
