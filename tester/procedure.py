@@ -58,12 +58,20 @@ VBOR_STEP = 180e-6
 
 # Gear's method, because trapezoidal steps of 10 us let vref ring from point
 # to point by about 0.25 mV, which biases a 20 us average. The key's
-# segmented edges are breakpoints and keep their own short steps, 20 segments
-# an edge at this deck's default trtol. KLU gives the same readings for less
-# CPU time.
+# segmented edges are breakpoints and keep their own short steps. KLU gives
+# the same readings for less CPU time.
 MAX_STEP = 10e-6
 OPTIONS = ".option method=gear klu"
-KEY_SEGMENTS = 20
+
+# Key edges, as shares of the swing
+# Only the middle of an edge, where the clock buffer and the flip-flops
+# switch, is cut into the 0.25 ns segments that 20 even segments give at
+# this deck's default trtol. Each corner costs about four time points. The
+# two keys then took 10960 Newton iterations of the run's 19920, against
+# 13860 of 22800 with 20 even segments, with the same readings. Decoder-only
+# runs of 20 mismatch samples at each of tt, ss 0 C, ss 27 C, ff 27 C and
+# ff 70 C shifted both keys in on 100 of 100 runs.
+KEY_EDGE = (0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1)
 
 # ngspice 45 resets the least spacing of breakpoints to 5e-5 of the maximum
 # step when a paused run resumes. That is 0.5 ns here, which drops corners
@@ -149,7 +157,7 @@ def deck(header, netlist, steps, vbor_steps):
         f"Vreset reset_level 0 pwl(0 0 {RAMP} 0 {RAMP + EDGE} {{vdd}})",
         "XRESET reset_level reset logic logic_output",
         "Rreset reset rst_n 1k",
-        sources(((KEY_START, KEY), (vbor_key_start(), VBOR_KEY)), segments=KEY_SEGMENTS).rstrip("\n"),
+        sources(((KEY_START, KEY), (vbor_key_start(), VBOR_KEY)), segments=KEY_EDGE).rstrip("\n"),
         "",
         # The corner at the last VREF reading is a breakpoint, so the pause lands on the time point after it.
         f"Vapply apply 0 {_pwl([(0, '0'), (vref_end(), '0'), (apply, '0'), (apply + EDGE, '{vdd}')])}",

@@ -31,11 +31,9 @@ DATA_DELAY = 1e-9
 
 
 def _edge(start, rising, segments):
-    points = []
-    for step in range(segments + 1):
-        share = step / segments if rising else 1 - step / segments
-        points.append((start + EDGE * step / segments, f"{{vdd*{share:.2f}}}"))
-    return points
+    """Corners of one edge, in even segments or, given a sequence, at those shares of the edge from 0 to 1."""
+    shares = [step / segments for step in range(segments + 1)] if isinstance(segments, int) else list(segments)
+    return [(start + EDGE * share, f"{{vdd*{share if rising else 1 - share:.2f}}}") for share in shares]
 
 
 def _pwl(points):

@@ -317,6 +317,14 @@ def test_chosen_code_is_set_bit_by_bit():
         assert f"Btrim{bit} trim_level{bit} 0 v = v(trim_step{bit}) + v(chosen{bit}) * v(apply)" in deck
 
 
+def test_key_edges_are_fine_in_their_middle():
+    shares = procedure.KEY_EDGE
+    assert shares[0] == 0 and shares[-1] == 1 and list(shares) == sorted(set(shares))
+    middle = [share for share in shares if 0.3 <= share <= 0.8]
+    assert middle[0] == 0.3 and middle[-1] == 0.8
+    assert max(b - a for a, b in zip(middle, middle[1:])) * 5e-9 <= 0.25e-9 + 1e-15
+
+
 # ------------------------------------------------------------------------------
 # Whole run against a stand-in for ngspice
 # ------------------------------------------------------------------------------
@@ -529,3 +537,4 @@ def test_command_writes_both_codes_and_prints_both_figures(fake, tmp_path, capsy
     assert printed["vbor_code"] == "7"
     assert float(printed["vbor_trim_error_pct"]) == pytest.approx(100 * abs(vbor_level(7) + 0.001 - VBOR_NOMINAL) / VBOR_NOMINAL,
                                                                   abs=2e-3)
+
