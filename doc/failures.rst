@@ -1176,3 +1176,88 @@ Cause
 
 Fix
    The pad bench's maximum step is 5 us.
+49. A resumed run dropped the key's segment corners
+===================================================
+
+What failed
+   The tester pauses its run after the last VREF reading and resumes it for
+   VBOR. A copy of the VREF deck paused at 100 us and resumed then took 566
+   time points to 200 us against 2091 without the pause (tt), with the key's
+   clock edges stepped at 0.05, 0.15, 0.35, 0.75 and 1.5 ns instead of at
+   every 0.25 ns segment corner. test_en stayed low after the key.
+
+Cause
+   ngspice 45 sets the least spacing of breakpoints to 5e-5 of the maximum
+   step when a paused transient resumes, 0.5 ns with the tester's 10 us. The
+   first run uses ten times delmin, 1e-15 s, so the key's corners are kept
+   there and dropped after a pause.
+
+Fix
+   The tester's deck sets minbreak to 1e-10 of the maximum step, the value of
+   the first run. The paused copy then gave the same 2091 time points and a
+   pad within 2 nV of the run without the pause, and the tester's VREF
+   readings with the pause matched the run before it within 0.02 uV at tt
+   and ss_cold.
+
+50. A controlled source on the trim pins stalled the supply ramp
+================================================================
+
+What failed
+   The chosen VREF code is added to the tester's stepped trim levels by a
+   source whose value is altered at the pause. As a VCVS (gain 0 or 1 on a
+   5 ns ramp), the deck took 30212 Newton iterations and about 100 s to reach
+   100 us at tt, against 785 iterations and 2.6 s with the fix below, and
+   reported too many iterations without convergence.
+
+Cause
+   Not isolated. A VCVS of gain 1 stalled the ramp in the same way, so the
+   gain of 0 is not the cause.
+
+Fix
+   A behavioural source adds the chosen level, v(trim_step) + v(chosen) *
+   v(apply), where Vchosen is a DC source altered to 0 or 1 at the pause.
+   The ramp then took 785 iterations again.
++
+51. The VBOR half nearly doubled the tester's run
+=================================================
+
+What failed
+   With the key edges in 20 even segments, the tester with its VBOR half
+   took 6152 time points at tt against 3135 without it, and 88 to 101 CPU-s
+   against 41 to 53 in runs on the shared host. The key 8'h95 alone took
+   about 2000 points and 7200 Newton iterations, the 16 VBOR steps about
+   1000 points and 3800 iterations.
+
+What was tried
+   Each was run on the extracted core at tt unless named, with the times
+   from ngspice's rusage in runs side by side.
+
+   * Ten even segments at trtol=1, with the run paused around each key to
+     switch trtol: the first key took 1437 points and 18.1 s against 1956
+     points and 20.4 s.
+   * bypass=1 during the first key: 18.6 s against 24.3 s, with other time
+     points than the run without it.
+   * A 20 us maximum step: 5951 points against 6218, with VREF readings
+     moved by up to 0.012 mV and VBOR readings by up to 0.017 mV at ss_cold,
+     and no CPU time saved that the host's spread could show.
+   * VBOR steps of 140 us instead of 180 us: 6175 points against 6235 at
+     ss_cold.
+   * Falling clock edges and data edges as plain ramps, with the data moved
+     to a quarter period before the rising edge: in a decoder-only run at tt
+     the second flip-flop took the first one's new bit on a falling edge.
+
+Cause
+   Every segment corner of a key edge is a breakpoint and costs about four
+   time points, at three to four Newton iterations each, and each key has
+   16 clock edges. Both edges of the clock need the short steps.
+
+Fix
+   Each key edge is cut into 0.25 ns segments from 30 % to 80 % of its
+   swing, where the clock buffer and the flip-flops switch, and into one
+   segment either side. The tester then took 5003 points and 19142 Newton
+   iterations at tt against 3135 and 11570 for the VREF-only tester, and
+   5039 points and 19572 iterations at ss_cold against 3141 and 11498, with
+   VREF and VBOR readings unchanged within 0.05 uV. Decoder-only runs of 20
+   mismatch samples at each of tt, ss 0 C, ss 27 C, ff 27 C and ff 70 C
+   shifted both keys in on 100 of 100 runs, and plain ramps failed on 3 of 3
+   samples at ss 0 C.
