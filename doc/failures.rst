@@ -1176,6 +1176,7 @@ Cause
 
 Fix
    The pad bench's maximum step is 5 us.
+
 49. A resumed run dropped the key's segment corners
 ===================================================
 
