@@ -1262,3 +1262,53 @@ Fix
    mismatch samples at each of tt, ss 0 C, ss 27 C, ff 27 C and ff 70 C
    shifted both keys in on 100 of 100 runs, and plain ramps failed on 3 of 3
    samples at ss 0 C.
+
+52. The folded cascode slewed at 10 mV/us
+=========================================
+
+What failed
+   The first folded-cascode buffer, with its PMOS loads carrying less than
+   the tail current, took 73 us to bring the pad within 3 mV of a 1.22 V
+   input at ss_cold after entry.
+
+Cause
+   While the pair slewed, the input side's folding node collapsed, and the
+   pad moved at about 10 mV/us.
+
+Fix
+   Each load carries 1.1 times the tail current, so neither folding node is
+   starved. The load gates take about 7 us at ss to reach their bias from
+   vdd, so pbias rests on the pad in normal mode and the loads start fully
+   on. The same entry then took 40.7 us.
+
+53. A bias clamp to vss let a driven pad leak
+=============================================
+
+What failed
+   With pbias clamped to vss in normal mode, a pad driven from outside above
+   1.1 V drew 30 to 180 nA at ff_hot into the unpowered buffer.
+
+Cause
+   With their gates at vss the cascodes and loads are on, so a pad above
+   1.1 V leaks through them into the sinks.
+
+Fix
+   pbias is clamped to the pad, as stage1 is. The largest pad leakage with
+   the pad forced from 0 V to vdd was then 84 pA at ff_hot, against 91 pA
+   for the earlier buffer.
+
+54. A floating sink node slowed the pad bench tenfold
+=====================================================
+
+What failed
+   The pad bench took 446 s of CPU at tt and 732 s at ff_hot with the
+   folded-cascode buffer, against 48 s and 45 s with the earlier buffer.
+
+Cause
+   In normal mode the node between the two series devices of the output
+   sink floated between two devices that are off, and chattered by
+   microvolts while the supply ramped, which held ngspice to short steps.
+
+Fix
+   A minimum nfet holds that node at vss in normal mode. The pad bench then
+   took 42 s at ff_hot for one code.
