@@ -22,8 +22,8 @@ Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 * trtol=1 tightens the step control so that settle_us stays within 0.5 us
 * of a run with a 50 ns maximum step, and lets the key's ten segments an
 * edge shift the key in correctly. The segment corners are breakpoints and
-* keep their own short steps. The maximum step is 5 us, because at 10 us the
-* solver once settled a decoder flip-flop, whose inner nodes have no
+* keep their own short steps. The maximum step is 2 us, because at 10 us and
+* at 5 us the solver settled a decoder flip-flop, whose inner nodes have no
 * capacitance in the kit's netlists, in its other state between clock edges
 * at ff_hot. KLU gives the same figures for less CPU time.
 .option trtol=1 klu
@@ -41,9 +41,9 @@ foreach code $&default_code 0
     alter vtrim2 dc = logic_high*(floor($code/4) - 2*floor($code/8))
     alter vtrim1 dc = logic_high*(floor($code/2) - 2*floor($code/4))
     alter vtrim0 dc = logic_high*($code - 2*floor($code/2))
-    tran 0.1u 1.1625m 0 5u
+    tran 0.1u 1.1625m 0 2u
   else
-    tran 0.1u 1.36m 0 5u
+    tran 0.1u 1.36m 0 2u
   end
   echo "trim code $code"
 

@@ -12,10 +12,11 @@ majvref: resistorless 0.6 V and 1.2 V references for the 1.8 V domain
 majvref is a voltage reference for the always-on 1.8 V domain of a SKY130
 microcontroller. It holds no resistor, draws about 122 nA at 1.8 V and 27 C at its default codes,
 and gives VREF near 0.593 V (extracted core, run S of section 3.1). A 4-bit
-code trims VREF in steps of 0.18 to 0.89 %, and a production test mode,
-unlocked by an 8-bit serial key, copies VREF to a tester pad through a
-buffer. A second output, VBOR near 1.22 V with a 4-bit trim of its own,
-is the reference of the microcontroller's brown-out comparator.
+code trims VREF in steps of 0.18 to 0.89 %. A second output, VBOR near
+1.22 V with a 4-bit trim of its own, is the reference of the
+microcontroller's brown-out comparator. A production test mode, unlocked by
+one of two 8-bit serial keys, copies VREF or VBOR to a tester pad through a
+buffer.
 
 A self-biased MOS voltage divider (MN1 over the matched pair MN2 and MN3,
 with MN2's drain under a native cascode) sets a bias current that carries

@@ -1175,7 +1175,14 @@ Cause
    maximum step kept test_sel within 0.1 mV of vss.
 
 Fix
-   The pad bench's maximum step is 5 us.
+   The pad bench's maximum step was set to 5 us. In the CI run of commit
+   4c2c314 the same flip came back at ff_hot in mismatch sample 1, at
+   1.045 ms, with a 5 us step. A copy of that sample's deck kept test_sel
+   within 0.01 mV of vss with 3 us and with 2 us, and with Gear's method at
+   10 us and 5 us. The pad bench's maximum step is now 2 us, which took 4482
+   time points for that sample's first run against about 3900 at 5 us.
+   The tester keeps Gear's method at 10 us, and none of its 60 runs in
+   that CI run lost the key or its mode.
 
 49. A resumed run dropped the key's segment corners
 ===================================================
@@ -1312,3 +1319,49 @@ Cause
 Fix
    A minimum nfet holds that node at vss in normal mode. The pad bench then
    took 42 s at ff_hot for one code.
+
+55. VBOR's entry moved vbor by about 1 % at ss_cold in mismatch
+===============================================================
+
+What failed
+   The pad bench at ss_cold with four mismatch samples moved vbor by up to
+   1.20 % through its own entry (sample 2), against the aim of 1 %, and its
+   pad settled in up to 92.3 us against the limit of 100 us. The nominal
+   die gave 0.53 % and 78.0 us. In the CI run of commit 4c2c314, 20
+   samples at ss_cold gave up to 2.12 % (sample 15) and 100.84 us
+   (sample 13).
+
+Cause
+   At ss_cold the single rep unit carries about 0.55 nA, and the fine VBOR
+   replica, two diodes in series under the buffer's input, falls with a
+   time constant of about 22 us. At VBOR's entry the pad still holds VREF's
+   level from the mode before, and slews up at about 21 mV/us, which drags
+   the buffer's input and stalls the replica near 1.39 V for about 15 us.
+   In sample 2 the replica was still 54 mV above vbor when the switch
+   closed, and vbor took about a quarter of that.
+
+What was tried
+   Each was run on the extracted core at ss_cold, in a copy of the pad
+   bench's sample 2.
+
+   * An input pair of 10/2.5 um instead of 20/2.5 um: 0.55 % and 79.4 us,
+     but the buffer's offset sigma rose from 0.90 to 1.14 mV (20 samples of
+     the buffer alone at 0.59 V, worst 2.27 mV), against the pad error
+     limit of 3 mV, so the pair stayed at 20/2.5 um.
+   * A pair of 14/2.5 um: 0.77 % and 83.7 us.
+   * A coarse replica held near the output's level, entry 47: too slow to
+     charge the buffer's input at all.
+   * A second delay of 1.25 times the one kept (its capacitor 60 instead of
+     48 um wide), in copies of the CI run's samples 13, 15 and 16 of commit
+     4c2c314 with a 2 us step: the excursion fell from 1.49, 2.10 and
+     1.59 % to 0.95, 1.25 and 1.08 %, but VBOR's settling went from 100.7,
+     91.4 and 93.9 us to 102.8, 89.7 and 94.7 us, because the switch closes
+     later.
+
+Fix
+   None yet. More rep current, from further narrow units on b, would
+   shorten the fine replica's settling in proportion, at about 5 us of
+   start-up at ss_cold for each unit, but every track of the narrow rows
+   is in use, and a row's end tracks lie beside b, as in entry 46.
+   entry_disturbance and vbor_pad_settling stay listed in signoff/pending
+   with their best figures.

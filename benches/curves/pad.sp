@@ -22,7 +22,7 @@ Vreset  reset_level 0 pwl(0 0 100u 0 {100u+5n} {vdd})
 * Step control as in benches/pad.sp, which holds settle_us within 0.5 us of a
 * run with a 50 ns maximum step.
 .option trtol=1 klu
-.tran 0.1u 1.16m 0 5u
+.tran 0.1u 1.16m 0 2u
 
 .control
 run
