@@ -1,6 +1,6 @@
 # majvref
 
-majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 122 nA at 1.8 V and 27 C at its default codes and gives VREF near 0.593 V (CI run of commit 1d79eff, section 1), trimmed by a 4-bit code. A second output, VBOR, near 1.22 V with its own 4-bit trim, is the reference of the microcontroller's brown-out comparator. A production test mode, unlocked by an 8-bit key, copies VREF to a tester pad.
+majvref is a resistorless voltage reference for the always-on 1.8 V domain of a SKY130 microcontroller. It draws 122 nA at 1.8 V and 27 C at its default codes and gives VREF near 0.593 V (CI run of commit 1d79eff, section 1), trimmed by a 4-bit code. A second output, VBOR, near 1.22 V with its own 4-bit trim, is the reference of the microcontroller's brown-out comparator. A production test mode, unlocked by one of two 8-bit keys, copies VREF or VBOR to a tester pad.
 
 A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 and MN3) sets a bias current that carries the NMOS threshold. The current is mirrored by a binary-weighted K2 mirror into a diode-connected pfet_01v8, MP4, in its own n-well on vref. VREF is then the threshold difference plus two weighted PTAT log terms (Resistorless ultra-low-power voltage reference with exceptional PSRR, section Method, equation (11)). MP4 sits deep in weak inversion, where its PTAT term cancels the fall of the threshold difference over temperature. That balance puts VREF near 0.6 V in this kit.
 
@@ -170,7 +170,7 @@ The trim code adds binary-weighted legs of 0.5 to 4 mirror units to a base leg o
 
 VBOR comes from majvref_borgen, a second mirror from b that feeds two stacked diode-connected pfet_01v8, each of eight of MP4's 18.5/0.5 um fingers in its own n-well on its source, so VBOR is the sum of their two source-gate voltages, near twice VREF. Its mirror is built of narrow units, a quarter of the bias mirror unit's width at its length, because each unit's gate on b slows the start-up. In this kit a narrow pfet carries about 0.77 of a full unit's current in weak inversion (doc/failures.rst, entry 40), so the base leg is two narrow units and the trim legs are four narrow units in series, two in series, one and two, selected by trimb3 to trimb0. The series stacks carry more than a quarter and a half, so the steps at codes 4, 8 and 12 are small, but every step raises VBOR. The units' share falls as they leave weak inversion at ff_hot, which bends VBOR down at the hot end, so the diodes run at about 1.6 times MP4's density, which tilts it back (entry 41). The legs switch through pfet_01v8 switches (1/0.5 um) on the drain side, because an nfet with its source near 1.2 V barely conducts at 1.62 V. Each switch gate is driven by one inverter on vdd from its pin, so an on switch's gate sits at vss and an off switch's gate follows vdd together with its leg's drain (entry 43). A 0.1 pF MIM capacitor filters vbor, which must drive gates only, as vref does.
 
-The core is drawn in layout/majvref_core.tcl, a Magic script built on the kit's device generators. MN2 and MN3 are interdigitated in two rows of forty 26.5 um fingers with end dummies, the cascode XMNC sits at the end of the first row with the divider's MIM capacitor above that row, the mirror units form one array inside a ring of dummies with each trim leg placed about the centre, and MP4 sits in its own n-well on vref under the MIM filter. VBOR's eleven narrow units fill two rows of the same array above the VREF rows, between narrow dummies, with its base leg and leg 3 about leg 2 at the centre of the lower row and legs 0 and 1 about the centre of the upper one. Its two diodes sit under MP4, each in its own well and ring, with its MIM filter over the upper one, and its four switches sit in the start-up row. The trim drivers and their rail filter form two rows above the mirror array, with the pins strapped at the cell's left edge, so that no pin track reaches the mirror array, the start-up row or the spine. The tracks keep vref and the divider's gates away from the nets that follow vdd and from the trim legs' drains, which move by about 1 V when a leg switches (doc/failures.rst, entries 30 and 32). Each leg's drain runs between tracks of its own inverted pin, which is at vss while the leg is on and its drain is vref, and at vdd while the leg is off and its drain follows vdd. Each VBOR leg's drain runs between tracks of its own switch gate in the same way, and vbor between vss shields. b runs beside nets that follow vdd, and the timer away from b (entries 35 and 38). doc/majvref_core_layout.png, written from the GDS by layout/plot.py, shows the cell.
+The core is drawn in layout/majvref_core.tcl, a Magic script built on the kit's device generators. MN2 and MN3 are interdigitated in two rows of forty 26.5 um fingers with end dummies, the cascode XMNC sits at the end of the first row with the divider's MIM capacitor above that row, the mirror units form one array inside a ring of dummies with each trim leg placed about the centre, and MP4 sits in its own n-well on vref under the MIM filter. VBOR's eleven narrow units fill two rows of the same array above the VREF rows, between narrow dummies, with its base leg and leg 3 about leg 2 at the centre of the lower row and legs 0 and 1 about the centre of the upper one. A twelfth narrow unit, rep, sits at the centre of the upper row and feeds the test mux's replicas. Its drain moves by about 1 V at each test-mode entry, so its track runs between VBOR's series nodes bm00 and bm01 and not beside b (doc/failures.rst, entry 46). Its two diodes sit under MP4, each in its own well and ring, with its MIM filter over the upper one, and its four switches sit in the start-up row. The trim drivers and their rail filter form two rows above the mirror array, with the pins strapped at the cell's left edge, so that no pin track reaches the mirror array, the start-up row or the spine. The tracks keep vref and the divider's gates away from the nets that follow vdd and from the trim legs' drains, which move by about 1 V when a leg switches (doc/failures.rst, entries 30 and 32). Each leg's drain runs between tracks of its own inverted pin, which is at vss while the leg is on and its drain is vref, and at vdd while the leg is off and its drain follows vdd. Each VBOR leg's drain runs between tracks of its own switch gate in the same way, and vbor between vss shields. b runs beside nets that follow vdd, and the timer away from b (entries 35 and 38). doc/majvref_core_layout.png, written from the GDS by layout/plot.py, shows the cell.
 
 ## 4. Use
 
