@@ -123,7 +123,10 @@ passives). Minimum and maximum are over those corners, and over the 20
 fixed-seed mismatch samples at each where a row has them. Typical is tt
 without mismatch.
 
-Each figure names its source and its run. The runs are:
+Each figure names its source and its run. The test-mode and trim rows come
+from run T. The other rows are given from run S, because run T, with the rep
+unit added to the core, moved none of them by more than 1.0 nA of supply
+current, 8.0 us of start-up (VBOR's) or 0.17 dB of rejection. The runs are:
 
 .. list-table::
    :header-rows: 1
@@ -131,10 +134,15 @@ Each figure names its source and its run. The runs are:
 
    * - Run
      - Command
-   * - S
+   * - T
      - `signoff run signoff/majvref.toml` in the CI run (`bash .ci/run` on a clean clone) of
-       commit 1d79eff (signoff 1.6c), which ended in SIGNOFF OPEN with only the project row
-       of section 9.4 missed
+       commit 489e9cc (signoff 1.6c), the design of this datasheet, with VBOR's test path,
+       the folded-cascode buffer and the rep unit on b
+   * - S
+     - `signoff run signoff/majvref.toml` in the CI run of commit 1d79eff (signoff 1.6c),
+       before VBOR's test path, with a mux that served VREF only, the earlier two-stage
+       buffer and no rep unit, which ended in SIGNOFF OPEN with only line_sensitivity
+       missed
    * - R
      - `signoff sim signoff/majvref.toml idd --corner ss_cold,ff_hot --samples 0` at commit
        5909766, whose circuit is that of 1d79eff and whose benches loaded vbor with an nfet
@@ -150,6 +158,11 @@ Each figure names its source and its run. The runs are:
    * - M
      - `make model-record` (Verilog-A model fitted at each corner), commit 5909766, whose
        core and block runs are those of 1d79eff
+   * - U
+     - a dc sweep from 0.4 to 1.5 V of ip/majvref_buffer.spice alone in unity gain into
+       1 Mohm and 100 pF at each corner, commit 489e9cc, from a scratch deck that is not
+       in the repository: the pad was within 0.15, 0.06 and 0.23 mV of the input from
+       0.55 to 1.35 V at ss_cold, tt and ff_hot
 
 Extracted means the core as extracted from its drawn layout, with the mux,
 buffer and decoder simulated from their schematics, since they are not
@@ -195,11 +208,11 @@ curve benches of section 4.
      - extracted, S
    * - Trimmed VREF error
      - one-point trim at 27 C, 20 samples
-     - 0.01
+     - 0.003
      - 
-     - 0.42
+     - 0.38
      - %
-     - extracted, S
+     - extracted, T
    * - Trim step
      - codes 0 to 15, 27 C, 20 samples
      - 0.18
@@ -414,6 +427,13 @@ than to vref.
      - 0.94
      - %
      - extracted, S
+   * - Trimmed VBOR error
+     - one-point trim at 27 C from pad readings, after VREF's, 20 samples
+     - 0
+     - 
+     - 0.45
+     - %
+     - extracted, T
    * - Trim step
      - codes 0 to 15, 27 C, tt
      - 0.12
@@ -493,7 +513,9 @@ bcode=0,15` at commit 1d79eff).
 3.5 Test mode
 -------------
 
-The test mode figures are taken with 100 pF and 1 Mohm on the pad.
+The test mode figures are taken with 100 pF and 1 Mohm on the pad. VREF is
+entered at codes 6 and 0, and VBOR once at the default codes, straight
+after VREF's mode, as the tester does.
 
 .. list-table::
    :header-rows: 1
@@ -508,39 +530,83 @@ The test mode figures are taken with 100 pF and 1 Mohm on the pad.
      - Source, run
    * - Pad error against internal VREF
      - codes 6 and 0, 20 samples
-     - 0.025
+     - 0.001
      - 
-     - 1.10
+     - 1.64
      - mV
-     - extracted, S
-   * - Pad settling to 3 mV
+     - extracted, T
+   * - Pad error against internal VBOR
+     - default codes, 20 samples
+     - 0.007
+     - 
+     - 1.62
+     - mV
+     - extracted, T
+   * - Pad settling to 3 mV of VREF
      - after test_en rises, codes 6 and 0, 20 samples
-     - 13.0
+     - 25.1
      - 
-     - 64.8
+     - 75.8
      - us
-     - extracted, S
-   * - Buffer phase margin
-     - 100 pF and 1 Mohm
-     - 61.6
-     - 65.2
-     - 71.1
+     - extracted, T
+   * - Pad settling to 3 mV of VBOR
+     - after test_en rises, 20 samples; 100.74 us at ss_cold sample 13 misses
+       the project's 100 us (section 9.4)
+     - 17.9
+     - 
+     - 100.74
+     - us
+     - extracted, T
+   * - Largest VREF excursion through entries and exits
+     - both entries and exits, 20 samples
+     - 
+     - 
+     - 0.51
+     - %
+     - extracted, T
+   * - Largest VBOR excursion through entries and exits
+     - both entries and exits, 20 samples; 2.10 % at ss_cold misses the
+       project's 1 % (section 9.4), 0.27 % at tt, 0.21 % at ff_hot
+     - 
+     - 
+     - 2.10
+     - %
+     - extracted, T
+   * - Buffer phase margin on VREF
+     - 100 pF and 1 Mohm, ff_hot, tt and ss_cold
+     - 63.5
+     - 69.1
+     - 74.9
      - deg
-     - extracted core, schematic buffer, S
-   * - Largest pad capacitance for 45 deg
-     - ff_hot
+     - extracted core, schematic buffer, T
+   * - Buffer phase margin on VBOR
+     - 100 pF and 1 Mohm, ff_hot, tt and ss_cold
+     - 60.6
+     - 66.6
+     - 74.2
+     - deg
+     - extracted core, schematic buffer, T
+   * - Buffer input range, pad within 0.25 mV of the input
+     - 0.55 to 1.35 V, vdd at each corner's supply
+     - 0.55
      - 
+     - 1.35
+     - V
+     - schematic buffer alone, U
+   * - Supply current in test mode
+     - ss_cold to ff_hot
+     - 11.3
      - 
-     - 270
-     - pF
-     - extracted core before the cascode, schematic buffer, L
+     - 32.1
+     - uA
+     - extracted, T
    * - VREF shift from the test path
      - test mode off, 70 C
      - 
      - 0.0001
-     - 0.0002
+     - 0.0001
      - mV
-     - extracted, S
+     - extracted, T
 
 4. Typical curves
 =================
@@ -607,7 +673,8 @@ read.
 
 .. figure:: pad_entry.png
 
-   Test-mode entry: pad and vref around the eighth key edge (run C).
+   Test-mode entry: pad and vref around the eighth key edge (run C, with the
+   earlier mux, which parked on a fixed replica, and the earlier buffer).
 
 .. figure:: vref_untrimmed.png
 
@@ -964,21 +1031,21 @@ flip-flops. The table below gives its checks.
      - Result
      - Run
    * - Testbench failures, RTL and gates
-     - 14528 checks in each view, Icarus
+     - 38782 checks in each view, Icarus
      - 0
-     - S
+     - T
    * - Worst setup slack
      - slow and fast Liberty, 5 % derate, routed
-     - 18.715 ns
-     - S
+     - 18.674 ns
+     - T
    * - Worst hold slack
      - slow and fast Liberty, 5 % derate, routed
-     - 0.167 ns
-     - S
+     - 0.183 ns
+     - T
    * - Routing and antenna violations
      - after detailed routing
      - 0
-     - S
+     - T
 
 The testbench compares test_en and test_sel with a reference model of the
 decoder on every clock edge, for both keys from reset, each single-bit error
@@ -1018,11 +1085,14 @@ against 122 nA at tt at the default codes (extracted core, runs R and S). A supp
 9.3 Pad load
 ------------
 
-The buffer keeps at least 45 degrees of phase margin up to about 270 pF of pad
+The earlier buffer, a two-stage amplifier with a diode-loaded first stage,
+kept at least 45 degrees of phase margin up to about 270 pF of pad
 capacitance, set by ff_hot (run L). Run L was taken on the core before the
-cascode. The loop row of run S, on the cascoded core, gives 61.6, 65.2 and
-71.1 deg at 100 pF at ff_hot, tt and ss_cold, against 61.6, 65.2 and 70.9 deg
-in run L.
+cascode, and the table below is that buffer's. The folded-cascode buffer
+has not been swept against the pad load in a run of this project; its
+phase margin at 100 pF is in section 3.5. With the earlier buffer, the CI
+run of commit 1d79eff, on the cascoded core, gave 61.6, 65.2 and 71.1 deg at
+100 pF at ff_hot, tt and ss_cold, against 61.6, 65.2 and 70.9 deg in run L.
 
 The table below gives the phase margin in degrees against the pad
 capacitance, with 1 Mohm in parallel.
@@ -1082,6 +1152,14 @@ and best figure.
      - At most 2 mV/V from 1.62 to 1.98 V, codes 0, 6 and 15
      - 1.32 mV/V at ss_cold, 1.28 mV/V at tt, 2.10 mV/V at ff_hot (run S)
      - Three attempts on the cascode and on MP1 left ff_hot at 2.02 mV/V or above (doc/failures.rst, entry 31). The cause is not isolated.
+   * - entry_disturbance
+     - Each output within 1 % through test-mode entry and exit, every corner
+     - 2.12 % at ss_cold (VBOR's entry), 0.45 % at tt, 0.28 % at ff_hot (CI run of commit 4c2c314)
+     - At ss_cold one narrow mirror unit brings the fine VBOR replica to vbor too slowly, so the switch closes tens of millivolts away. Three attempts in doc/failures.rst, entries 45, 47 and 55.
+   * - vbor_pad_settling
+     - Pad within 3 mV of VBOR within 100 us of its entry
+     - 100.84 us at ss_cold, 49.6 us at tt, 39.3 us at ff_hot (CI run of commit 4c2c314)
+     - VBOR recovers from the same switch-over charge, entry 55.
    * - trim_skew_corners
      - Trim within 2 % at sf and fs
      - +10.7 % at sf, -10.8 % at fs (commit 1d79eff)

@@ -292,9 +292,13 @@ of this work. Findings 21 and 22 were closed with the brown-out output, and find
        new core port, rep, so the replica tracks the output over corners
        and temperature. A coarse source lifts it while the buffer powers
        up. Pass and park switches never overlap (failures entries 45 and
-       46).
+       46). VREF stays within 1 % at every corner and VBOR at tt and
+       ff_hot, but at ss_cold the fine VBOR replica is still tens of
+       millivolts off when the switch closes, so entry_disturbance and
+       vbor_pad_settling stay open there (entry 55).
      - pad bench (entry_disturbance), both outputs through VREF's entry at
-       codes 6 and 0, VREF's exit, VBOR's entry and exit, every corner
+       codes 6 and 0, VREF's exit, VBOR's entry and exit, every corner;
+       open at ss_cold in signoff/pending
    * - 24
      - A second key that is a shift of 8'hCA would switch the selected output
        while the switch is closed.

@@ -36,43 +36,47 @@ A self-biased MOS voltage divider (nfet_01v8_lvt MN1 over the matched pair MN2 a
 
 ### 1.1 Sign-off
 
-The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit 1d79eff (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the one project row that it misses stands in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. Every bench drives trim3 to trim0, trimb3 to trimb0 and rst_n through two kit inverters on a copy of vdd after its 10 ohm source, and through 1 kohm, as the microcontroller's always-on logic drives them (benches/pins.spice). The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00006 %. The nominal VBOR, 1.217289 V, was recorded once in the same way at VBOR's default code, on the drawn core with majvref_borgen (benches/nominal_vbor.spice).
+The table below is taken from spec/table.md of `signoff run signoff/majvref.toml` in the CI run of commit 489e9cc (`bash .ci/run` on a clean clone, signoff 1.6c, 2026-12-25), with the margin to each limit added. That run ended in SIGNOFF OPEN: every row of the specification is met, and the three project rows that it misses stand in signoff/pending. Every row simulates the core as extracted from its drawn layout (build/layout/majvref_core.gds, through `signoff extract`). The mux, the buffer and the decoder are not drawn, so they are simulated from their schematics, the decoder from the kit's cell netlists. signoff therefore reports the rows as met on the schematic, and the trim row, whose command includes the extracted core itself, as met. Mismatch rows are 20 fixed-seed samples at each corner. Every bench drives trim3 to trim0, trimb3 to trimb0 and rst_n through two kit inverters on a copy of vdd after its 10 ohm source, and through 1 kohm, as the microcontroller's always-on logic drives them (benches/pins.spice). The nominal VREF, 0.593228 V, was recorded once from the typical run of the vref bench on the extracted cascoded core at the default code (benches/nominal.spice names that run); the layout changes after it left the tt figure within 0.00006 %. The nominal VBOR, 1.217289 V, was recorded once in the same way at VBOR's default code, on the drawn core with majvref_borgen (benches/nominal_vbor.spice).
 
 | Row | Limit | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| Supply current, normal mode, test path off (codes 0, default and 15 of both trims) | at most 200 | 170.31 | nA | tt, codes 15 | 15 % | extracted core |
-| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 164.43 | ppm/C | ss_cold | 18 % | extracted core |
-| Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 46.185 | dB | ss_cold | 85 % | extracted core |
-| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 931.96 | us | ss_cold | 7 % | extracted core |
-| Internal VREF after a one-point trim at 27 C | at most 2 | 0.424 | % | ss_cold sample 3 | 79 % | extracted core |
-| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.590 | mV | ss_cold sample 3 | 47 % | extracted core |
-| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 65.487 | us | ss_cold sample 5 | 35 % | extracted core |
-| Model against transistors on VREF, 0 to 70 C, codes 4 and 11 | at most 2 | 0.640 | mV | ff_hot | 68 % | model against extracted core |
-| Untrimmed VREF against the nominal, tt | at most 1 | 0.00002 | % | tt | | extracted core |
+| Supply current, normal mode, test path off (codes 0, default and 15 of both trims) | at most 200 | 171.27 | nA | tt, codes 15 | 14 % | extracted core |
+| VREF drift by the box method, 0 to 70 C, untrimmed | at most 200 | 164.41 | ppm/C | ss_cold | 18 % | extracted core |
+| Supply rejection at 100 Hz, filter capacitor only (codes 0, 6 and 15) | at least 25 | 46.131 | dB | ss_cold | 85 % | extracted core |
+| Start-up to within 1 % of final VREF (ramp, held reset, dip; codes 6 and 0) | at most 1000 | 933.99 | us | ss_cold | 7 % | extracted core |
+| Internal VREF after a one-point trim at 27 C | at most 2 | 0.3766 | % | ff_hot sample 2 | 81 % | extracted core |
+| Pad voltage against internal VREF in test mode (codes 6 and 0) | at most 3 | 1.6402 | mV | ss_cold sample 15 | 45 % | extracted core |
+| Pad settling after test-mode entry (codes 6 and 0) | at most 100 | 75.803 | us | ss_cold sample 7 | 24 % | extracted core |
+| Model against transistors on VREF, 0 to 70 C, codes 4 and 11 | at most 2 | 0.641 | mV | ff_hot | 68 % | model against extracted core |
+| Untrimmed VREF against the nominal, tt | at most 1 | 0 | % | tt | | extracted core |
 | Untrimmed VREF against the nominal, every corner | at most 5 | 2.5257 | % | ff_hot | 49 % | extracted core |
-| Test buffer loop phase margin into the pad load | at least 45 | 61.592 | deg | ff_hot | 37 % | extracted core, schematic buffer |
+| Test buffer loop phase margin into the pad load (on VREF and on VBOR) | at least 45 | 60.63 | deg | ff_hot, on VBOR | 35 % | extracted core, schematic buffer |
 | Decoder testbench failures, RTL and gates | at most 0 | 0 | | | | Icarus |
-| Decoder worst setup slack, slow and fast, 5 % derate | at least 0 | 18.715 | ns | | | routed, OpenSTA |
-| Decoder worst hold slack, slow and fast, 5 % derate | at least 0 | 0.167 | ns | | | routed, OpenSTA |
+| Decoder worst setup slack, slow and fast, 5 % derate | at least 0 | 18.674 | ns | | | routed, OpenSTA |
+| Decoder worst hold slack, slow and fast, 5 % derate | at least 0 | 0.183 | ns | | | routed, OpenSTA |
 | Decoder routing and antenna violations | at most 0 | 0 | | | | stock OpenROAD flow |
-| Supply rejection at 100 Hz, stretch | at least 40 | 46.185 | dB | ss_cold | 15 % | extracted core |
+| Supply rejection at 100 Hz, stretch | at least 40 | 46.131 | dB | ss_cold | 15 % | extracted core |
 | VREF shift from the test path's leakage at 70 C, stretch | at most 0.5 | 0.0001 | mV | ss_cold | | extracted core |
 
 The project's own rows, in signoff/majvref.toml, come from the same run:
 
 | Row | Aim | Worst | Unit | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| Supply rejection at 1 kHz (codes 0, 6 and 15) | at least 25 | 31.939 | dB | ss_cold | 28 % | extracted core |
-| Least supply rejection from 10 Hz to 10 MHz (codes 0, 6 and 15) | at least 30 | 30.686 | dB | ss_cold | 2 % | extracted core |
-| Line sensitivity, VREF settled at 1.62 and 1.98 V (codes 0, 6 and 15) | at most 2 | 2.100 | mV/V | ff_hot | missed | extracted core |
-| VREF excursion through 1, 10 and 200 us rst_n pulses at a steady supply (codes 0, 6 and 15) | at most 1 | 0.197 | % | tt | 80 % | extracted core |
+| Supply rejection at 1 kHz (codes 0, 6 and 15) | at least 25 | 31.932 | dB | ss_cold | 28 % | extracted core |
+| Least supply rejection from 10 Hz to 10 MHz (codes 0, 6 and 15) | at least 30 | 30.513 | dB | ss_cold | 2 % | extracted core |
+| Line sensitivity, VREF settled at 1.62 and 1.98 V (codes 0, 6 and 15) | at most 2 | 2.101 | mV/V | ff_hot | missed | extracted core |
+| VREF excursion through 1, 10 and 200 us rst_n pulses at a steady supply (codes 0, 6 and 15) | at most 1 | 0.203 | % | tt | 80 % | extracted core |
 | Untrimmed VBOR at code 5 against its nominal | at most 5 | 0.942 | % | ff_hot | 81 % | extracted core |
-| VBOR drift by the box method, 0 to 70 C, untrimmed | at most 200 | 95.79 | ppm/C | ff_hot | 52 % | extracted core |
+| VBOR drift by the box method, 0 to 70 C, untrimmed | at most 200 | 95.78 | ppm/C | ff_hot | 52 % | extracted core |
 | VBOR settled at 1.50 V against 1.62 V, code 5 | at most 0.5 | 0.083 | % | ff_hot | 83 % | extracted core |
-| VBOR within 1 % of its end value (ramp, held reset, dip; codes 5 and 0) | at most 1000 | 717.96 | us | ss_cold | 28 % | extracted core |
-| VBOR supply rejection at 100 Hz (codes 0, 5 and 15) | at least 25 | 40.238 | dB | ss_cold | 61 % | extracted core |
+| VBOR within 1 % of its end value (ramp, held reset, dip; codes 5 and 0) | at most 1000 | 725.99 | us | ss_cold | 27 % | extracted core |
+| VBOR supply rejection at 100 Hz (codes 0, 5 and 15) | at least 25 | 40.169 | dB | ss_cold | 61 % | extracted core |
 | Model against transistors on VBOR, 0 to 70 C, VBOR codes 5 and 14 | at most 4 | 3.01 | mV | ss_cold | 25 % | model against extracted core |
-The least rejection from 10 Hz to 10 MHz, with the trim and reset pins on the supply, was 30.69, 31.30 and 32.09 dB at ss_cold, tt and ff_hot, so psrr_wideband stays met at every corner, with 0.69 dB of margin at ss_cold. The VBOR drivers first sat on the drivers' filtered rail and cost 0.8 dB there (doc/failures.rst, entry 43). The path from the pins alone peaks at -67.9 dB on VREF and -67.5 dB on VBOR (tt, code 15). VBOR's rejection at 100 Hz was 40.2, 49.5 and 51.0 dB at ss_cold, tt and ff_hot, and its least from 10 Hz to 10 MHz, which no row bounds, was 26.2, 27.7 and 29.3 dB, each at code 15. Line sensitivity stays at 1.32, 1.28 and 2.10 mV/V at ss_cold, tt and ff_hot, and stays listed in signoff/pending with the attempts of entry 31. The rejection at 100 Hz was 46.2, 57.6 and 56.1 dB, so the stretch row is met at every corner. The start-up row is met with 7 % of margin: the VBOR mirror's 2.75 unit gate areas on b and the longer b tracks took the worst case from 770 to 932 us at ss_cold. In a copy of that run on commit 8248e9a that printed both instants, the supply current's tail after the kick settled last, at 932 us, while VREF was within 1 % by 528 us. The seven planted faults of this configuration were caught: both start-up timer faults, the trim leg one unit too wide (7.30 mV of model error at ff_hot), the inverted key bit, the cascode's gate on its drain (15.24 dB at 1 kHz at ss_cold), the trim drivers' second inverters taking the pins (16.02 dB least rejection at ss_cold) and the upper VBOR diode's well tied to vdd (VBOR 12.98 % off its nominal at ff_hot). The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match (222 devices and 13 ports), 4432 fF of extracted wiring, a cell of 37928 um2 (180.5 um x 210.1 um in doc/majvref_core_layout.png), core_vref_drift met at every corner (worst 164.43 ppm/C at ss_cold, for the core loaded by the mux's open switch and the next stage only), and the planted dropped via caught by LVS. majvref_borgen took the cell from 27209 um2 to 37928 um2.
+| Internal VBOR after a one-point trim at 27 C, in the same tester run as VREF's | at most 2 | 0.4496 | % | ff_hot sample 15 | 78 % | extracted core |
+| Pad voltage against internal VBOR in test mode (default codes) | at most 3 | 1.617 | mV | ss_cold sample 15 | 46 % | extracted core |
+| Pad settling after VBOR's test-mode entry (default codes) | at most 100 | 100.74 | us | ss_cold sample 13 | missed | extracted core |
+| Largest excursion of VREF and VBOR through test-mode entries and exits | at most 1 | 2.098 | % | ss_cold sample 15, vbor | missed | extracted core |
+VREF's least rejection from 10 Hz to 10 MHz, with the trim and reset pins on the supply, was 30.51, 31.09 and 31.72 dB at ss_cold, tt and ff_hot, so psrr_wideband stays met at every corner, with 0.51 dB of margin at ss_cold. The path from the pins alone peaks at -67.4 dB (tt). VBOR's rejection at 100 Hz was 40.2, 49.4 and 51.0 dB at ss_cold, tt and ff_hot, and its least from 10 Hz to 10 MHz, which no row bounds, was 26.2, 27.7 and 29.2 dB. Line sensitivity stays at 1.32, 1.28 and 2.10 mV/V at ss_cold, tt and ff_hot, and stays listed in signoff/pending with the attempts of entry 31. The start-up row is met with 7 % of margin (933.99 us at ss_cold, against 931.96 us before the rep unit). In test mode the buffer's phase margin was 74.9, 69.1 and 63.5 deg on VREF and 74.2, 66.6 and 60.6 deg on VBOR at ss_cold, tt and ff_hot, with unity-gain frequencies of 42 to 157 kHz, and the IP drew 11.3 to 32.1 uA from its supply in test mode. The largest excursion of VREF through its entries and exits was 0.51, 0.45 and 0.28 % at ss_cold, tt and ff_hot, and of VBOR 2.10, 0.27 and 0.21 %, so entry_disturbance is met on VREF everywhere and on VBOR at tt and ff_hot, and missed at ss_cold, where 11 of the 120 values exceed 1 %, all of them VBOR's (doc/failures.rst, entry 55). VBOR's pad settled within 100 us in 59 of the 60 runs, and in 100.74 us in the other (ss_cold sample 13). Both stand in signoff/pending. The eight planted faults of this configuration were caught: both start-up timer faults (2181 nA of supply current at tt, and no start-up), the trim leg one unit too wide (7.30 mV of model error), the inverted key bit (23494 decoder bench failures), the selection decoded from the wrong key (37752), the cascode's gate on its drain (15.28 dB at 1 kHz), the trim drivers' second inverters taking the pins (16.00 dB least rejection) and the upper VBOR diode's well tied to vdd (VBOR 12.98 % off its nominal). The same CI run of `signoff run signoff/majvref_core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match with 14 ports, 4450 fF of extracted wiring, a cell of 38139 um2 (doc/majvref_core_layout.png shows the cell before the rep unit), core_vref_drift met at every corner (worst 164.42 ppm/C at ss_cold, for the core loaded by the mux's open switches and the next stage only), and the planted dropped via caught by LVS. The rep unit's strap took the cell from 37928 um2 to 38139 um2.
 
 ### 1.2 Supply current at each corner
 
@@ -93,6 +97,8 @@ The divider current carries the NMOS threshold, so the current spans about 340 t
 The trim legs are 0.5, 1, 2 and 4 mirror units over a base leg of 4 units, and the default code is 6. In the tester's readings of sample 1 at tt in the CI run of commit 1d79eff, the steps run from 4.94 mV (0.86 %) at the lowest code to 1.93 mV (0.32 %) at the highest, and the range about code 6 is -3.35 % to +3.08 %. The codes chosen over the 20 samples were 5 to 8 at tt, 8 to 12 at ss_cold and 2 to 5 at ff_hot, each at least two codes inside either end. The tester steps the codes every 180 us: with the cascode, a code that turns legs off leaves a longer tail at ss_cold, and 150 us left one die of 20 at 0.104 mV of drift in the read window against the tester's 0.1 mV (doc/failures.rst, entry 33). In the CI run the worst drift in any read window was below that limit on every die, since the tester refuses a die otherwise.
 
 VBOR's trim has a base leg of two narrow units and legs weighing about 0.37, 0.63, 1 and 2 narrow units, and its default code is 5. Run at every code on the extracted core at tt (`signoff sim signoff/majvref.toml vref --corner tt --samples 0 --at bcode=0,...,15`, commit 5909766 with the nfet gate load on vbor, no mismatch), VBOR runs from 1.1811 V at code 0 to 1.2593 V at code 15, with steps of 1.5 to 10.5 mV (0.12 to 0.89 %), and the range about code 5 is -2.97 % to +3.45 %. The steps at codes 4, 8 and 12 are the small ones, because legs 0 and 1 together weigh nearly as much as leg 2. Untrimmed, VBOR sits 0.89 % below its nominal at ss_cold and 0.94 % above it at ff_hot (CI run of commit 1d79eff). Its trim in production comes with its test path, which is not built yet.
+
+The tester trims VREF and then VBOR in one run, from pad readings, and writes both codes (datasheet, section 6). In the CI run of commit 489e9cc it chose VREF codes 5 to 7 at tt, 8 to 11 at ss_cold and 2 to 4 at ff_hot, and VBOR codes 4 to 7, 7 to 10 and 1 to 3, over the 20 samples of each corner, and left VREF within 0.38 % and VBOR within 0.45 % of their nominals.
 
 ### 1.4 Crossings and skewed corners
 
@@ -124,6 +130,7 @@ The skewed dies cannot be trimmed within 2 %. At sf (`signoff sim benches/crossi
 
 ### 1.5 CI time
 
+The CI run of commit 489e9cc (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 1 h 2 min 22 s of wall time and 428.8 CPU-minutes (25586.8 s user and 140.3 s system). That is 4.8 times the aim of 90 CPU-minutes, and the overrun stands in signoff/pending. VBOR's test path took the run from 75.6 CPU-minutes (commit cb483ba). The CPU time was not broken down by bench. The trim and pad benches are 60 runs each. The tester's run now holds two keys, each about 2000 time points of segmented edges, and VBOR's 16 steps (doc/failures.rst, entry 51), and each pad run holds up to two keys and an exit bit at a 2 us maximum step (entry 48). The mux's replicas, delays and gates and the folded-cascode buffer add about 150 devices to every run that includes the top level. In scratch copies of one ss_cold pad deck cut to 1.02 ms, the run took 35.2 s of CPU, 23.7 s without the mux and buffer, and 8.5 s with the decoder replaced by resistors, which also left the test mode off.
 The CI run of commit 1d79eff (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone with ../shared beside it, alone on the 8-core machine) took 13 min 0 s of wall time and 71.8 CPU-minutes (4218.8 s user and 88.4 s system), within the aim of 90 CPU-minutes. The run of commit cb483ba, after which only this README line changed and whose commits after 1d79eff changed documents and the reasons in signoff/pending only, gave the same worst figures on every row and took 13 min 10 s and 75.6 CPU-minutes (4442.4 s user and 91.6 s system), measured the same way. The run of commit b30f5f8, whose benches loaded vbor with an nfet gate, took 12 min 34 s and 70.2 CPU-minutes (4122.8 s user and 91.0 s system), measured the same way, with the same worst figures except 703.96 us for VBOR's start. The run of commit 7c790d2, before VBOR, took 8 min 18 s and 46.9 CPU-minutes (2749.9 s user and 63.9 s system), measured the same way. VBOR added 24.9 CPU-minutes, which were not broken down by bench. Since that run every bench drives four more pins through the logic's inverters and simulates VBOR's branch, the model bench fits VBOR's mirror from a block run, the line bench adds a run at 1.50 V at each corner, and a seventh planted fault rebuilds the layout and reruns the vref bench at three corners. The run of commit 460d0ce took 8 min 40 s and 47.7 CPU-minutes, measured the same way. The run of commit 7459ea4, whose benches copied vdd for the pin drivers with a voltage-controlled source, took 7 min 51 s and 43.6 CPU-minutes, with worst figures within 0.001 mV of those of commit 460d0ce on the pad error and 0.01 us on the start-up and the pad settling, and equal on every other row. The runs of commits e89b569, 28c47c9 and 8f59cff, before the trim drivers, took 7 min 47 s and 44.7 CPU-minutes, 7 min 42 s and 42.9 CPU-minutes and 7 min 43 s and 42.6 CPU-minutes, each measured the same way. The run of commit 3e654e4, before the cascode, was recorded at 7.5 min and 40 CPU-minutes, measured the same way. Earlier cuts of the pad and trim benches' CPU time are recorded in doc/failures.rst, entries 22 to 24.
 
 ### 1.6 Curves
