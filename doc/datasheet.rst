@@ -790,7 +790,7 @@ enters VBOR's at its eighth. 8'h95 must follow a 0 bit, as it does after
 8'hCA or a reset, because a 1 before its first seven bits forms 8'hCA.
 
 On entry the buffer powers up with its input on a replica of the selected
-output. A coarse source lifts the replica 0.1 to 0.3 V above the output
+output. A coarse source lifts the replica 0.1 to 0.35 V above the output
 while the buffer takes its input pair's channel charge. After a first delay
 the coarse source turns off, and rep, one narrow unit of VBOR's mirror,
 holds the replica alone at the output's own current density in diodes of the

@@ -44,7 +44,7 @@ XSEL_N           sel_b        test_sel     vss          vss          sky130_fd_p
 * ------------------------------------------------------------------------------
 * Each output has a replica node that buf_in rests on until the switch
 * closes. Two sources feed it. A coarse source of 0.19 to 0.53 uA lifts it
-* 0.1 to 0.3 V above its output while the buffer powers up and takes its
+* 0.1 to 0.35 V above its output while the buffer powers up and takes its
 * input pair's channel charge. Then one narrow mirror unit of the core (rep)
 * carries it alone, into diodes of the output's own kind at the output's own
 * current density, so the node falls back to within a few millivolts of its

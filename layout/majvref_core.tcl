@@ -73,7 +73,9 @@ set unit_kinds {
 # and vdd while it is off, and vbor lies between vss shields. The series
 # nodes bm00 to bm10 follow vdd and end the bundles beside the b gate tracks.
 # The lower narrow row's second track is vdd, over the n-tap strip that keeps
-# the middle rows within 15 um of a tap (LU.3).
+# the middle rows within 15 um of a tap (LU.3). rep, the test mux's mirror
+# unit, swings by about 1 V at each test-mode entry, so its track lies
+# between bm00 and bm01 and not at a bundle's end beside b.
 set mirror_tracks {
     {vdd m0 vss vref a vss trim3_b d3 trim3_b vdd vdd b}
     {vdd timer vss a vss trim2_b d2 trim2_b trim1_b d1 trim1_b vdd}
@@ -85,7 +87,8 @@ set mirror_tracks {
 # Point symmetric about leg1, the one unit that can sit at the centre. MP5 is
 # at the end nearest the spine, to keep the timer net short. VBOR's base
 # units and leg 3 sit either side of leg 2 at the centre of the lower narrow
-# row, and legs 0 and 1 share that centroid in the upper narrow row.
+# row, and legs 0 and 1 share that centroid in the upper narrow row, about
+# the rep unit at its centre.
 set mirror_map {
     {mp1    mp3    leg3   leg0b  leg3   mp3    mp2}
     {dummy  mp1    leg2   leg1   leg2   mp1    mp5}

@@ -171,7 +171,7 @@ In normal mode the test path has no supply and the pad is high impedance. The de
 | 8'hCA | 0 | vref |
 | 8'h95 | 1 | vbor |
 
-On entry the buffer powers up with its input on a replica of the selected output, lifted 0.1 to 0.3 V above it by a coarse source so that the buffer's input charge never comes from the output. After a first delay the coarse source turns off, and one narrow unit of VBOR's mirror, rep, holds the replica alone at the output's own current density in diodes of the output's own kind, so it falls to within a few millivolts of the output at every corner. After a second delay the switch closes onto the output. Both delays are made from a current source and a MOS capacitor. Pass and park switches never overlap, and at exit the output is disconnected before the buffer loses its supply. The buffer's first stage is a folded cascode, so it follows any input from 0.55 to 1.35 V at 1.62 V.
+On entry the buffer powers up with its input on a replica of the selected output, lifted 0.1 to 0.35 V above it by a coarse source so that the buffer's input charge never comes from the output. After a first delay the coarse source turns off, and one narrow unit of VBOR's mirror, rep, holds the replica alone at the output's own current density in diodes of the output's own kind, so it falls to within a few millivolts of the output at every corner. After a second delay the switch closes onto the output. Both delays are made from a current source and a MOS capacitor. Pass and park switches never overlap, and at exit the output is disconnected before the buffer loses its supply. The buffer's first stage is a folded cascode, so it follows any input from 0.55 to 1.35 V at 1.62 V.
 
 The trim code adds binary-weighted legs of 0.5 to 4 mirror units to a base leg of 4 units, and VREF moves with the logarithm of the branch current (section 1.3). The microcontroller drives trim3 to trim0 from the same supply as majvref, so a pin at 1 carries the supply's ripple. The pins therefore stop at majvref_trimdrive, at the top edge of the cell. Each pin drives an inverter on vdd, whose output trimN_b drives a second inverter on a local rail, and that inverter drives the leg's NMOS switch (0.42/0.5 um). The rail is filtered by six pfet_01v8 of 0.42/16 um in series, fully on, and a 4.7 pF MOS capacitor, a corner near 7 kHz at ss_cold and 12 kHz at ff_hot. It carries only the drivers' leakage, so it sits within a millivolt of vdd and the drivers add nothing measurable to the supply current.
 
