@@ -99,7 +99,9 @@ CMOS level from the always-on domain.
    * - rst_n
      - input
      - power-on reset. Low forces test mode off, and while it is low a
-       stopped core's start-up timer is discharged, so the kick re-arms
+       stopped core's start-up timer is discharged, so the kick re-arms. It
+       must be low at every power-up until vdd is within its range, because
+       the decoder can otherwise wake in test mode.
    * - test_clk
      - input
      - key shift clock, rising edge, 1 MHz at most

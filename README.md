@@ -102,7 +102,7 @@ The tester trims VREF and then VBOR in one run, from pad readings, and writes bo
 
 ### 1.4 Crossings and skewed corners
 
-Each block's shortest bench was run once at the crossings with the commands of `make crossings` (benches/crossings.toml, extracted core of commit 1d79eff, no mismatch; the later commits changed documents only), the six crossings side by side. No block stopped working, and every figure that a locked row judges stays within its limit there. Low passives at ss_cold give about the ss_cold figures, because the core holds no resistor and its only capacitors are MIM.
+Each block's shortest bench was run once at the crossings with the commands of `make crossings` (benches/crossings.toml, extracted core of commit 1d79eff, no mismatch; the later commits changed documents only), the six crossings side by side. No block stopped working. At the four crossings of ss and ff every figure that a locked row judges stays within its limit. At sf and fs the untrimmed VREF misses the 5 % of the untrimmed row, and at fs the drift by the box method fails 200 ppm/C. Low passives at ss_cold give about the ss_cold figures, because the core holds no resistor and its only capacitors are MIM.
 
 | Crossing | VREF error | Supply current, both trims at codes 0 to 15 | Start-up | Rejection at 100 Hz | Least rejection, 10 Hz to 10 MHz | Line | Reset pulse | Phase margin | Pad error | Pad settling |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -155,7 +155,7 @@ The top cell majvref has the ports below. Every digital input is a 1.8 V CMOS le
 | vbor | output | brown-out reference near 1.22 V for the brown-out comparator, filtered, gate loads only |
 | trim3 to trim0 | input | VREF trim code, default 6 (0110b), held by the microcontroller |
 | trimb3 to trimb0 | input | VBOR trim code, default 5 (0101b), held by the microcontroller |
-| rst_n | input | power-on reset, low forces test mode off; while it is low a stopped core's start-up timer is discharged, which re-arms the kick |
+| rst_n | input | power-on reset, low forces test mode off; while it is low a stopped core's start-up timer is discharged, which re-arms the kick. It must be low at every power-up until vdd is within its range, because the decoder can otherwise wake in test mode. |
 | test_clk | input | key shift clock, rising edge, 1 MHz maximum |
 | test_data | input | key serial data, most significant bit first |
 | pad | output | buffered VREF or VBOR for the tester pad in test mode, high impedance otherwise |
